@@ -1,0 +1,44 @@
+# Bowlog build and test
+
+PYTHON_ENV := .venv
+PYTHON := $(PYTHON_ENV)/bin/python
+CONFIGS := signoff/cells.toml
+export PDK_ROOT ?= /opt/pdk
+export PDK ?= sky130A
+
+.PHONY: all env layouts netlists signoff test pending clean
+
+all: layouts netlists signoff
+
+# Python environment inside the project
+env: $(PYTHON_ENV)/.done
+
+$(PYTHON_ENV)/.done: pyproject.toml
+	python3 -m venv $(PYTHON_ENV)
+	$(PYTHON) -m pip install --quiet --upgrade pip
+	$(PYTHON) -m pip install --quiet -e ".[test]"
+	touch $@
+
+layouts: env
+	$(PYTHON) -m bowlog.gallery --out build
+
+netlists: env
+	$(PYTHON) -m bowlog.netlist --out build
+
+# Sign off every configuration, the lowpass last
+signoff: layouts netlists
+	@status=0; for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config || status=1; \
+	done; exit $$status
+
+pending:
+	@echo "== open items (signoff/pending)"
+	@grep -v '^#' signoff/pending | grep -v '^ *$$' || echo "(none)"
+
+test: pending layouts netlists
+	$(PYTHON) -m pytest tests
+	@$(MAKE) --no-print-directory signoff
+
+clean:
+	rm -rf build
