@@ -1,0 +1,59 @@
+Design review findings
+======================
+
+This table holds the findings R1 to R9 of the design review of the first plan, with the fix taken for each and the test or run that shows the fix holds. Most covering tests are built together with the lowpass, so a row whose test is not built yet names the step that will build it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 27 7 31 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - R1
+     - At the trough of the noise signal (m = 0.95 at 1 kHz, output at 0.054 I0) node e would have to fall below VSS with N = 8 and K = 1. M5 then cannot hold I3, and the loop opens for part of each period.
+     - high
+     - V(e) must stay at 1.5 U_T or more at the trough at every corner, which needs N K of about 55. The sizing code prints V(e) and V(d3) at the trough and refuses a sizing under 1.5 U_T.
+     - Not built yet. The lowpass sizing step will add a test with a case just under 1.5 U_T that must fail, and the lowpass benches (noise and thd) will print the lowest v(e) and the highest v(d3) at every corner.
+   * - R2
+     - N reached through W/L gives the four loop devices different slope factors. A schematic run with N = 64 made that way gave 0.57 of the calculated no-signal noise gain.
+     - high
+     - M1 to M4 are built from one unit device, and N is a count of units.
+     - Not built yet. The noise bench will print the no-signal PSD at 2 kHz beside its hand calculation, which must agree within 0.5 dB at every corner. The lowpass sizing step will add a test that fails on loop devices of different unit geometry.
+   * - R3
+     - The planned injection of 141 pA left a margin near 0 dB over the device noise at the output, and the old small-signal rule would have pushed it lower.
+     - high
+     - The small-signal rule is taken on relative noise (no-signal output noise under 5 % rms of the quiescent output current). NA is about 2 nA at 27 C and scales with temperature like the bias, and the margin is taken from .noise.
+     - Not built yet. The noise bench will print the injection_margin row at every corner, and make characterise will run NA/2 and 2 NA over ten seeds.
+   * - R4
+     - The gallery configuration is of kind analog and has no spec row, so signoff fails it on the first landing.
+     - high
+     - The gallery carries the project's own binding rows, measured by its own testbenches. These are the output ratio of each mirror at 10 nA at every corner and its spread over 40 mismatch samples.
+     - Being built with the gallery. ``signoff run signoff/cells.toml`` must end in SIGNOFF PASS with a spec item for each row.
+   * - R5
+     - The single-pole formula leaves out the follower's lag, which raised fc by 16 % in the first run. With the MiM corners added, fc would reach 13.0 to 14.1 kHz at ff_hot.
+     - high
+     - The sizing code fits C on a schematic .ac run at tt to 10.0 kHz ±0.3 kHz and again on the extracted netlist. It takes the MiM swing of the chosen unit from the PDK and keeps CC no larger than the phase margin needs.
+     - Not built yet. The lowpass sizing step will add a test that holds the predicted fc within 3 % of the ac bench at tt. The lowpass benches will check the locked f3db row at ss_cold and ff_hot, and make characterise will run the crossings of MiM and transistor corners.
+   * - R6
+     - One sigma of the noise ratio is about 0.16 dB for a 40 ms run, and three sigma exceeds the room between the ideal 1.60 dB and the lower limit.
+     - medium
+     - The settled noise run is about 210 ms long. The input amplitude is not changed, because the ratio does not depend on it.
+     - Not built yet. The noise bench step will add a test of the PSD estimator that checks the spread on synthetic data against sqrt(2) m / sqrt(B T) within 20 %, and make characterise will report the mean and sigma of eta_db over ten seeds.
+   * - R7
+     - Poles that move with the signal tilt the noise ratio and use up the THD budget. The pole at d4 moves from 72 kHz at the peak to 2 kHz at the trough.
+     - medium
+     - Every internal pole sits at 150 kHz or more at the quiescent point. The sizing code prints each pole, and the gain-spread budget is moved onto the other devices.
+     - Not built yet. The noise bench will print the ratio in three sub-bands, the thd bench of the lowpass benches must give -40 dB or better at every corner, and make characterise will show over ten seeds that the sub-bands have no trend beyond the seed spread.
+   * - R8
+     - The planned tolerance check compared two identical noiseless copies, which agree to rounding at any tolerance and so prove nothing.
+     - medium
+     - make characterise runs the noise bench again with reltol and abstol ten times tighter. The values of eta_db and the no-signal PSD must agree within 0.05 dB.
+     - Not built yet. make characterise will run it at tt and ff_hot and report it in the datasheet.
+   * - R9
+     - make test ended with the pending list, and with two configurations its last verdict depended on their order.
+     - medium
+     - make test prints signoff/pending first and runs the lowpass last. The README says that a configuration is signed off only when its own run ends in SIGNOFF PASS.
+     - Being built now. make test must print signoff/pending first and end with the verdict of each configuration.
