@@ -20,7 +20,7 @@ $(PYTHON_ENV)/.done: pyproject.toml
 	touch $@
 
 layouts: env
-	$(PYTHON) -m bowlog.gallery --out build
+	$(PYTHON) designs/cells/layout.py --out build
 
 netlists: env
 	$(PYTHON) -m bowlog.netlist --out build

@@ -1,0 +1,3 @@
+"""Bowlog analog layout library."""
+
+__version__ = "0.1.0"

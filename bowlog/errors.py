@@ -1,0 +1,9 @@
+# Bowlog errors
+
+
+class ParameterError(ValueError):
+    """A parameter that the kit or the generator cannot draw."""
+
+
+class BuildError(RuntimeError):
+    """A tool that failed or wrote nothing."""

@@ -1,0 +1,145 @@
+# sky130 technology
+
+from dataclasses import dataclass, field
+
+from .errors import ParameterError
+
+KITS = ("sky130",)
+
+# GDS layer and datatype pairs
+LAYERS = {
+    "nwell": (64, 20),
+    "diff": (65, 20),
+    "tap": (65, 44),
+    "poly": (66, 20),
+    "licon": (66, 44),
+    "npc": (95, 20),
+    "nsdm": (93, 44),
+    "psdm": (94, 20),
+    "lvtn": (125, 44),
+    "li1": (67, 20),
+    "li1_label": (67, 5),
+    "li1_pin": (67, 16),
+    "mcon": (67, 44),
+    "met1": (68, 20),
+    "met1_label": (68, 5),
+    "met1_pin": (68, 16),
+    "via1": (68, 44),
+    "met2": (69, 20),
+    "met2_label": (69, 5),
+    "met2_pin": (69, 16),
+    "via2": (69, 44),
+    "met3": (70, 20),
+    "met3_label": (70, 5),
+    "met3_pin": (70, 16),
+    "via3": (70, 44),
+    "met4": (71, 20),
+    "met4_label": (71, 5),
+    "met4_pin": (71, 16),
+    "capm": (89, 44),
+    "boundary": (235, 4),
+}
+
+METALS = ("li1", "met1", "met2", "met3", "met4")
+
+# Cut between a metal and the one above it: (cut layer, cut size, spacing,
+# enclosure by the lower metal, enclosure by the upper metal), all in um.
+CUTS = {
+    "li1": ("mcon", 0.17, 0.19, 0.0, 0.06),
+    "met1": ("via1", 0.15, 0.17, 0.085, 0.085),
+    "met2": ("via2", 0.20, 0.20, 0.085, 0.065),
+    "met3": ("via3", 0.20, 0.20, 0.09, 0.065),
+}
+
+# Minimum width and spacing of each metal in um
+METAL_RULES = {
+    "li1": (0.17, 0.17),
+    "met1": (0.14, 0.14),
+    "met2": (0.14, 0.14),
+    "met3": (0.30, 0.30),
+    "met4": (0.30, 0.30),
+}
+
+
+@dataclass(frozen=True)
+class DeviceRule:
+    name: str
+    generator: str
+    polarity: str
+    w_range: tuple
+    l_range: tuple
+    nf_range: tuple = (1, 64)
+    implants: tuple = field(default_factory=tuple)
+
+
+DEVICES = {
+    "nfet_01v8_lvt": DeviceRule(
+        "nfet_01v8_lvt", "sky130_fd_pr__nfet_01v8_lvt", "n",
+        (0.42, 100.0), (0.15, 100.0), implants=("nsdm", "lvtn")),
+    "pfet_01v8_lvt": DeviceRule(
+        "pfet_01v8_lvt", "sky130_fd_pr__pfet_01v8_lvt", "p",
+        (0.42, 100.0), (0.35, 100.0), implants=("psdm", "lvtn")),
+    "cap_mim_m3_1": DeviceRule(
+        "cap_mim_m3_1", "sky130_fd_pr__cap_mim_m3_1", "cap",
+        (2.0, 30.0), (2.0, 30.0), (1, 1)),
+}
+
+
+class Technology:
+    """Layer numbers, rule values and device names of one kit."""
+
+    name = "sky130"
+    dbu = 0.001
+    grid = 0.005
+
+    # Guard ring, in um
+    ring_width = 0.47
+    ring_implant_margin = 0.25
+    ring_cut_pitch = 0.50
+    well_enclosure = 0.40
+    ring_clearance = 1.0
+
+    # Rows and tracks, in um
+    device_gap = 0.60
+    track_width = 0.32
+    track_pitch = 0.80
+    track_clearance = 0.80
+
+    def __init__(self, kit="sky130"):
+        if kit not in KITS:
+            raise ParameterError(
+                f"kit: '{kit}' is not supported (allowed: {', '.join(KITS)})")
+        self.kit = kit
+        self.layers = dict(LAYERS)
+        self.devices = dict(DEVICES)
+
+    def layer(self, name):
+        try:
+            return self.layers[name]
+        except KeyError:
+            raise ParameterError(f"layer: '{name}' is not in the {self.name} layer map") from None
+
+    def device(self, name):
+        try:
+            return self.devices[name]
+        except KeyError:
+            allowed = ", ".join(sorted(self.devices))
+            raise ParameterError(f"device: '{name}' is unknown (allowed: {allowed})") from None
+
+    def to_dbu(self, value_um):
+        """Round a length in um to the kit's grid, in database units."""
+        steps = round(value_um / self.grid)
+        return int(steps * round(self.grid / self.dbu))
+
+    def check_device(self, name, w, l, nf=1):
+        rule = self.device(name)
+        for label, value, (low, high) in (("w", w, rule.w_range), ("l", l, rule.l_range)):
+            if not isinstance(value, (int, float)) or not low <= value <= high:
+                raise ParameterError(
+                    f"{label}: {value} um is outside {low} to {high} um for {name}")
+            if abs(value / self.grid - round(value / self.grid)) > 1e-6:
+                raise ParameterError(f"{label}: {value} um is off the {self.grid} um grid for {name}")
+        low, high = rule.nf_range
+        if not isinstance(nf, int) or isinstance(nf, bool) or not low <= nf <= high:
+            raise ParameterError(f"nf: {nf} is outside {low} to {high} for {name}")
+        return rule

@@ -1,0 +1,54 @@
+#!/usr/bin/env python3
+# Gallery layouts
+
+import argparse
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
+
+from bowlog import sky130  # noqa: E402
+from bowlog.cells import current_mirror, matched_pair  # noqa: E402
+from bowlog.errors import BuildError, ParameterError  # noqa: E402
+from bowlog.gds import write_gds  # noqa: E402
+
+GALLERY = {
+    "nmos_pair": lambda tech, folder: matched_pair(
+        tech, "nmos_pair", device="nfet_01v8_lvt", w=4.0, l=4.0, pattern="ABBA",
+        dummies=True, ring="p", device_folder=folder),
+    "pmos_mirror": lambda tech, folder: current_mirror(
+        tech, "pmos_mirror", device="pfet_01v8_lvt", w=4.0, l=8.0, pattern="ABBA",
+        dummies=True, ring="n", device_folder=folder),
+}
+
+
+def build(names, out):
+    tech = sky130.Technology()
+    out = Path(out)
+    for name in names:
+        print(f"layout: building {name}", flush=True)
+        cell = GALLERY[name](tech, out / "devices")
+        path = write_gds(cell, out / "gds" / f"{name}.gds")
+        box = cell.bbox()
+        print(f"layout: wrote {path} ({box.width():.2f} um by {box.height():.2f} um, "
+              f"ports {' '.join(cell.ports)})", flush=True)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Build the gallery's layouts")
+    parser.add_argument("--out", default="build")
+    parser.add_argument("cells", nargs="*", default=list(GALLERY))
+    args = parser.parse_args(argv)
+    unknown = [name for name in args.cells if name not in GALLERY]
+    if unknown:
+        parser.error(f"unknown cell {' '.join(unknown)} (allowed: {', '.join(GALLERY)})")
+    try:
+        build(args.cells, args.out)
+    except (BuildError, ParameterError) as error:
+        print(f"layout: error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
