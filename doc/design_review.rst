@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-This table holds the findings R1 to R9 of the design review of the first plan, with the fix taken for each and the test or run that shows the fix holds. Most covering tests are built together with the lowpass, so a row whose test is not built yet names the step that will build it.
+This table holds the findings R1 to R9 of the design review of the first plan, with the fix taken for each and the test or run that shows the fix holds. Most covering tests are built together with the lowpass. A row whose test is not built yet says so and names the step that will build it.
 
 .. list-table::
    :header-rows: 1
@@ -31,7 +31,7 @@ This table holds the findings R1 to R9 of the design review of the first plan, w
      - The gallery configuration is of kind analog and has no spec row, so signoff fails it on the first landing.
      - high
      - The gallery carries the project's own binding rows, measured by its own testbenches. These are the output ratio of each mirror at 10 nA at every corner and its spread over 40 mismatch samples.
-     - Being built with the gallery. ``signoff run signoff/cells.toml`` must end in SIGNOFF PASS with a spec item for each row.
+     - ``signoff run signoff/cells.toml`` carries four binding rows (the ratio of pmos_mirror and of nmos_pair at every corner, and the sigma of each over 40 samples), measured by the gallery's own testbenches. The run of 22 December 2026 ended in SIGNOFF PASS with five spec items passed.
    * - R5
      - The single-pole formula leaves out the follower's lag, which raised fc by 16 % in the first run. With the MiM corners added, fc would reach 13.0 to 14.1 kHz at ff_hot.
      - high
@@ -56,4 +56,4 @@ This table holds the findings R1 to R9 of the design review of the first plan, w
      - make test ended with the pending list, and with two configurations its last verdict depended on their order.
      - medium
      - make test prints signoff/pending first and runs the lowpass last. The README says that a configuration is signed off only when its own run ends in SIGNOFF PASS.
-     - Being built now. make test must print signoff/pending first and end with the verdict of each configuration.
+     - make test prints signoff/pending first and runs ``signoff run`` on each configuration last, so each verdict line is printed where its run ends. Only signoff/cells.toml exists so far, and the lowpass configuration is not built yet.
