@@ -57,3 +57,28 @@ This table holds the findings R1 to R9 of the design review of the first plan, w
      - medium
      - make test prints signoff/pending first and runs the lowpass last. The README says that a configuration is signed off only when its own run ends in SIGNOFF PASS.
      - make test prints signoff/pending first and runs ``signoff run`` on each configuration last, so each verdict line is printed where its run ends. Only signoff/cells.toml exists so far, and the lowpass configuration is not built yet.
+
+Second review of the plan
+-------------------------
+
+A second reading of the plan and the specification raised two more cases. Neither part is built yet, so each case is listed under the open item of the part that will answer it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Rule taken
+     - Covering test or run
+   * - S1
+     - The trough rule, the 150 kHz internal poles and the 90 % gain yield cannot all be met with N K near 55. With N = 8 and K = 7, MP1 carries 1.4 nA (gm near 0.04 uS) and drives about 800 um2 of gate, so the pole at d2 is near 4 kHz. Holding both internal poles at 150 kHz leaves about 5 um2 for M1 and M4, and the gain sigma grows to about 1.4 dB. A one-device .op of nfet_01v8_lvt (W = 10 um, L = 4 um, tt, 1 to 90 nA) gave a gate capacitance of 2.9 to 4.1 fF/um2, so the case's figure of 2 fF/um2 is, if anything, low.
+     - high
+     - The sizing must budget the trough margin, the poles and the mismatch together, and must not reach the trough rule through N K alone. One way is to hold the common source of M1 and M4 at a regulated node about 4.5 U_T above VSS, so that N = K = 1 meets the trough rule.
+     - Not built yet. The gm/ID sizing step will print V(e) at the trough, every internal pole and the expected gain sigma for the chosen topology, and the lowpass benches will check dc_gain_yield. The case is listed under study:gmid_sizing.
+   * - S2
+     - A follower loop that oscillates at a few hundred kHz can pass every row. M2 and M3 share node e, so the translinear relation still holds at each instant, and charge balance at d3 keeps the mean current into vc right. The ac and supply benches then run at an unstable operating point, THD counts only harmonics of 1 kHz, and the noise ratio covers only 200 Hz to 20 kHz.
+     - high
+     - The lowpass configuration carries a binding row of its own at every corner on the extracted netlist: after a small kick, the ripple at e must decay below a stated limit with the input held at the quiescent, peak and trough currents. The follower is sized for 60 degrees of phase margin at every corner.
+     - Not built yet. The row comes with the lowpass benches, and the phase margin with the gm/ID sizing. The case is listed under study:gmid_sizing.
