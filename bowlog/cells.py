@@ -140,22 +140,17 @@ def draw_row(cell, device, w, l, units, rail, ring, ports):
     return placed
 
 
-def matched_pair(tech, name, device="nfet_01v8_lvt", w=4.0, l=4.0, pattern="ABBA",
-                 dummies=True, ring="p", device_folder="build/devices",
-                 nets=("D1", "D2", "G1", "G2", "S"), rail=None):
-    """Two devices with a common source in one row, each as two units."""
+def row_cell(tech, name, device, w, l, pattern, dummies, ring, device_folder, rail,
+             nets, unit):
+    """Check the parameters, lay out one row of units and ring it."""
     rule = tech.check_device(device, w, l, 1)
     order = check_pattern(pattern)
     ring = check_ring(ring, rule)
     rail = rail or ("VSS" if rule.polarity == "n" else "VDD")
-    drain_a, drain_b, gate_a, gate_b, source = nets
 
-    units = []
-    for position, letter in enumerate(order):
-        drain, gate = (drain_a, gate_a) if letter == "A" else (drain_b, gate_b)
-        # Mirror the second half so that each device has both current directions
-        left, right = (source, drain) if position < len(order) / 2 else (drain, source)
-        units.append({"gate": gate, "left": left, "right": right})
+    # Mirror the second half so that each device has both current directions
+    units = [unit(letter, position >= len(order) / 2, rail)
+             for position, letter in enumerate(order)]
     if dummies:
         dummy = {"gate": rail, "left": rail, "right": rail}
         units = [dummy] + units + [dict(dummy)]
@@ -163,27 +158,33 @@ def matched_pair(tech, name, device="nfet_01v8_lvt", w=4.0, l=4.0, pattern="ABBA
     cell = Cell(tech, name, device_folder)
     draw_row(cell, device, w, l, units, rail, ring, list(nets) + [rail])
     return cell
+
+
+def matched_pair(tech, name, device="nfet_01v8_lvt", w=4.0, l=4.0, pattern="ABBA",
+                 dummies=True, ring="p", device_folder="build/devices",
+                 nets=("D1", "D2", "G1", "G2", "S"), rail=None):
+    """Two devices with a common source in one row, each as two units."""
+    drain_a, drain_b, gate_a, gate_b, source = nets
+
+    def unit(letter, flipped, rail):
+        drain, gate = (drain_a, gate_a) if letter == "A" else (drain_b, gate_b)
+        left, right = (drain, source) if flipped else (source, drain)
+        return {"gate": gate, "left": left, "right": right}
+
+    return row_cell(tech, name, device, w, l, pattern, dummies, ring, device_folder,
+                    rail, nets, unit)
 
 
 def current_mirror(tech, name, device="pfet_01v8_lvt", w=4.0, l=8.0, pattern="ABBA",
                    dummies=True, ring="n", device_folder="build/devices",
                    nets=("IN", "OUT"), rail=None):
     """A 1:1 mirror: diode A and output B in one row, sources on the rail."""
-    rule = tech.check_device(device, w, l, 1)
-    order = check_pattern(pattern)
-    ring = check_ring(ring, rule)
-    rail = rail or ("VSS" if rule.polarity == "n" else "VDD")
     diode, output = nets
 
-    units = []
-    for position, letter in enumerate(order):
+    def unit(letter, flipped, rail):
         drain = diode if letter == "A" else output
-        left, right = (rail, drain) if position < len(order) / 2 else (drain, rail)
-        units.append({"gate": diode, "left": left, "right": right})
-    if dummies:
-        dummy = {"gate": rail, "left": rail, "right": rail}
-        units = [dummy] + units + [dict(dummy)]
+        left, right = (drain, rail) if flipped else (rail, drain)
+        return {"gate": diode, "left": left, "right": right}
 
-    cell = Cell(tech, name, device_folder)
-    draw_row(cell, device, w, l, units, rail, ring, list(nets) + [rail])
-    return cell
+    return row_cell(tech, name, device, w, l, pattern, dummies, ring, device_folder,
+                    rail, nets, unit)
