@@ -37,6 +37,8 @@ Testbenches
 
 Both testbenches are drawn in xschem (``tb_pmos_mirror.sch`` and ``tb_nmos_pair.sch``) and netlisted into ``build/benches``. A 10 nA source feeds the diode device (M1 of the mirror, or M1 of the pair with G1, G2 and D1 tied). A unity-gain E source copies the diode's drain voltage onto the other drain through a 0 V source, so both devices see the same V_DS, and the current of that source over the diode's current is printed as ``ratio``. The benches also print the diode's gate voltage and its gm/ID, taken from a 1 % step of the bias current.
 
+The measurements are tested in ``tests/test_benches.py``, which runs each bench in ngspice at tt with one side's unit count changed. With the output side at one unit the ratio must read 0.5, and with the diode side at one unit it must read 2.0, so a swapped sense shows. The bench's gm/ID is compared with the model's own gm over I_D of the diode device. In the test run of 22 December 2026 it was 19.73 against 19.64 /V for the pfet and 29.69 against 29.43 /V for the nfet, inside the test's 2 %.
+
 Hand calculation of the ratio spread
 ------------------------------------
 
