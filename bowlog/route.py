@@ -1,7 +1,9 @@
 # Wires and via stacks
 
+import math
+
 from .errors import ParameterError
-from .sky130 import CUTS, METAL_RULES, METALS
+from .sky130 import CUTS, GRID, METAL_AREA, METAL_RULES, METALS
 
 
 def check_metal(metal):
@@ -53,4 +55,8 @@ def via_stack(cell, bottom, top, x, y, columns=1, rows=1):
             minimum = METAL_RULES[metal][0]
             half_x = max(span_x / 2 + enclosure, minimum / 2)
             half_y = max(span_y / 2 + enclosure, minimum / 2)
+
+            # Stretch a small pad upwards and downwards to the metal's minimum area
+            if 4 * half_x * half_y < METAL_AREA[metal]:
+                half_y = math.ceil(METAL_AREA[metal] / (4 * half_x) / GRID - 1e-9) * GRID
             cell.box(metal, x - half_x, y - half_y, x + half_x, y + half_y)

@@ -60,6 +60,17 @@ METAL_RULES = {
     "met4": (0.30, 0.30),
 }
 
+# Minimum area of each metal in um2
+METAL_AREA = {
+    "li1": 0.0561,
+    "met1": 0.083,
+    "met2": 0.0676,
+    "met3": 0.24,
+    "met4": 0.24,
+}
+
+GRID = 0.005
+
 
 @dataclass(frozen=True)
 class DeviceRule:
