@@ -60,7 +60,7 @@ A parameter that the PDK or the generator cannot draw stops the build with a mes
 | `tests/cases/` | test inputs that the project writes |
 | `tests/fixtures/` | test files taken from elsewhere |
 | `tests/faults/` | patches that plant deliberate faults |
-| `doc/` | user guide, design review table and datasheet |
+| `doc/` | user guide of the cell gallery, design review table and datasheet |
 
 Everything under `build/` is generated and is not committed.
 
