@@ -7,6 +7,7 @@ import klayout.db as db
 
 from . import magic
 from .errors import BuildError, ParameterError
+from .sky130 import METALS
 
 
 @dataclass
@@ -131,7 +132,7 @@ class Cell:
     # Ports
     def port(self, net, metal, box):
         """Put a pin shape and a label for a port on metal in the top cell."""
-        if metal not in ("li1", "met1", "met2", "met3", "met4"):
+        if metal not in METALS:
             raise ParameterError(f"metal: '{metal}' cannot carry a port label")
         self.box(f"{metal}_pin", box.left, box.bottom, box.right, box.top)
         centre = box.center()

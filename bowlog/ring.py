@@ -44,6 +44,7 @@ def guard_ring(cell, kind, net, inner, label=True):
         ((outer[0] + centre_line, bottom + 0.3), (outer[0] + centre_line, top - 0.3)),
         ((outer[2] - centre_line, bottom + 0.3), (outer[2] - centre_line, top - 0.3)),
     ]
+    half_cut = tech.contact_size / 2
     for (x1, y1), (x2, y2) in runs:
         length = math.hypot(x2 - x1, y2 - y1)
         count = int(length // tech.ring_cut_pitch) + 1
@@ -51,8 +52,8 @@ def guard_ring(cell, kind, net, inner, label=True):
             fraction = index / (count - 1) if count > 1 else 0.5
             x = x1 + (x2 - x1) * fraction
             y = y1 + (y2 - y1) * fraction
-            cell.box("licon", x - 0.085, y - 0.085, x + 0.085, y + 0.085)
-            cell.box("mcon", x - 0.085, y - 0.085, x + 0.085, y + 0.085)
+            for cut in ("licon", "mcon"):
+                cell.box(cut, x - half_cut, y - half_cut, x + half_cut, y + half_cut)
 
     # Cover an n ring and its contents with n-well
     if kind == "n":

@@ -3,7 +3,7 @@
 import math
 
 from .errors import ParameterError
-from .sky130 import CUTS, GRID, METAL_AREA, METAL_RULES, METALS
+from .sky130 import CUTS, METAL_AREA, METAL_RULES, METALS
 
 
 def check_metal(metal):
@@ -58,5 +58,6 @@ def via_stack(cell, bottom, top, x, y, columns=1, rows=1):
 
             # Stretch a small pad upwards and downwards to the metal's minimum area
             if 4 * half_x * half_y < METAL_AREA[metal]:
-                half_y = math.ceil(METAL_AREA[metal] / (4 * half_x) / GRID - 1e-9) * GRID
+                grid = cell.tech.grid
+                half_y = math.ceil(METAL_AREA[metal] / (4 * half_x) / grid - 1e-9) * grid
             cell.box(metal, x - half_x, y - half_y, x + half_x, y + half_y)

@@ -69,8 +69,6 @@ METAL_AREA = {
     "met4": 0.24,
 }
 
-GRID = 0.005
-
 
 @dataclass(frozen=True)
 class DeviceRule:
@@ -104,6 +102,7 @@ class Technology:
     grid = 0.005
 
     # Guard ring, in um
+    contact_size = 0.17
     ring_width = 0.47
     ring_implant_margin = 0.25
     ring_cut_pitch = 0.50
