@@ -17,6 +17,9 @@ BENCH_PREFIX = "tb_"
 # Lines that xschem prints for a schematic it could only partly read
 TROUBLE = re.compile(r"symbol .*not found|cannot open|can't open|error", re.IGNORECASE)
 
+# Comment that xschem writes in place of an instance whose symbol it cannot find
+MISSING = re.compile(r"^\*\s*(\S+)\s+-\s+(\S+)\s+IS MISSING !!!!", re.MULTILINE)
+
 
 def schematics(folders):
     """Split the schematics of the folders into cells and testbenches."""
@@ -64,6 +67,12 @@ def run_xschem(schematic, output, as_cell, xschem="xschem"):
     if not output.is_file() or output.stat().st_size == 0:
         raise BuildError(f"xschem wrote no netlist for {schematic.name}")
     text = output.read_text()
+
+    # Refuse instances whose symbols were not found, because xschem exits 0 on them
+    missing = MISSING.findall(text)
+    if missing:
+        listed = ", ".join(f"{instance} ({symbol})" for instance, symbol in missing)
+        raise BuildError(f"the netlist of {schematic.name} has instances with missing symbols: {listed}")
     if as_cell and not re.search(rf"^\.subckt {re.escape(schematic.stem)}\b", text, re.MULTILINE):
         raise BuildError(f"the netlist of {schematic.name} has no .subckt {schematic.stem}")
     if not as_cell and not re.search(r"^\.end\b", text, re.MULTILINE | re.IGNORECASE):

@@ -83,10 +83,40 @@ def test_exit_status_fails(folder, fake, tmp_path, monkeypatch):
         netlist.build(tmp_path / "out", folders=[folder], xschem=fake)
 
 
-def test_missing_symbol_message_fails(folder, fake, tmp_path, monkeypatch):
-    monkeypatch.setenv("FAKE_SAY", "symbol sky130_fd_pr/nokit.sym not found")
+def test_trouble_message_fails(folder, fake, tmp_path, monkeypatch):
+    monkeypatch.setenv("FAKE_SAY", "error: cannot open nokit.sch")
     with pytest.raises(BuildError, match="reported trouble on pair.sch"):
         netlist.build(tmp_path / "out", folders=[folder], xschem=fake)
+
+
+# Written by xschem 3.4.5 for a cell whose pfet symbol was renamed to nokit_pfet
+MISSING_IN_CELL = """\
+.subckt pair IN OUT VDD
+*.PININFO IN:B OUT:B VDD:B
+*  M1 -  nokit_pfet  IS MISSING !!!!
+*  M2 -  nokit_pfet  IS MISSING !!!!
+.ends
+"""
+
+
+def test_cell_with_missing_symbols_fails(folder, fake, tmp_path, monkeypatch):
+    monkeypatch.setenv("FAKE_TEXT", MISSING_IN_CELL)
+    with pytest.raises(BuildError, match=r"pair.sch has instances with missing symbols: "
+                                         r"M1 \(nokit_pfet\), M2 \(nokit_pfet\)"):
+        netlist.build(tmp_path / "out", folders=[folder], xschem=fake)
+
+
+def test_bench_with_missing_symbol_fails_in_xschem(tmp_path):
+    schematics = tmp_path / "xschem"
+    schematics.mkdir()
+    source = netlist.FOLDERS[0]
+    for name in ("xschemrc", "pmos_mirror.sch", "pmos_mirror.sym"):
+        (schematics / name).write_text((source / name).read_text())
+    bench = (source / "tb_pmos_mirror.sch").read_text()
+    (schematics / "tb_pmos_mirror.sch").write_text(bench.replace("{pmos_mirror.sym}", "{nokit_mirror.sym}"))
+    with pytest.raises(BuildError, match=r"tb_pmos_mirror.sch has instances with missing symbols: "
+                                         r"x1 \(nokit_mirror\)"):
+        netlist.build(tmp_path / "out", folders=[schematics])
 
 
 def test_bench_without_end_fails(folder, fake, tmp_path, monkeypatch):
