@@ -34,6 +34,7 @@ signoff: layouts netlists
 
 pending:
 	@echo "== open items (signoff/pending)"
+	@test -r signoff/pending || { echo "error: signoff/pending is missing or unreadable" >&2; exit 1; }
 	@grep -v '^#' signoff/pending | grep -v '^ *$$' || echo "(none)"
 
 test: pending layouts netlists
