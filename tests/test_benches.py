@@ -4,15 +4,18 @@ import os
 import re
 import subprocess
 
+import numpy as np
 import pytest
 
 from bowlog import netlist
 
+CORNERS = {"tt": ("tt", 1.2, 27), "ss_cold": ("ss", 1.14, -40), "ff_hot": ("ff", 1.26, 85)}
+
 HEADER = """\
 .param mc_mm_switch=0
-.param vdd=1.2
-.lib {root}/{pdk}/libs.tech/combined/sky130.lib.spice tt
-.option temp=27
+.param vdd={vdd}
+.lib {root}/{pdk}/libs.tech/combined/sky130.lib.spice {process}
+.option temp={temp}
 """
 
 DEVICE_PROBE = """\
@@ -20,6 +23,26 @@ op
 let device_gm_id = @m.x1.xm1.msky130_fd_pr__{device}[gm] / @m.x1.xm1.msky130_fd_pr__{device}[id]
 print device_gm_id
 """
+
+# Output device alone, its drain swept from the diode's voltage to the row's
+SWEEP_DECK = """\
+{device_line}
+Vsup sup 0 {{vdd}}
+Vgate gate 0 {gate}
+Vdrain drain 0 {drain_start}
+.control
+save @m.xm2.msky130_fd_pr__{device}[gds] @m.xm2.msky130_fd_pr__{device}[id]
+dc vdrain {drain_start} {drain_stop} {step}
+wrdata sweep.txt @m.xm2.msky130_fd_pr__{device}[gds] @m.xm2.msky130_fd_pr__{device}[id]
+.endc
+.end
+"""
+
+# Bench, cell, output device, diode voltage figure, low row's voltage figure
+OUTPUTS = {
+    "tb_nmos_pair": ("nfet_01v8_lvt", "vgs", "vds_down"),
+    "tb_pmos_mirror": ("pfet_01v8_lvt", "vin", "vsd_down"),
+}
 
 
 @pytest.fixture(scope="module")
@@ -37,22 +60,63 @@ def units(text, instance, count):
     return changed
 
 
-def simulate(text, folder, extra=""):
-    """Run a bench deck with the kit's tt models and return its printed figures."""
-    root = os.environ["PDK_ROOT"]
-    pdk = os.environ.get("PDK", "sky130A")
-    lines = text.splitlines()
-    deck = "\n".join([lines[0], HEADER.format(root=root, pdk=pdk)] + lines[1:])
-    deck = deck.replace(".endc", extra + ".endc")
+def header(corner):
+    process, vdd, temp = CORNERS[corner]
+    return HEADER.format(root=os.environ["PDK_ROOT"], pdk=os.environ.get("PDK", "sky130A"),
+                         process=process, vdd=vdd, temp=temp)
+
+
+def run_ngspice(deck, folder):
     path = folder / "bench.sp"
     path.write_text(deck)
     result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True,
                             text=True, timeout=300, env={**os.environ, "OMP_NUM_THREADS": "1"})
-    output = result.stdout + result.stderr
-    assert result.returncode == 0, output[-2000:]
+    return result.returncode, result.stdout + result.stderr
+
+
+def simulate(text, folder, extra="", corner="tt"):
+    """Run a bench deck with the kit's models at one corner and return its printed figures."""
+    lines = text.splitlines()
+    deck = "\n".join([lines[0], header(corner)] + lines[1:])
+    deck = deck.replace(".endc", extra + ".endc")
+    status, output = run_ngspice(deck, folder)
+    assert status == 0, output[-2000:]
     figures = dict(re.findall(r"^(\w+) = ([-+0-9.eE]+)", output, re.MULTILINE))
-    print(f"bench figures: {figures}", flush=True)
+    print(f"bench figures at {corner}: {figures}", flush=True)
     return {name: float(value) for name, value in figures.items()}
+
+
+def output_device(text):
+    """Return the output device's instance line of the cell in a bench netlist."""
+    match = re.search(r"^XM2 .*?(?=\n[^+])", text, re.MULTILINE | re.DOTALL)
+    assert match, "no XM2 in the bench's cell"
+    return match.group(0)
+
+
+def predicted_ratio(text, device, diode_voltage, output_voltage, folder, corner):
+    """Integrate the model's gds/ID of the output device from the diode's voltage to the output's."""
+    line = output_device(text).split(None, 5)
+    if device.startswith("nfet"):
+        nodes, gate, start, stop = "drain gate 0 0", diode_voltage, diode_voltage, output_voltage
+    else:
+        vdd = CORNERS[corner][1]
+        nodes = "drain gate sup sup"
+        gate, start, stop = vdd - diode_voltage, vdd - diode_voltage, vdd - output_voltage
+    device_line = " ".join([line[0], nodes, line[5]])
+    step = (stop - start) / 200
+    deck = "* output conductance of one device\n" + header(corner) + SWEEP_DECK.format(
+        device_line=device_line, device=device, gate=gate, drain_start=start, drain_stop=stop,
+        step=step)
+    status, output = run_ngspice(deck, folder)
+    assert status == 0, output[-2000:]
+    data = np.loadtxt(folder / "sweep.txt")
+    drain = data[:, 0]
+    gds_id = data[:, 1] / np.abs(data[:, 3])
+    magnitude = drain if device.startswith("nfet") else CORNERS[corner][1] - drain
+    ratio = float(np.exp(np.trapezoid(gds_id, magnitude)))
+    print(f"{device} at {corner}: gds/ID {gds_id[0]:.3f} to {gds_id[-1]:.3f} /V from "
+          f"{diode_voltage:.4f} V to {output_voltage:.4f} V, predicted ratio {ratio:.4f}", flush=True)
+    return ratio
 
 
 @pytest.mark.parametrize("bench", ["tb_pmos_mirror", "tb_nmos_pair"])
@@ -70,8 +134,21 @@ def test_gm_id_agrees_with_the_device_model(benches, tmp_path, bench, device):
     assert figures["gm_id"] == pytest.approx(figures["device_gm_id"], rel=0.02)
 
 
+@pytest.mark.parametrize("corner", sorted(CORNERS))
+@pytest.mark.parametrize("bench", sorted(OUTPUTS))
+def test_output_ratios_agree_with_the_model_output_conductance(benches, tmp_path, bench, corner):
+    device, diode_name, down_name = OUTPUTS[bench]
+    figures = simulate(benches[bench], tmp_path, corner=corner)
+    diode = figures[diode_name]
+    up = predicted_ratio(benches[bench], device, diode, diode + 0.3, tmp_path, corner)
+    down = predicted_ratio(benches[bench], device, diode, figures[down_name], tmp_path, corner)
+    assert figures["ratio_up"] > 1.0 > figures["ratio_down"]
+    assert figures["ratio_up"] == pytest.approx(up, rel=0.003)
+    assert figures["ratio_down"] == pytest.approx(down, rel=0.003)
+
+
 def test_bench_without_its_cell_fails(benches, tmp_path):
     text = benches["tb_pmos_mirror"]
     cut = text[:text.index(".subckt pmos_mirror")] + ".end\n"
-    with pytest.raises(AssertionError):
+    with pytest.raises(AssertionError, match=r"(?i)unknown subckt.*pmos_mirror"):
         simulate(cut, tmp_path)

@@ -19,12 +19,14 @@ N 420 -220 420 -180 {lab=GND}
 N 420 -380 420 -440 {lab=D2}
 N 420 -440 560 -440 {lab=D2}
 N 560 -440 560 -400 {lab=D2}
-N 560 -340 560 -290 {lab=COPY}
-N 560 -230 560 -200 {lab=GND}
-N 490 -280 520 -280 {lab=D1}
-N 520 -240 520 -200 {lab=GND}
+N 560 -340 560 -310 {lab=COPY}
+N 560 -250 560 -230 {lab=SHIFT}
+N 560 -170 560 -140 {lab=GND}
+N 490 -220 520 -220 {lab=D1}
+N 520 -180 520 -140 {lab=GND}
+N 100 -110 100 -80 {lab=GND}
 T {NMOS pair ratio at 10 nA} 80 -680 0 0 0.4 0.4 {}
-T {D2 is held at V(D1) by Ecopy and read through Vout} 400 -120 0 0 0.25 0.25 {}
+T {D2 is held at V(D1) plus Vshift by Ecopy and read through Vout} 380 -60 0 0 0.25 0.25 {}
 C {nmos_pair.sym} 400 -300 0 0 {name=x1}
 C {devices/vsource.sym} 100 -260 0 0 {name=Vsup value=\{vdd\}}
 C {devices/gnd.sym} 100 -190 0 0 {name=l1 lab=GND}
@@ -39,13 +41,18 @@ C {devices/gnd.sym} 380 -180 0 0 {name=l7 lab=GND}
 C {devices/gnd.sym} 420 -180 0 0 {name=l8 lab=GND}
 C {devices/lab_pin.sym} 560 -440 0 1 {name=l9 lab=D2}
 C {devices/ammeter.sym} 560 -370 2 0 {name=Vout savecurrent=false}
-C {devices/lab_pin.sym} 560 -315 0 1 {name=l10 lab=COPY}
-C {devices/vcvs.sym} 560 -260 0 0 {name=Ecopy value=1}
-C {devices/lab_pin.sym} 490 -280 0 0 {name=l11 lab=D1}
-C {devices/gnd.sym} 560 -200 0 0 {name=l12 lab=GND}
-C {devices/gnd.sym} 520 -200 0 0 {name=l13 lab=GND}
+C {devices/lab_pin.sym} 560 -325 0 1 {name=l10 lab=COPY}
+C {devices/vsource.sym} 560 -280 0 0 {name=Vshift value=0}
+C {devices/vcvs.sym} 560 -200 0 0 {name=Ecopy value=1}
+C {devices/lab_pin.sym} 490 -220 0 0 {name=l11 lab=D1}
+C {devices/gnd.sym} 560 -140 0 0 {name=l12 lab=GND}
+C {devices/gnd.sym} 520 -140 0 0 {name=l13 lab=GND}
+C {devices/bsource.sym} 100 -140 0 0 {name=Bthermal VAR=V FUNC="8.617333e-5 * (temper + 273.15)"}
+C {devices/lab_pin.sym} 100 -170 3 0 {name=l14 lab=THERMAL}
+C {devices/gnd.sym} 100 -80 0 0 {name=l15 lab=GND}
 C {devices/code_shown.sym} 700 -640 0 0 {name=control only_toplevel=true simulator=ngspice value="
 .control
+* D2 at the diode's voltage
 op
 let ratio = i(vout) / i(vdiode)
 let vgs = v(d1)
@@ -59,5 +66,25 @@ alter ibias dc = 10.1n
 op
 let gm_id = ln(i(vdiode) / op1.step_current) / (v(d1) - op1.step_voltage)
 print gm_id
+alter ibias dc = 10n
+
+* D2 0.3 V above D1
+alter vshift dc = 0.3
+op
+let ratio_up = i(vout) / i(vdiode)
+print ratio_up
+
+* D2 0.3 V below D1, held at 4 U_T or more so that it stays in saturation
+let vds_down = op1.vgs - 0.3
+if vds_down < 4 * op1.thermal
+  let vds_down = 4 * op1.thermal
+end
+let offset = vds_down - op1.vgs
+alter vshift dc = $&offset
+op
+let ratio_down = i(vout) / i(vdiode)
+let vds_down = op3.vds_down
+print ratio_down
+print vds_down
 .endc
 "}
