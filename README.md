@@ -1,8 +1,8 @@
 # Bowlog
 
-Bowlog is a Python layout library for analog blocks on sky130. It builds matched pairs, common-centroid current mirrors with dummies, unit arrays of cap_mim_m3_1 capacitors and guard rings. Each device is drawn by Magic's sky130 device generators, and the devices are placed, wired and ringed with klayout.db. Schematics and testbenches are drawn in xschem and simulated with ngspice.
+Bowlog is a Python layout library for analog blocks on sky130. It builds matched pairs and 1:1 current mirrors as rows of equal units, in common-centroid (ABBA) or interdigitated (ABAB) order, with one dummy unit at each row end, and closes each row with a guard ring. Each device is drawn by Magic's sky130 device generators, and the devices are placed, wired and ringed with klayout.db. A built GDS can be read back to check the unit order, the dummies and the guard rings. Schematics and testbenches are drawn in xschem and simulated with ngspice.
 
-The first block built with the library is a class-A first-order log-domain lowpass in weak inversion. It is built for a study of how the output noise of a companding filter follows its signal.
+The parts still to come (mirrors with integer ratios, cap_mim_m3_1 unit arrays, the layout check and the first block, a class-A log-domain lowpass) are listed in `signoff/pending`.
 
 ## Tools
 
@@ -26,7 +26,7 @@ Two commands set up and check the project:
 | Command | What it does |
 | --- | --- |
 | `make` | installs the Python environment in `.venv`, builds every layout and netlist, and runs `signoff run` on every configuration |
-| `make test` | prints `signoff/pending`, builds, runs the tests, then runs `signoff run` on every configuration, with the lowpass last once it exists |
+| `make test` | prints `signoff/pending`, builds, runs the tests, then runs `signoff run` on every configuration (so far only the gallery, `signoff/cells.toml`) |
 
 A configuration is signed off only when its own `signoff run signoff/NAME.toml` ends in the line SIGNOFF PASS. Read the verdict of each configuration where its run ends, not only the last line of `make test`.
 
@@ -52,15 +52,11 @@ A parameter that the PDK or the generator cannot draw stops the build with a mes
 
 | Path | Contents |
 | --- | --- |
-| `bowlog/` | the library (technology module, Magic runner, cells, routing) |
-| `designs/cells/` | layout scripts and xschem schematics of the signed-off cell gallery |
-| `designs/lowpass/` | the lowpass sizing, layout and testbenches (to come) |
-| `signoff/` | sign-off configurations, their locked limits and the list of open items |
+| `bowlog/` | the library (technology module, Magic runner, cells, routing, guard rings, GDS readback) |
+| `designs/cells/` | layout script and xschem schematics of the signed-off cell gallery |
+| `signoff/` | sign-off configuration of the gallery, the locked limits and the list of open items |
 | `tests/` | pytest tests |
-| `tests/cases/` | test inputs that the project writes |
-| `tests/fixtures/` | test files taken from elsewhere |
-| `tests/faults/` | patches that plant deliberate faults |
-| `doc/` | user guide of the cell gallery, design review table and datasheet |
+| `doc/` | user guide of the cell gallery and the design review table |
 
 Everything under `build/` is generated and is not committed.
 
