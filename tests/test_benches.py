@@ -142,6 +142,8 @@ def test_output_ratios_agree_with_the_model_output_conductance(benches, tmp_path
     diode = figures[diode_name]
     up = predicted_ratio(benches[bench], device, diode, diode + 0.3, tmp_path, corner)
     down = predicted_ratio(benches[bench], device, diode, figures[down_name], tmp_path, corner)
+    print(f"{bench} at {corner}: ratio_up {figures['ratio_up']:.5f} against {up:.5f}, "
+          f"ratio_down {figures['ratio_down']:.5f} against {down:.5f}", flush=True)
     assert figures["ratio_up"] > 1.0 > figures["ratio_down"]
     assert figures["ratio_up"] == pytest.approx(up, rel=0.003)
     assert figures["ratio_down"] == pytest.approx(down, rel=0.003)
