@@ -7,16 +7,13 @@ from .layout import Cell
 from .ring import guard_ring
 from .route import via_stack
 
-PATTERNS = {
-    "ABBA": "ABBA",
-    "ABAB": "ABAB",
-}
+PATTERNS = ("ABBA", "ABAB")
 
 
 def check_pattern(pattern):
     if pattern not in PATTERNS:
         raise ParameterError(f"pattern: '{pattern}' is unknown (allowed: {', '.join(PATTERNS)})")
-    return PATTERNS[pattern]
+    return pattern
 
 
 def check_ring(ring, device_rule):

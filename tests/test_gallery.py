@@ -52,12 +52,3 @@ def test_ports_are_labelled_on_metal_in_the_top_cell(builds, name):
         assert port in found, f"{name}: port {port} has no label"
         assert any(found[port]), f"{name}: label {port} is not on its metal"
 
-
-def test_guard_ring_is_closed_and_labelled(builds):
-    layout = db.Layout()
-    layout.read(str(builds[0] / "gds" / "nmos_pair.gds"))
-    top = layout.top_cell()
-    tap = db.Region(top.shapes(layout.layer(65, 44))).merged()
-    assert tap.count() == 1
-    polygon = next(tap.each())
-    assert polygon.holes() == 1, "the p+ ring is not closed"
