@@ -79,7 +79,7 @@ Both testbenches are drawn in xschem (``tb_pmos_mirror.sch`` and ``tb_nmos_pair.
 
 The drain 0.3 V nearer the rail would lie below 4 U_T, or beyond the rail, for the nmos pair at every corner and for the pmos mirror at tt and ff_hot. In weak inversion a device leaves saturation near 4 U_T, where its current is 1.8 % under the saturated value, so ratio_down holds the drain there instead. The B source Bthermal gives U_T at the simulated temperature.
 
-``tests/test_benches.py`` checks the measurements in ngspice. With the output side at one unit the ratio must read 0.5, and with the diode side at one unit it must read 2.0, so a swapped sense shows. The bench's gm/ID must agree with the model's own gm over I_D of the diode within 2 %. The output ratios must agree within 0.3 % with a second simulation, which sweeps the output device alone and integrates the model's g_ds/I_D from the diode's drain voltage to the output's. In the test run of 22 December 2026 these were 19.73 against 19.64 /V for the pfet's gm/ID and 29.69 against 29.43 /V for the nfet's, and the output ratios agreed within 0.01 %.
+``tests/test_benches.py`` checks the measurements in ngspice. With the output side at one unit the ratio must read 0.5, and with the diode side at one unit it must read 2.0, so a swapped sense shows. The bench's gm/ID must agree with the model's own gm over I_D of the diode within 2 %. The output ratios must agree within 0.3 % with a second simulation, which sweeps the output device alone and integrates the model's g_ds/I_D from the diode's drain voltage to the output's. In the test run of 22 December 2026 these were 19.73 against 19.65 /V for the pfet's gm/ID and 29.69 against 29.44 /V for the nfet's, and the output ratios agreed within 0.01 %.
 
 Ratio spread
 ------------
