@@ -59,33 +59,16 @@ def test_missing_xschem_fails(folder, tmp_path):
         netlist.build(tmp_path / "out", folders=[folder], xschem="no_such_xschem")
 
 
-def test_no_netlist_written_fails(folder, fake, tmp_path, monkeypatch):
-    monkeypatch.setenv("FAKE_WRITE", "no")
-    with pytest.raises(BuildError, match="wrote no netlist for pair.sch"):
-        netlist.build(tmp_path / "out", folders=[folder], xschem=fake)
-
-
-def test_empty_netlist_fails(folder, fake, tmp_path, monkeypatch):
-    monkeypatch.setenv("FAKE_TEXT", "")
-    with pytest.raises(BuildError, match="wrote no netlist"):
-        netlist.build(tmp_path / "out", folders=[folder], xschem=fake)
-
-
-def test_netlist_without_subckt_fails(folder, fake, tmp_path, monkeypatch):
-    monkeypatch.setenv("FAKE_TEXT", "** garbled\nXM1 a b c d\n.end\n")
-    with pytest.raises(BuildError, match="has no .subckt pair"):
-        netlist.build(tmp_path / "out", folders=[folder], xschem=fake)
-
-
-def test_exit_status_fails(folder, fake, tmp_path, monkeypatch):
-    monkeypatch.setenv("FAKE_EXIT", "1")
-    with pytest.raises(BuildError, match="xschem exited 1 on pair.sch"):
-        netlist.build(tmp_path / "out", folders=[folder], xschem=fake)
-
-
-def test_trouble_message_fails(folder, fake, tmp_path, monkeypatch):
-    monkeypatch.setenv("FAKE_SAY", "error: cannot open nokit.sch")
-    with pytest.raises(BuildError, match="reported trouble on pair.sch"):
+@pytest.mark.parametrize("setting, value, message", [
+    ("FAKE_WRITE", "no", "wrote no netlist for pair.sch"),
+    ("FAKE_TEXT", "", "wrote no netlist"),
+    ("FAKE_TEXT", "** garbled\nXM1 a b c d\n.end\n", "has no .subckt pair"),
+    ("FAKE_EXIT", "1", "xschem exited 1 on pair.sch"),
+    ("FAKE_SAY", "error: cannot open nokit.sch", "reported trouble on pair.sch"),
+])
+def test_bad_xschem_run_fails(folder, fake, tmp_path, monkeypatch, setting, value, message):
+    monkeypatch.setenv(setting, value)
+    with pytest.raises(BuildError, match=message):
         netlist.build(tmp_path / "out", folders=[folder], xschem=fake)
 
 
