@@ -45,7 +45,7 @@ You can build a cell on its own and look at its ports:
 
 The pmos_mirror unit has W/L = 1/2. A wider pfet_01v8_lvt at 10 nA sits at a source-gate voltage under 4 U_T at ff_hot, and the diode then leaves saturation. At W/L = 1/2 the diode's V_SG is 0.149 V at ff_hot, which is 4.8 U_T at 85 C.
 
-The unit order, the dummies and the guard rings are read back from each built GDS by ``tests/test_readback.py`` and ``tests/test_gallery.py``. LVS cannot see them, because it merges parallel units and drops shorted dummies.
+The unit order, the dummies and the guard rings are read back from each built GDS by ``tests/test_readback.py`` with ``bowlog.readback``. LVS cannot see them, because it merges parallel units and drops shorted dummies.
 
 Testbenches
 -----------

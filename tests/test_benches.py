@@ -38,7 +38,7 @@ wrdata sweep.txt @m.xm2.msky130_fd_pr__{device}[gds] @m.xm2.msky130_fd_pr__{devi
 .end
 """
 
-# Bench, cell, output device, diode voltage figure, low row's voltage figure
+# Output device, diode voltage figure and low row's voltage figure of each bench
 OUTPUTS = {
     "tb_nmos_pair": ("nfet_01v8_lvt", "vgs", "vds_down"),
     "tb_pmos_mirror": ("pfet_01v8_lvt", "vin", "vsd_down"),
@@ -96,12 +96,11 @@ def output_device(text):
 def predicted_ratio(text, device, diode_voltage, output_voltage, folder, corner):
     """Integrate the model's gds/ID of the output device from the diode's voltage to the output's."""
     line = output_device(text).split(None, 5)
-    if device.startswith("nfet"):
-        nodes, gate, start, stop = "drain gate 0 0", diode_voltage, diode_voltage, output_voltage
-    else:
-        vdd = CORNERS[corner][1]
-        nodes = "drain gate sup sup"
-        gate, start, stop = vdd - diode_voltage, vdd - diode_voltage, vdd - output_voltage
+    nfet = device.startswith("nfet")
+    vdd = CORNERS[corner][1]
+    nodes = "drain gate 0 0" if nfet else "drain gate sup sup"
+    start, stop = (diode_voltage, output_voltage) if nfet else (vdd - diode_voltage, vdd - output_voltage)
+    gate = start
     device_line = " ".join([line[0], nodes, line[5]])
     step = (stop - start) / 200
     deck = "* output conductance of one device\n" + header(corner) + SWEEP_DECK.format(
@@ -112,7 +111,7 @@ def predicted_ratio(text, device, diode_voltage, output_voltage, folder, corner)
     data = np.loadtxt(folder / "sweep.txt")
     drain = data[:, 0]
     gds_id = data[:, 1] / np.abs(data[:, 3])
-    magnitude = drain if device.startswith("nfet") else CORNERS[corner][1] - drain
+    magnitude = drain if nfet else vdd - drain
     ratio = float(np.exp(np.trapezoid(gds_id, magnitude)))
     print(f"{device} at {corner}: gds/ID {gds_id[0]:.3f} to {gds_id[-1]:.3f} /V from "
           f"{diode_voltage:.4f} V to {output_voltage:.4f} V, predicted ratio {ratio:.4f}", flush=True)

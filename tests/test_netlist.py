@@ -72,7 +72,7 @@ def test_bad_xschem_run_fails(folder, fake, tmp_path, monkeypatch, setting, valu
         netlist.build(tmp_path / "out", folders=[folder], xschem=fake)
 
 
-# Written by xschem 3.4.5 for a cell whose pfet symbol was renamed to nokit_pfet
+# Output of xschem 3.4.5 for pmos_mirror with its pfet symbol renamed nokit_pfet, cell renamed pair
 MISSING_IN_CELL = """\
 .subckt pair IN OUT VDD
 *.PININFO IN:B OUT:B VDD:B
