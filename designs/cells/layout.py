@@ -13,12 +13,10 @@ from bowlog.errors import BuildError, ParameterError  # noqa: E402
 from bowlog.gds import write_gds  # noqa: E402
 
 GALLERY = {
-    "nmos_pair": lambda tech, folder: matched_pair(
-        tech, "nmos_pair", device="nfet_01v8_lvt", w=4.0, l=4.0, pattern="ABBA",
-        dummies=True, ring="p", device_folder=folder),
-    "pmos_mirror": lambda tech, folder: current_mirror(
-        tech, "pmos_mirror", device="pfet_01v8_lvt", w=4.0, l=8.0, pattern="ABBA",
-        dummies=True, ring="n", device_folder=folder),
+    "nmos_pair": (matched_pair, dict(
+        device="nfet_01v8_lvt", w=4.0, l=4.0, pattern="ABBA", dummies=True, ring="p")),
+    "pmos_mirror": (current_mirror, dict(
+        device="pfet_01v8_lvt", w=4.0, l=8.0, pattern="ABBA", dummies=True, ring="n")),
 }
 
 
@@ -27,7 +25,8 @@ def build(names, out):
     out = Path(out)
     for name in names:
         print(f"layout: building {name}", flush=True)
-        cell = GALLERY[name](tech, out / "devices")
+        generator, params = GALLERY[name]
+        cell = generator(tech, name, device_folder=out / "devices", **params)
         path = write_gds(cell, out / "gds" / f"{name}.gds")
         box = cell.bbox()
         print(f"layout: wrote {path} ({box.width():.2f} um by {box.height():.2f} um, "
