@@ -51,6 +51,7 @@ class Cell:
         self.ports = []
         self.rings = []
         self.dummies = []
+        self.pattern = None
         self._device_cells = {}
 
     # Layers and shapes
@@ -96,11 +97,12 @@ class Cell:
         instance = self.top.insert(db.DCellInstArray(cell.cell_index(), trans))
         bbox = cell.dbbox().transformed(trans)
         device = Device(name, kind, full, instance, bbox)
-        device.terminals = self._mos_terminals(cell, trans) if rule.polarity in "np" else {}
+        device.terminals = self.mos_terminals(cell, trans) if rule.polarity in "np" else {}
         return device
 
-    def _mos_terminals(self, cell, trans):
+    def mos_terminals(self, cell, trans=None):
         """Find gate and source-drain terminals on met1 of a generator's transistor."""
+        trans = trans or db.DCplxTrans()
         met1 = cell.shapes(self.layer_index("met1"))
         diff = cell.shapes(self.layer_index("diff"))
         diff_box = db.DBox()

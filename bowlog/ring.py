@@ -50,8 +50,10 @@ def guard_ring(cell, kind, net, inner, label=True):
         count = int(length // tech.ring_cut_pitch) + 1
         for index in range(count):
             fraction = index / (count - 1) if count > 1 else 0.5
-            x = x1 + (x2 - x1) * fraction
-            y = y1 + (y2 - y1) * fraction
+            # Snap each centre to the grid so that rounding cannot narrow a cut
+            grid = tech.grid
+            x = round((x1 + (x2 - x1) * fraction) / grid) * grid
+            y = round((y1 + (y2 - y1) * fraction) / grid) * grid
             for cut in ("licon", "mcon"):
                 cell.box(cut, x - half_cut, y - half_cut, x + half_cut, y + half_cut)
 

@@ -38,6 +38,10 @@ def via_stack(cell, bottom, top, x, y, columns=1, rows=1):
     if columns < 1 or rows < 1:
         raise ParameterError(f"via stack: columns and rows must be 1 or more, got {columns} by {rows}")
 
+    # Snap the centre to the grid so that rounding cannot narrow a cut
+    grid = cell.tech.grid
+    x, y = round(x / grid) * grid, round(y / grid) * grid
+
     for level in range(low, high):
         lower, upper = METALS[level], METALS[level + 1]
         cut, size, space, lower_enclosure, upper_enclosure = CUTS[lower]

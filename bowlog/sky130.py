@@ -114,6 +114,7 @@ class Technology:
     track_width = 0.32
     track_pitch = 0.80
     track_clearance = 0.80
+    max_row_units = 16
 
     def __init__(self, kit="sky130"):
         if kit not in KITS:

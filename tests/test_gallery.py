@@ -7,7 +7,13 @@ import layout as gallery
 
 LABEL_LAYERS = {(67, 5): (67, 20), (68, 5): (68, 20), (69, 5): (69, 20),
                 (70, 5): (70, 20), (71, 5): (71, 20)}
-PORTS = {"nmos_pair": ["D1", "D2", "G1", "G2", "S", "VSS"], "pmos_mirror": ["IN", "OUT", "VDD"]}
+PAIR = ["D1", "D2", "G1", "G2", "S", "VSS"]
+PORTS = {
+    "nmos_pair": PAIR, "nmos_pair_l2": PAIR, "nmos_pair_l8": PAIR,
+    "pmos_mirror": ["IN", "OUT", "VDD"], "pmos_mirror_1to2": ["IN", "OUT", "VDD"],
+    "nmos_mirror": ["IN", "OUT1", "OUT2", "VSS"], "nmos_mirror_l2": ["IN", "OUT1", "OUT2", "VSS"],
+    "nmos_mirror_l8": ["IN", "OUT1", "OUT2", "VSS"],
+}
 
 
 @pytest.fixture(scope="module")

@@ -15,8 +15,20 @@ from bowlog.gds import write_gds  # noqa: E402
 GALLERY = {
     "nmos_pair": (matched_pair, dict(
         device="nfet_01v8_lvt", w=4.0, l=4.0, pattern="ABBA", dummies=True, ring="p")),
+    "nmos_pair_l2": (matched_pair, dict(
+        device="nfet_01v8_lvt", w=2.0, l=2.0, pattern="ABBA", dummies=True, ring="p")),
+    "nmos_pair_l8": (matched_pair, dict(
+        device="nfet_01v8_lvt", w=8.0, l=8.0, pattern="ABBA", dummies=True, ring="p")),
     "pmos_mirror": (current_mirror, dict(
         device="pfet_01v8_lvt", w=4.0, l=8.0, pattern="ABBA", dummies=True, ring="n")),
+    "pmos_mirror_1to2": (current_mirror, dict(
+        device="pfet_01v8_lvt", w=4.0, l=8.0, ratio=(1, 2), units=2, dummies=True, ring="n")),
+    "nmos_mirror": (current_mirror, dict(
+        device="nfet_01v8_lvt", w=2.0, l=4.0, ratio=(1, 1, 1), dummies=True, ring="p")),
+    "nmos_mirror_l2": (current_mirror, dict(
+        device="nfet_01v8_lvt", w=1.0, l=2.0, ratio=(1, 1, 1), dummies=True, ring="p")),
+    "nmos_mirror_l8": (current_mirror, dict(
+        device="nfet_01v8_lvt", w=4.0, l=8.0, ratio=(1, 1, 1), rows=2, dummies=True, ring="p")),
 }
 
 
@@ -29,8 +41,9 @@ def build(names, out):
         cell = generator(tech, name, device_folder=out / "devices", **params)
         path = write_gds(cell, out / "gds" / f"{name}.gds")
         box = cell.bbox()
+        pattern = f", pattern {cell.pattern}" if cell.pattern else ""
         print(f"layout: wrote {path} ({box.width():.2f} um by {box.height():.2f} um, "
-              f"ports {' '.join(cell.ports)})", flush=True)
+              f"ports {' '.join(cell.ports)}{pattern})", flush=True)
 
 
 def main(argv=None):
