@@ -43,6 +43,7 @@ pending:
 
 test: pending layouts netlists
 	$(PYTHON) -m pytest tests
+	@$(MAKE) --no-print-directory check-layout
 	@$(MAKE) --no-print-directory signoff
 
 clean:

@@ -38,10 +38,19 @@ wrdata sweep.txt @m.xm2.msky130_fd_pr__{device}[gds] @m.xm2.msky130_fd_pr__{devi
 .end
 """
 
-# Output device, diode voltage figure and low row's voltage figure of each bench
+# Output device, diode voltage figure, low drain's voltage figure, and the nominal ratio of
+# each output's figures by their suffix
+NMOS = ("nfet_01v8_lvt", "vgs", "vds_down")
+PMOS = ("pfet_01v8_lvt", "vin", "vsd_down")
 OUTPUTS = {
-    "tb_nmos_pair": ("nfet_01v8_lvt", "vgs", "vds_down"),
-    "tb_pmos_mirror": ("pfet_01v8_lvt", "vin", "vsd_down"),
+    "tb_nmos_pair": NMOS + ({"": 1.0},),
+    "tb_nmos_pair_l2": NMOS + ({"": 1.0},),
+    "tb_nmos_pair_l8": NMOS + ({"": 1.0},),
+    "tb_pmos_mirror": PMOS + ({"": 1.0},),
+    "tb_pmos_mirror_1to2": PMOS + ({"": 2.0},),
+    "tb_nmos_mirror": NMOS + ({"1": 1.0, "2": 1.0},),
+    "tb_nmos_mirror_l2": NMOS + ({"1": 1.0, "2": 1.0},),
+    "tb_nmos_mirror_l8": NMOS + ({"1": 1.0, "2": 1.0},),
 }
 
 
@@ -136,16 +145,24 @@ def test_gm_id_agrees_with_the_device_model(benches, tmp_path, bench, device):
 @pytest.mark.parametrize("corner", sorted(CORNERS))
 @pytest.mark.parametrize("bench", sorted(OUTPUTS))
 def test_output_ratios_agree_with_the_model_output_conductance(benches, tmp_path, bench, corner):
-    device, diode_name, down_name = OUTPUTS[bench]
+    device, diode_name, down_name, outputs = OUTPUTS[bench]
     figures = simulate(benches[bench], tmp_path, corner=corner)
     diode = figures[diode_name]
     up = predicted_ratio(benches[bench], device, diode, diode + 0.3, tmp_path, corner)
     down = predicted_ratio(benches[bench], device, diode, figures[down_name], tmp_path, corner)
-    print(f"{bench} at {corner}: ratio_up {figures['ratio_up']:.5f} against {up:.5f}, "
-          f"ratio_down {figures['ratio_down']:.5f} against {down:.5f}", flush=True)
-    assert figures["ratio_up"] > 1.0 > figures["ratio_down"]
-    assert figures["ratio_up"] == pytest.approx(up, rel=0.003)
-    assert figures["ratio_down"] == pytest.approx(down, rel=0.003)
+    for suffix, nominal in outputs.items():
+        ratio, ratio_up, ratio_down = (figures[f"{name}{suffix}"] for name in ("ratio", "ratio_up", "ratio_down"))
+        print(f"{bench} at {corner}: ratio{suffix} {ratio:.5f} against {nominal}, "
+              f"ratio_up{suffix} {ratio_up:.5f} against {nominal * up:.5f}, "
+              f"ratio_down{suffix} {ratio_down:.5f} against {nominal * down:.5f}", flush=True)
+        assert ratio == pytest.approx(nominal, rel=1e-4)
+        assert ratio_up > nominal > ratio_down
+        assert ratio_up == pytest.approx(nominal * up, rel=0.003)
+        assert ratio_down == pytest.approx(nominal * down, rel=0.003)
+
+
+def test_every_bench_is_compared(benches):
+    assert sorted(benches) == sorted(OUTPUTS)
 
 
 def test_bench_without_its_cell_fails(benches, tmp_path):

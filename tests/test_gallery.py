@@ -58,3 +58,14 @@ def test_ports_are_labelled_on_metal_in_the_top_cell(builds, name):
         assert port in found, f"{name}: port {port} has no label"
         assert any(found[port]), f"{name}: label {port} is not on its metal"
 
+
+
+def test_generated_schematics_match_the_gallery_table(tmp_path):
+    import schematics
+    schematics.main(["--folder", str(tmp_path)])
+    written = sorted(path.name for path in tmp_path.iterdir())
+    assert written, "the generator wrote nothing"
+    for name in written:
+        committed = schematics.FOLDER / name
+        assert committed.is_file(), f"{name} is generated but not committed"
+        assert (tmp_path / name).read_text() == committed.read_text(), f"{name} differs from the gallery table"
