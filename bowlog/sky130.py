@@ -93,6 +93,14 @@ DEVICES = {
         (2.0, 30.0), (2.0, 30.0), (1, 1)),
 }
 
+# cap_mim_m3_1 at tt in the kit's libs.tech/ngspice library. camimc (F/um2) and
+# cpmimc (F/um) are in r+c/res_typical__cap_typical__lin.spice. The model widens
+# each side by m3_dw (sky130_fd_pr__model__r+c.model.spice) plus tol_m3
+# (r+c/res_typical__cap_typical.spice, zero at tt).
+MIM_AREA_CAPACITANCE = 2.00e-15
+MIM_PERIMETER_CAPACITANCE = 0.19e-15
+MIM_SIDE_BIAS = -0.025
+
 
 class Technology:
     """Layer numbers, rule values and device names of one kit."""
@@ -114,6 +122,20 @@ class Technology:
     track_width = 0.32
     track_pitch = 0.80
     track_clearance = 0.80
+
+    # MiM arrays, in um. The row gap holds a met4 trunk with the clearance on
+    # both sides, 0.4 um or more from the wide top plates and the bottom-plate
+    # via columns that end 0.06 um inside their unit's met3.
+    mim_device = "cap_mim_m3_1"
+    mim_top_metal = "met4"
+    mim_bottom_metal = "met3"
+    mim_column_gap = 1.0
+    mim_row_gap = 2.2
+    mim_trunk_width = 0.6
+    mim_strap_width = 1.0
+    mim_clearance = 0.8
+    mim_port_margin = 1.0
+    mim_port_size = 0.6
 
     def __init__(self, kit="sky130"):
         if kit not in KITS:

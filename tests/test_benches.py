@@ -8,6 +8,7 @@ import numpy as np
 import pytest
 
 from bowlog import netlist
+from bowlog.mim import unit_capacitance
 
 CORNERS = {"tt": ("tt", 1.2, 27), "ss_cold": ("ss", 1.14, -40), "ff_hot": ("ff", 1.26, 85)}
 
@@ -43,6 +44,10 @@ OUTPUTS = {
     "tb_nmos_pair": ("nfet_01v8_lvt", "vgs", "vds_down"),
     "tb_pmos_mirror": ("pfet_01v8_lvt", "vin", "vsd_down"),
 }
+
+
+# Unit side in um and unit count of each MiM bench's cell
+MIM_BENCHES = {"tb_mim_array": (5.0, 4), "tb_mim_array_4x4": (5.0, 16), "tb_mim_array_ring": (10.0, 4)}
 
 
 @pytest.fixture(scope="module")
@@ -153,3 +158,23 @@ def test_bench_without_its_cell_fails(benches, tmp_path):
     cut = text[:text.index(".subckt pmos_mirror")] + ".end\n"
     with pytest.raises(AssertionError, match=r"(?i)unknown subckt.*pmos_mirror"):
         simulate(cut, tmp_path)
+
+
+@pytest.mark.parametrize("bench", sorted(MIM_BENCHES))
+def test_mim_bench_reads_the_model_capacitance(benches, tmp_path, bench):
+    unit, count = MIM_BENCHES[bench]
+    expected = count * unit_capacitance(unit) * 1e15
+    figures = simulate(benches[bench], tmp_path)
+    print(f"{bench}: cap_ff {figures['cap_ff']:.2f} against {expected:.2f} fF from the kit's values", flush=True)
+    assert figures["cap_ff"] == pytest.approx(expected, rel=0.01)
+
+
+@pytest.mark.parametrize("bench", sorted(MIM_BENCHES))
+def test_mim_bench_sees_a_lost_unit(benches, tmp_path, bench):
+    unit, count = MIM_BENCHES[bench]
+    text, found = re.subn(rf"MF={count} m={count}\b", f"MF={count - 1} m={count - 1}", benches[bench])
+    assert found == 1, f"MF={count} m={count} not found once in {bench}"
+    figures = simulate(text, tmp_path)
+    expected = (count - 1) * unit_capacitance(unit) * 1e15
+    print(f"{bench} with {count - 1} units: cap_ff {figures['cap_ff']:.2f} against {expected:.2f} fF", flush=True)
+    assert figures["cap_ff"] == pytest.approx(expected, rel=0.01)

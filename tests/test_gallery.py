@@ -7,7 +7,8 @@ import layout as gallery
 
 LABEL_LAYERS = {(67, 5): (67, 20), (68, 5): (68, 20), (69, 5): (69, 20),
                 (70, 5): (70, 20), (71, 5): (71, 20)}
-PORTS = {"nmos_pair": ["D1", "D2", "G1", "G2", "S", "VSS"], "pmos_mirror": ["IN", "OUT", "VDD"]}
+PORTS = {"nmos_pair": ["D1", "D2", "G1", "G2", "S", "VSS"], "pmos_mirror": ["IN", "OUT", "VDD"],
+         "mim_array": ["TOP", "BOT"], "mim_array_4x4": ["TOP", "BOT"], "mim_array_ring": ["TOP", "BOT"]}
 
 
 @pytest.fixture(scope="module")

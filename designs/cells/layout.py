@@ -11,12 +11,16 @@ from bowlog import sky130  # noqa: E402
 from bowlog.cells import current_mirror, matched_pair  # noqa: E402
 from bowlog.errors import BuildError, ParameterError  # noqa: E402
 from bowlog.gds import write_gds  # noqa: E402
+from bowlog.mim import mim_array  # noqa: E402
 
 GALLERY = {
     "nmos_pair": (matched_pair, dict(
         device="nfet_01v8_lvt", w=4.0, l=4.0, pattern="ABBA", dummies=True, ring="p")),
     "pmos_mirror": (current_mirror, dict(
         device="pfet_01v8_lvt", w=4.0, l=8.0, pattern="ABBA", dummies=True, ring="n")),
+    "mim_array": (mim_array, dict(unit=5.0, rows=2, columns=2, dummy_ring=False)),
+    "mim_array_4x4": (mim_array, dict(unit=5.0, rows=4, columns=4, dummy_ring=False)),
+    "mim_array_ring": (mim_array, dict(unit=10.0, rows=2, columns=2, dummy_ring=True)),
 }
 
 

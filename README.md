@@ -1,8 +1,8 @@
 # Bowlog
 
-Bowlog is a Python layout library for analog blocks on sky130. It builds matched pairs and 1:1 current mirrors as rows of equal units, in common-centroid (ABBA) or interdigitated (ABAB) order, with one dummy unit at each row end, and closes each row with a guard ring. Each device is drawn by Magic's sky130 device generators, and the devices are placed, wired and ringed with klayout.db. A built GDS can be read back to check the unit order, the dummies and the guard rings. Schematics and testbenches are drawn in xschem and simulated with ngspice.
+Bowlog is a Python layout library for analog blocks on sky130. It builds matched pairs and 1:1 current mirrors as rows of equal units, in common-centroid (ABBA) or interdigitated (ABAB) order, with one dummy unit at each row end, and closes each row with a guard ring. It also builds arrays of square cap_mim_m3_1 units, with an optional ring of dummy units, whose top plates are joined on met4 and bottom plates on met3. Each device is drawn by Magic's sky130 device generators, and the devices are placed, wired and ringed with klayout.db. A built GDS can be read back to check the unit order, the dummies and the guard rings. Schematics and testbenches are drawn in xschem and simulated with ngspice.
 
-The parts still to come (mirrors with integer ratios, cap_mim_m3_1 unit arrays, the layout check and the first block, a class-A log-domain lowpass) are listed in `signoff/pending`.
+The parts still to come (mirrors with integer ratios, the layout check and the first block, a class-A log-domain lowpass) are listed in `signoff/pending`.
 
 ## Tools
 
@@ -52,7 +52,7 @@ A parameter that the PDK or the generator cannot draw stops the build with a mes
 
 | Path | Contents |
 | --- | --- |
-| `bowlog/` | the library (technology module, Magic runner, cells, routing, guard rings, GDS readback) |
+| `bowlog/` | the library (technology module, Magic runner, cells, MiM arrays, routing, guard rings, GDS readback) |
 | `designs/cells/` | layout script and xschem schematics of the signed-off cell gallery |
 | `signoff/` | sign-off configuration of the gallery, the locked limits and the list of open items |
 | `tests/` | pytest tests |
