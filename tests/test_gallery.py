@@ -13,6 +13,7 @@ PORTS = {
     "pmos_mirror": ["IN", "OUT", "VDD"], "pmos_mirror_1to2": ["IN", "OUT", "VDD"],
     "nmos_mirror": ["IN", "OUT1", "OUT2", "VSS"], "nmos_mirror_l2": ["IN", "OUT1", "OUT2", "VSS"],
     "nmos_mirror_l8": ["IN", "OUT1", "OUT2", "VSS"],
+    "mim_array": ["TOP", "BOT"], "mim_array_4x4": ["TOP", "BOT"], "mim_array_ring": ["TOP", "BOT"],
 }
 
 

@@ -11,6 +11,7 @@ from bowlog import sky130  # noqa: E402
 from bowlog.cells import current_mirror, matched_pair  # noqa: E402
 from bowlog.errors import BuildError, ParameterError  # noqa: E402
 from bowlog.gds import write_gds  # noqa: E402
+from bowlog.mim import mim_array  # noqa: E402
 
 GALLERY = {
     "nmos_pair": (matched_pair, dict(
@@ -29,6 +30,9 @@ GALLERY = {
         device="nfet_01v8_lvt", w=1.0, l=2.0, ratio=(1, 1, 1), dummies=True, ring="p")),
     "nmos_mirror_l8": (current_mirror, dict(
         device="nfet_01v8_lvt", w=4.0, l=8.0, ratio=(1, 1, 1), rows=2, dummies=True, ring="p")),
+    "mim_array": (mim_array, dict(unit=5.0, rows=2, columns=2, dummy_ring=False)),
+    "mim_array_4x4": (mim_array, dict(unit=5.0, rows=4, columns=4, dummy_ring=False)),
+    "mim_array_ring": (mim_array, dict(unit=10.0, rows=2, columns=2, dummy_ring=True)),
 }
 
 

@@ -1,8 +1,8 @@
 # Bowlog
 
-Bowlog is a Python layout library for analog blocks on sky130. It builds matched pairs and 1:1 current mirrors as rows of equal units, in common-centroid (ABBA) or interdigitated (ABAB) order, with one dummy unit at each row end, and closes each row with a guard ring. Each device is drawn by Magic's sky130 device generators, and the devices are placed, wired and ringed with klayout.db. A built GDS can be read back to check the unit order, the dummies and the guard rings. Schematics and testbenches are drawn in xschem and simulated with ngspice.
+Bowlog is a Python layout library for analog blocks on sky130. It builds matched pairs and current mirrors with integer ratios and several outputs as rows of equal units, in a common-centroid pattern chosen from the ratio (one row, or two where one row cannot be centred), with one dummy unit at each row end, and closes the rows with a guard ring. It also builds arrays of square cap_mim_m3_1 units, with an optional ring of dummy units, whose top plates are joined on met4 and bottom plates on met3. Each device is drawn by Magic's sky130 device generators, and the devices are placed, wired and ringed with klayout.db. The layout check reads each built GDS back and fails where a row has lost a dummy or its guard ring. Schematics and testbenches are drawn in xschem and simulated with ngspice.
 
-The parts still to come (mirrors with integer ratios, cap_mim_m3_1 unit arrays, the layout check and the first block, a class-A log-domain lowpass) are listed in `signoff/pending`.
+The first block, a class-A log-domain lowpass, and the other parts still to come are listed in `signoff/pending`.
 
 ## Tools
 
@@ -26,7 +26,9 @@ Two commands set up and check the project:
 | Command | What it does |
 | --- | --- |
 | `make` | installs the Python environment in `.venv`, builds every layout and netlist, and runs `signoff run` on every configuration |
-| `make test` | prints `signoff/pending`, builds, runs the tests, then runs `signoff run` on every configuration (so far only the gallery, `signoff/cells.toml`) |
+| `make test` | prints `signoff/pending`, builds, runs the tests and `make check-layout`, then runs `signoff run` on every configuration (so far only the gallery, `signoff/cells.toml`) |
+
+`make check-layout` builds the layouts and runs the layout check on every cell of the gallery. It prints a line for each cell and fails when any cell has lost a dummy or a guard ring.
 
 A configuration is signed off only when its own `signoff run signoff/NAME.toml` ends in the line SIGNOFF PASS. Read the verdict of each configuration where its run ends, not only the last line of `make test`.
 
@@ -46,16 +48,28 @@ write_gds(cell, "build/gds/nmos_pair.gds")
 print(cell.ports)
 ```
 
+A mirror takes its ratio with the diode first. This one has a diode and two outputs of 20 nA each for 10 nA in:
+
+```python
+from bowlog.cells import current_mirror
+
+cell = current_mirror(tech, "nmos_mirror_1to2to2", device="nfet_01v8_lvt", w=2.0, l=4.0,
+                      ratio=(1, 2, 2), ring="p")
+print(cell.ports, cell.pattern)
+```
+
+The user guide in `doc/gallery.rst` explains how the pattern follows from the ratio, the MiM arrays, the layout check and the gallery's figures.
+
 A parameter that the PDK or the generator cannot draw stops the build with a message that names the parameter and its allowed range, and nothing is written.
 
 ## Repository layout
 
 | Path | Contents |
 | --- | --- |
-| `bowlog/` | the library (technology module, Magic runner, cells, routing, guard rings, GDS readback) |
-| `designs/cells/` | layout script and xschem schematics of the signed-off cell gallery |
+| `bowlog/` | the library (technology module, Magic runner, cells, MiM arrays, routing, guard rings, GDS readback, layout check) |
+| `designs/cells/` | layout script, schematic generator and xschem schematics of the signed-off cell gallery |
 | `signoff/` | sign-off configuration of the gallery, the locked limits and the list of open items |
-| `tests/` | pytest tests |
+| `tests/` | pytest tests, and the planted faults in `tests/faults` |
 | `doc/` | user guide of the cell gallery and the design review table |
 
 Everything under `build/` is generated and is not committed.
