@@ -181,67 +181,45 @@ def bench_nets(plan):
     return ports, outputs
 
 
-CONTROL_N = """
+CONTROL = """
 .control
 * Outputs at the diode's voltage
 op
-{ratios}let vgs = v(in)
-{prints}print vgs
+{ratios}let {diode} = {diode_voltage}
+{prints}print {diode}
 
 * gm/ID of the diode from a 1 % step of its current
 let step_current = i(vdiode)
-let step_voltage = vgs
+let step_voltage = {diode}
 alter ibias dc = 10.1n
 op
-let gm_id = ln(i(vdiode) / op1.step_current) / (v(in) - op1.step_voltage)
+let gm_id = ln(i(vdiode) / op1.step_current) / ({diode_voltage} - op1.step_voltage)
 print gm_id
 alter ibias dc = 10n
 
-* Outputs 0.3 V above the diode
+* Outputs 0.3 V {further} the diode
 {shift_up}op
 {ratios_up}{prints_up}
-* Outputs 0.3 V below the diode, held at 4 U_T or more so that they stay in saturation
-let vds_down = op1.vgs - 0.3
-if vds_down < 4 * op1.thermal
-  let vds_down = 4 * op1.thermal
+* Outputs 0.3 V {nearer} the diode, held at 4 U_T or more {from_rail}so that they stay in saturation
+let {down} = op1.{diode} - 0.3
+if {down} < 4 * op1.thermal
+  let {down} = 4 * op1.thermal
 end
-let offset = vds_down - op1.vgs
+let offset = {offset}
 {shift_down}op
-{ratios_down}let vds_down = op3.vds_down
-{prints_down}print vds_down
+{ratios_down}let {down} = op3.{down}
+{prints_down}print {down}
 .endc
 """
 
-CONTROL_P = """
-.control
-* Outputs at the diode's voltage
-op
-{ratios}let vin = v(vdd) - v(in)
-{prints}print vin
-
-* gm/ID of the diode from a 1 % step of its current
-let step_current = i(vdiode)
-let step_voltage = vin
-alter ibias dc = 10.1n
-op
-let gm_id = ln(i(vdiode) / op1.step_current) / (v(vdd) - v(in) - op1.step_voltage)
-print gm_id
-alter ibias dc = 10n
-
-* Outputs 0.3 V further from VDD than the diode
-{shift_up}op
-{ratios_up}{prints_up}
-* Outputs 0.3 V nearer VDD than the diode, held at 4 U_T or more below it so that they stay in saturation
-let vsd_down = op1.vin - 0.3
-if vsd_down < 4 * op1.thermal
-  let vsd_down = 4 * op1.thermal
-end
-let offset = op1.vin - vsd_down
-{shift_down}op
-{ratios_down}let vsd_down = op3.vsd_down
-{prints_down}print vsd_down
-.endc
-"""
+# Names and words of the control block for each device type
+CONTROL_WORDS = {
+    "n": {"diode": "vgs", "diode_voltage": "v(in)", "further": "above", "nearer": "below",
+          "from_rail": "", "down": "vds_down", "offset": "vds_down - op1.vgs", "step": "0.3"},
+    "p": {"diode": "vin", "diode_voltage": "v(vdd) - v(in)", "further": "further from VDD than",
+          "nearer": "nearer VDD than", "from_rail": "below it ", "down": "vsd_down",
+          "offset": "op1.vin - vsd_down", "step": "-0.3"},
+}
 
 
 def figure_names(outputs):
@@ -253,7 +231,7 @@ def figure_names(outputs):
 
 def control(plan, outputs):
     suffixes = figure_names(outputs)
-    step = "0.3" if plan["polarity"] == "n" else "-0.3"
+    words = CONTROL_WORDS[plan["polarity"]]
 
     def block(prefix):
         lets = "".join(f"let {prefix}{suffix} = i(vout{index}) / i(vdiode)\n"
@@ -265,12 +243,12 @@ def control(plan, outputs):
     ratios_up, prints_up = block("ratio_up")
     ratios_down, prints_down = block("ratio_down")
     count = len(outputs)
-    template = CONTROL_N if plan["polarity"] == "n" else CONTROL_P
-    return template.format(
+    return CONTROL.format(
         ratios=ratios, prints=prints, ratios_up=ratios_up, prints_up=prints_up,
         ratios_down=ratios_down, prints_down=prints_down,
-        shift_up="".join(f"alter vshift{index} dc = {step}\n" for index in range(1, count + 1)),
-        shift_down="".join(f"alter vshift{index} dc = $&offset\n" for index in range(1, count + 1)))
+        shift_up="".join(f"alter vshift{index} dc = {words['step']}\n" for index in range(1, count + 1)),
+        shift_down="".join(f"alter vshift{index} dc = $&offset\n" for index in range(1, count + 1)),
+        **words)
 
 
 def write_bench(plan, path):
