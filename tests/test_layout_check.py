@@ -9,7 +9,7 @@ import klayout.db as db
 import pytest
 
 from bowlog import layout_check
-from bowlog.cells import current_mirror, draw_row, matched_pair
+from bowlog.cells import current_mirror, draw_row, draw_rows, matched_pair
 from bowlog.gds import write_gds
 from bowlog.layout import Cell
 from bowlog.readback import Ring, Unit
@@ -221,6 +221,41 @@ def test_row_without_one_dummy_fails_at_that_end(folder, tech, capsys, lost, kep
     assert status == 1
     assert f"pair_no_{lost}_dummy: row 1 has lost its dummy at the {lost} end" in output
     assert f"lost its dummy at the {kept} end" not in output
+    assert "lost its guard ring" not in output
+
+
+def build_two_rows(folder, tech, cell_name, lose=None):
+    """Draw a 1:1:1 nfet mirror in the rows ABC / CBA, optionally without one end dummy.
+
+    lose names the row (1 is the lower, as the check counts) and the end whose dummy is left out.
+    """
+    dummy = {"gate": "VSS", "left": "VSS", "right": "VSS"}
+    drains = {"A": "IN", "B": "OUT1", "C": "OUT2"}
+    rows = []
+    for number, letters in ((2, "ABC"), (1, "CBA")):
+        units = [{"gate": "IN", "left": "VSS", "right": drains[letter]} for letter in letters]
+        left = [] if lose == (number, "left") else [dict(dummy)]
+        right = [] if lose == (number, "right") else [dict(dummy)]
+        rows.append(left + units + right)
+    print(f"drawing {cell_name}", flush=True)
+    cell = Cell(tech, cell_name, folder / "devices")
+    draw_rows(cell, "nfet_01v8_lvt", 4.0, 4.0, rows, "VSS", "p", ["IN", "OUT1", "OUT2", "VSS"])
+    return write_gds(cell, folder / "gds" / f"{cell_name}.gds")
+
+
+def test_clean_two_rows_pass(folder, tech, capsys):
+    status, output = check(capsys, build_two_rows(folder, tech, "two_rows"))
+    assert status == 0
+    assert "two_rows: PASS, 2 rows" in output
+
+
+@pytest.mark.parametrize("row, end", [(1, "right"), (1, "left"), (2, "right"), (2, "left")])
+def test_two_rows_without_one_dummy_fail_at_that_row_and_end(folder, tech, capsys, row, end):
+    name = f"two_rows_no_{row}_{end}"
+    status, output = check(capsys, build_two_rows(folder, tech, name, lose=(row, end)))
+    assert status == 1
+    assert f"{name}: row {row} has lost its dummy at the {end} end" in output
+    assert output.count("lost its dummy") == 1
     assert "lost its guard ring" not in output
 
 
