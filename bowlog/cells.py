@@ -101,6 +101,23 @@ def plan_rows(counts, pattern, max_units, rows=None):
     return [[0, 1] * counts[0]]
 
 
+def default_rail(rule):
+    return "VSS" if rule.polarity == "n" else "VDD"
+
+
+def pair_rows(tech, units, pattern, rows):
+    """Plan the rows of a matched pair of the given units a device."""
+    check_count("units", units)
+    return plan_rows((units, units), pattern, tech.max_row_units, rows)
+
+
+def mirror_rows(tech, ratio, units, pattern, rows):
+    """Plan the rows of a mirror with ratio times units units a device."""
+    ratio = check_ratio(ratio)
+    check_count("units", units)
+    return plan_rows(tuple(value * units for value in ratio), pattern, tech.max_row_units, rows)
+
+
 def pattern_text(rows):
     return " / ".join("".join(LETTERS[device] for device in row) for row in rows)
 
@@ -258,7 +275,7 @@ def draw_rows(cell, device, w, l, rows, rail, ring, ports):
 
 def row_cell(tech, name, device, w, l, rows, dummies, ring, device_folder, rail, nets, unit):
     """Lay out rows of units from rows of device indices, with dummies, and ring them."""
-    rail = rail or ("VSS" if tech.device(device).polarity == "n" else "VDD")
+    rail = rail or default_rail(tech.device(device))
     unit_rows = []
     for row in rows:
         # Mirror the second half so that each device has both current directions
@@ -280,8 +297,7 @@ def matched_pair(tech, name, device="nfet_01v8_lvt", w=4.0, l=4.0, pattern="ABBA
     """Two devices with a common source, each of the given number of units."""
     rule = tech.check_device(device, w, l, 1)
     check_ring(ring, rule)
-    check_count("units", units)
-    plan = plan_rows((units, units), pattern, tech.max_row_units, rows)
+    plan = pair_rows(tech, units, pattern, rows)
     drain_a, drain_b, gate_a, gate_b, source = nets
 
     def unit(index, flipped, rail):
@@ -307,13 +323,11 @@ def current_mirror(tech, name, device="pfet_01v8_lvt", w=4.0, l=8.0, ratio=(1, 1
     """
     rule = tech.check_device(device, w, l, 1)
     check_ring(ring, rule)
-    ratio = check_ratio(ratio)
-    check_count("units", units)
+    plan = mirror_rows(tech, ratio, units, pattern, rows)
     nets = tuple(nets) if nets is not None else mirror_nets(ratio)
     if len(nets) != len(ratio):
         raise ParameterError(f"nets: {len(nets)} names for a {ratio_text(ratio)} mirror "
                              f"(it needs {len(ratio)}, the diode first)")
-    plan = plan_rows(tuple(value * units for value in ratio), pattern, tech.max_row_units, rows)
     diode = nets[0]
 
     def unit(index, flipped, rail):

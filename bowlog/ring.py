@@ -45,13 +45,13 @@ def guard_ring(cell, kind, net, inner, label=True):
         ((outer[2] - centre_line, bottom + 0.3), (outer[2] - centre_line, top - 0.3)),
     ]
     half_cut = tech.contact_size / 2
+    grid = tech.grid
     for (x1, y1), (x2, y2) in runs:
         length = math.hypot(x2 - x1, y2 - y1)
         count = int(length // tech.ring_cut_pitch) + 1
         for index in range(count):
             fraction = index / (count - 1) if count > 1 else 0.5
             # Snap each centre to the grid so that rounding cannot narrow a cut
-            grid = tech.grid
             x = round((x1 + (x2 - x1) * fraction) / grid) * grid
             y = round((y1 + (y2 - y1) * fraction) / grid) * grid
             for cut in ("licon", "mcon"):

@@ -62,6 +62,5 @@ def via_stack(cell, bottom, top, x, y, columns=1, rows=1):
 
             # Stretch a small pad upwards and downwards to the metal's minimum area
             if 4 * half_x * half_y < METAL_AREA[metal]:
-                grid = cell.tech.grid
                 half_y = math.ceil(METAL_AREA[metal] / (4 * half_x) / grid - 1e-9) * grid
             cell.box(metal, x - half_x, y - half_y, x + half_x, y + half_y)

@@ -2,13 +2,15 @@
 # Gallery schematics and testbenches
 
 import argparse
+import inspect
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
 from bowlog import sky130  # noqa: E402
-from bowlog.cells import current_mirror, matched_pair, mirror_nets, plan_rows  # noqa: E402
+from bowlog.cells import (current_mirror, default_rail, matched_pair, mirror_nets, mirror_rows,  # noqa: E402
+                          pair_rows, pattern_text)
 
 import layout as gallery  # noqa: E402
 
@@ -75,32 +77,33 @@ def cell_plan(name):
     """Return the device type, unit size, ports and devices of a gallery cell."""
     generator, params = gallery.GALLERY[name]
     tech = sky130.Technology()
-    device = params["device"]
-    polarity = tech.device(device).polarity
-    rail = params.get("rail") or ("VSS" if polarity == "n" else "VDD")
+
+    # Fill in the generator's own defaults
+    bound = inspect.signature(generator).bind(tech, name, **params)
+    bound.apply_defaults()
+    args = bound.arguments
+    device = args["device"]
+    rule = tech.device(device)
+    rail = args["rail"] or default_rail(rule)
+
     if generator is matched_pair:
-        units = params.get("units", 2)
-        rows = plan_rows((units, units), params.get("pattern", "ABBA"), tech.max_row_units,
-                         params.get("rows"))
-        drain_a, drain_b, gate_a, gate_b, source = params.get("nets", ("D1", "D2", "G1", "G2", "S"))
+        rows = pair_rows(tech, args["units"], args["pattern"], args["rows"])
+        drain_a, drain_b, gate_a, gate_b, source = args["nets"]
         nets = [(drain_a, gate_a, source), (drain_b, gate_b, source)]
         ports = [drain_a, drain_b, gate_a, gate_b, source, rail]
         kind = "pair"
     elif generator is current_mirror:
-        ratio = tuple(params.get("ratio", (1, 1)))
-        units = params.get("units", 1)
-        rows = plan_rows(tuple(value * units for value in ratio), params.get("pattern", "centroid"),
-                         tech.max_row_units, params.get("rows"))
-        names = tuple(params.get("nets") or mirror_nets(ratio))
+        rows = mirror_rows(tech, args["ratio"], args["units"], args["pattern"], args["rows"])
+        names = tuple(args["nets"] or mirror_nets(args["ratio"]))
         nets = [(drain, names[0], rail) for drain in names]
         ports = list(names) + [rail]
         kind = "mirror"
     else:
         raise SystemExit(f"schematics: {name} is not drawn by a transistor generator")
     counts = [sum(row.count(index) for row in rows) for index in range(len(nets))]
-    return {"name": name, "device": device, "polarity": polarity, "w": params["w"], "l": params["l"],
+    return {"name": name, "device": device, "polarity": rule.polarity, "w": args["w"], "l": args["l"],
             "rail": rail, "ports": ports, "nets": nets, "counts": counts, "kind": kind,
-            "pattern": " / ".join("".join("ABCDEFGH"[index] for index in row) for row in rows)}
+            "pattern": pattern_text(rows)}
 
 
 def symbol_pins(plan):
