@@ -6,7 +6,7 @@ CONFIGS := signoff/cells.toml
 export PDK_ROOT ?= /opt/pdk
 export PDK ?= sky130A
 
-.PHONY: all env layouts netlists check-layout signoff test pending clean
+.PHONY: all env layouts netlists gmid check-layout signoff test pending clean
 
 all: layouts netlists signoff
 
@@ -24,6 +24,10 @@ layouts: env
 
 netlists: env
 	$(PYTHON) -m bowlog.netlist --out build
+
+# gm/ID tables, committed beside bowlog/gmid.py
+gmid: env
+	$(PYTHON) -m bowlog.gmid --out bowlog
 
 # Dummies and guard rings of every library cell, read from its GDS
 check-layout: layouts

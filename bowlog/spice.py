@@ -15,6 +15,9 @@ CORNER_FILE = ROOT / "signoff" / "lowpass.limits.toml"
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 RESCAP = {"typical": "typical", "high": "high", "low": "low"}
 
+# Start-up lines of the sign-off tool for sky130, which reads W with nf the HSPICE way
+INIT = ("set ngbehavior=hsa", "set ng_nomodcheck", "set num_threads=1")
+
 # Number lines of ngspice's print and echo, "name = value"
 VALUE_LINE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+|nan|-?inf)\s*$", re.IGNORECASE)
 
@@ -112,8 +115,11 @@ def header(corner, mismatch=False, seed=1):
     return "\n".join(lines) + "\n"
 
 
-def run(deck, folder, name="run", timeout=600, ngspice="ngspice"):
-    """Run a deck in batch in its own folder and return the printed values."""
+def run(deck, folder, name="run", timeout=600, ngspice="ngspice", init=None):
+    """Run a deck in batch in its own folder and return the printed values.
+
+    With init (lines such as INIT), ngspice starts from a .spiceinit of those lines in the folder.
+    """
     if shutil.which(ngspice) is None:
         raise BuildError("ngspice is not on PATH")
     folder = Path(folder)
@@ -124,6 +130,11 @@ def run(deck, folder, name="run", timeout=600, ngspice="ngspice"):
 
     # Keep one thread a run, so that parallel runs share the cores
     environment = dict(os.environ, OMP_NUM_THREADS="1")
+
+    # Point ngspice at the folder's start-up file, so that none in the home folder is read instead
+    if init is not None:
+        (folder / ".spiceinit").write_text("\n".join(init) + "\n")
+        environment["SPICE_USERINIT_DIR"] = str(folder)
     try:
         result = subprocess.run([ngspice, "-b", deck_path.name], cwd=folder, capture_output=True,
                                 text=True, timeout=timeout, env=environment, stdin=subprocess.DEVNULL)

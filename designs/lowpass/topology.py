@@ -1,0 +1,157 @@
+# Lowpass topology
+
+import tomllib
+from pathlib import Path
+
+from bowlog.errors import BuildError
+
+FOLDER = Path(__file__).resolve().parent
+SIZES = FOLDER / "sizes.toml"
+PORTS = ("VDD", "VSS", "IBIAS", "IIN", "OUT", "VC")
+MODELS = {"nfet": "sky130_fd_pr__nfet_01v8_lvt", "pfet": "sky130_fd_pr__pfet_01v8_lvt",
+          "mim": "sky130_fd_pr__cap_mim_m3_1"}
+KINDS = {"nfet": "nfet_01v8_lvt", "pfet": "pfet_01v8_lvt", "mim": "cap_mim_m3_1"}
+
+# Transistors: name, type, drain, gate, source, bulk, size group
+TRANSISTORS = (
+    # translinear loop and its cascodes
+    ("M1", "nfet", "x1", "IIN", "s", "VSS", "loop"),
+    ("MC1", "nfet", "IIN", "vb1", "x1", "VSS", "loop_cascode"),
+    ("M2", "nfet", "x2", "IIN", "e", "VSS", "loop"),
+    ("MC2", "nfet", "d2", "vb2", "x2", "VSS", "loop_cascode"),
+    ("M3", "nfet", "x3", "VC", "e", "VSS", "loop"),
+    ("MC3", "nfet", "d3", "vb2", "x3", "VSS", "loop_cascode"),
+    ("M4", "nfet", "x4", "VC", "s", "VSS", "loop"),
+    ("MC4", "nfet", "d4", "vb1", "x4", "VSS", "loop_cascode"),
+    ("MB1", "nfet", "vb1", "vb1", "s", "VSS", "loop_cascode_diode"),
+    ("MB2", "nfet", "vb2", "vb2", "e", "VSS", "loop_cascode_diode"),
+    # followers at e and s
+    ("M5", "nfet", "e", "d3", "VSS", "VSS", "follower_e"),
+    ("M6", "nfet", "s", "d6", "VSS", "VSS", "follower_s"),
+    ("M7", "nfet", "d6", "ref", "s", "VSS", "sense"),
+    ("M8", "nfet", "ref", "ref", "VSS", "VSS", "reference"),
+    # pfet mirrors
+    ("MP1", "pfet", "y1", "d2", "VDD", "VDD", "mirror"),
+    ("MPC1", "pfet", "d2", "vbp", "y1", "VDD", "mirror_cascode"),
+    ("MP2", "pfet", "y2", "d2", "VDD", "VDD", "mirror"),
+    ("MPC2", "pfet", "VC", "vbp", "y2", "VDD", "mirror_cascode"),
+    ("MPO1", "pfet", "z1", "d4", "VDD", "VDD", "mirror"),
+    ("MPOC1", "pfet", "d4", "vbp", "z1", "VDD", "mirror_cascode"),
+    ("MPO2", "pfet", "z2", "d4", "VDD", "VDD", "mirror"),
+    ("MPOC2", "pfet", "OUT", "vbp", "z2", "VDD", "mirror_cascode"),
+    # bias mirrors for I and I0
+    ("MB0", "nfet", "wb0", "IBIAS", "VSS", "VSS", "bias_n"),
+    ("MBC0", "nfet", "IBIAS", "vbn", "wb0", "VSS", "bias_n_cascode"),
+    ("MNI", "nfet", "wi", "IBIAS", "VSS", "VSS", "bias_n"),
+    ("MNIC", "nfet", "VC", "vbn", "wi", "VSS", "bias_n_cascode"),
+    ("MB01", "nfet", "wb1", "IBIAS", "VSS", "VSS", "bias_n"),
+    ("MBC1", "nfet", "pb", "vbn", "wb1", "VSS", "bias_n_cascode"),
+    ("MPB", "pfet", "wpb", "pb", "VDD", "VDD", "bias_p"),
+    ("MPBC", "pfet", "pb", "vbp", "wpb", "VDD", "bias_p_cascode"),
+    ("MP0", "pfet", "w0", "pb", "VDD", "VDD", "bias_p"),
+    ("MPC0", "pfet", "d3", "vbp", "w0", "VDD", "bias_p_cascode"),
+    # follower, cascode and diode currents
+    ("MSB", "pfet", "d6", "pb", "VDD", "VDD", "source_p"),
+    ("MSR", "pfet", "ref", "pb", "VDD", "VDD", "source_p"),
+    ("MS1", "pfet", "vb1", "pb", "VDD", "VDD", "source_p"),
+    ("MS2", "pfet", "vb2", "pb", "VDD", "VDD", "source_p"),
+    ("MSN", "pfet", "vbn", "pb", "VDD", "VDD", "source_p"),
+    ("MBN", "nfet", "vbn", "vbn", "VSS", "VSS", "bias_n_cascode_diode"),
+    ("MSP", "nfet", "vbp", "IBIAS", "VSS", "VSS", "source_n"),
+    ("MBP", "pfet", "vbp", "vbp", "VDD", "VDD", "bias_p_cascode_diode"),
+)
+
+# MiM capacitors: name, top plate, bottom plate
+CAPACITORS = (
+    ("C", "VC", "VSS"),
+    ("CC", "d3", "VSS"),
+    ("C6", "d6", "VSS"),
+)
+
+# Nets that the benches probe and the sizing reports
+INNER_NETS = ("s", "e", "d2", "d3", "d4", "d6", "ref", "x1", "x2", "x3", "x4", "y1", "y2", "z1", "z2",
+              "vb1", "vb2", "vbn", "vbp", "pb", "wb0", "wi", "wb1", "wpb", "w0")
+
+
+def load(path=SIZES):
+    """Read sizes.toml and check it against the topology."""
+    path = Path(path)
+    if not path.is_file():
+        raise BuildError(f"the sizes file is missing: {path}")
+    try:
+        data = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise BuildError(f"{path.name} cannot be read: {error}") from None
+    devices = data.get("device", {})
+    capacitors = data.get("capacitor", {})
+    for name, kind, *_ in TRANSISTORS:
+        entry = devices.get(name)
+        if entry is None:
+            raise BuildError(f"{path.name} has no [device.{name}]")
+        check_entry(path, name, entry, KINDS[kind], ("w", "l", "count"))
+    for name, *_ in CAPACITORS:
+        entry = capacitors.get(name)
+        if entry is None:
+            raise BuildError(f"{path.name} has no [capacitor.{name}]")
+        check_entry(path, name, entry, KINDS["mim"], ("w", "l", "count"))
+    known = {name for name, *_ in TRANSISTORS} | {name for name, *_ in CAPACITORS}
+    extra = sorted((set(devices) | set(capacitors)) - known)
+    if extra:
+        raise BuildError(f"{path.name} sizes devices the topology does not have: {', '.join(extra)}")
+    return data
+
+
+def check_entry(path, name, entry, kind, keys):
+    if entry.get("type") != kind:
+        raise BuildError(f"{path.name}: {name} must be of type {kind}, not {entry.get('type')!r}")
+    for key in keys:
+        value = entry.get(key)
+        if not isinstance(value, (int, float)) or isinstance(value, bool) or value <= 0:
+            raise BuildError(f"{path.name}: {name}.{key} must be a positive number, not {value!r}")
+    if int(entry["count"]) != entry["count"]:
+        raise BuildError(f"{path.name}: {name}.count must be a whole number")
+    if kind != "cap_mim_m3_1" and entry["w"] < 0.42:
+        raise BuildError(f"{path.name}: {name}.w is {entry['w']} um, under the 0.42 um that the models cover")
+    if kind != "cap_mim_m3_1" and entry["l"] > 20:
+        raise BuildError(f"{path.name}: {name}.l is {entry['l']} um, over the 20 um that the models cover")
+
+
+def instances(sizes):
+    """Every instance of the block, with repeated devices spelled out one by one."""
+    rows = []
+    for name, kind, drain, gate, source, bulk, _ in TRANSISTORS:
+        entry = sizes["device"][name]
+        count = int(entry["count"])
+        for index in range(count):
+            label = name if count == 1 else f"{name}{index + 1}"
+            rows.append((label, name, kind, (drain, gate, source, bulk), entry["w"], entry["l"]))
+    for name, top, bottom in CAPACITORS:
+        entry = sizes["capacitor"][name]
+        count = int(entry["count"])
+        for index in range(count):
+            label = name if count == 1 else f"{name}{index + 1}"
+            rows.append((label, name, "mim", (top, bottom), entry["w"], entry["l"]))
+    return rows
+
+
+def subcircuit(sizes, name="lowpass", breaks=()):
+    """SPICE subcircuit of the block, for the sizing's own runs.
+
+    A name in breaks ("e" or "s") opens that follower loop at the gate of M5 or M6 with a
+    probe source and an injection source, for loop-gain runs.
+    """
+    lines = [f".subckt {name} {' '.join(PORTS)}"]
+    gates = {"M5": ("e", "g5", "d3"), "M6": ("s", "g6", "d6")}
+    for label, device, kind, nets, width, length in instances(sizes):
+        nets = list(nets)
+        if device in gates and gates[device][0] in breaks:
+            loop, inner, outer = gates[device]
+            nets[1] = inner
+            lines.append(f"Vbreak_{loop} {inner} {outer} dc 0 ac 1")
+            lines.append(f"Iinject_{loop} 0 {outer} dc 0 ac 0")
+        if kind == "mim":
+            lines.append(f"X{label} {' '.join(nets)} {MODELS[kind]} W={width:g} L={length:g} MF=1")
+        else:
+            lines.append(f"X{label} {' '.join(nets)} {MODELS[kind]} W={width:g} L={length:g} nf=1")
+    lines.append(".ends")
+    return "\n".join(lines) + "\n"

@@ -62,11 +62,44 @@ The user guide in `doc/gallery.rst` explains how the pattern follows from the ra
 
 A parameter that the PDK or the generator cannot draw stops the build with a message that names the parameter and its allowed range, and nothing is written.
 
+## gm/ID tables
+
+The sizing of the lowpass starts from gm/ID tables of nfet_01v8_lvt and pfet_01v8_lvt, which are committed as `bowlog/gmid_nfet_01v8_lvt.csv` and `bowlog/gmid_pfet_01v8_lvt.csv`. Each table holds an ngspice dc sweep of one device, W = 4 um and nf = 1, at every corner of `signoff/lowpass.limits.toml` and at L = 0.5, 1, 2, 4, 8 and 16 um. The source and bulk are at the rail (0 V for the nfet, the corner's VDD for the pfet), |VDS| is 0.5 V, and |VGS| is swept from 0.05 V to 0.9 V in 10 mV steps. The models are included as `signoff` includes them, and ngspice starts in the same HSPICE mode.
+
+| Column | Unit | Contents |
+| --- | --- | --- |
+| `corner` | | locked corner name |
+| `l_um` | um | drawn length |
+| `vgs` | V | gate-source voltage magnitude |
+| `id` | A | drain current magnitude |
+| `id_per_wl` | A | `id` over W/L |
+| `gm_id` | 1/V | gm over `id` |
+| `n` | | slope factor, 1 + gmbs/gm of the model |
+| `cgg_per_area` | F/um2 | intrinsic gate capacitance (no overlaps) over W times L |
+| `gds_id` | 1/V | gds over `id` |
+
+You look a point up at one of the tabulated lengths, by gm/ID or by current density. This example finds the bias of a 4/8 nfet at 10 nA:
+
+```python
+from bowlog.gmid import Table, inversion_point
+
+table = Table.load("nfet_01v8_lvt")
+point = inversion_point(table, "tt", 8.0, 10e-9, 4.0)
+print(point.vgs, point.gm_id, point.n, point.cgg)
+vgs = table.lookup("ss_cold", 4.0, "vgs", gm_id=25.0)
+```
+
+A lookup is interpolated monotonically between the swept points and is never extrapolated. A value outside the sweep, a length that is not tabulated and a damaged or missing table each stop with a BuildError that names the file and line.
+
+Two caveats apply to the numbers. The models are binned in width, so a width other than 4 um is only scaled. At W = 8 um and L = 4 um the nfet draws 18 % to 31 % more than the scaled current at the looked-up VGS, and a sizing at another width must be confirmed by simulation. In weak inversion, `n` from gmbs/gm is not the gate's slope factor 1/(U_T gm/ID). At the lowest VGS the two agree within 5 % for the nfet at L of 2 um and longer, while for the pfet the gate's slope factor is 4 % to 9 % higher at tt and ss_cold and about 27 % higher at ff_hot.
+
+Regenerate the tables with `make gmid` (or `python -m bowlog.gmid --out bowlog`). It runs 36 sweeps, three at a time, in `build/gmid` and takes a few seconds. The output is byte-identical as long as the PDK and ngspice are unchanged.
+
 ## Repository layout
 
 | Path | Contents |
 | --- | --- |
-| `bowlog/` | the library (technology module, Magic runner, cells, MiM arrays, routing, guard rings, GDS readback, layout check) |
+| `bowlog/` | the library (technology module, Magic runner, cells, MiM arrays, routing, guard rings, GDS readback, layout check, ngspice runner, gm/ID tables) |
 | `designs/cells/` | layout script, schematic generator and xschem schematics of the signed-off cell gallery |
 | `signoff/` | sign-off configuration of the gallery, the locked limits and the list of open items |
 | `tests/` | pytest tests, and the planted faults in `tests/faults` |
