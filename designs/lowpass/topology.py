@@ -64,8 +64,8 @@ TRANSISTORS = (
 # MiM capacitors: name, top plate, bottom plate
 CAPACITORS = (
     ("C", "VC", "VSS"),
-    ("CC", "d3", "VSS"),
-    ("C6", "d6", "VSS"),
+    ("CE", "d3", "VSS"),
+    ("CS", "d6", "VSS"),
 )
 
 # Nets that the benches probe and the sizing reports
