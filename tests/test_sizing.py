@@ -1,0 +1,169 @@
+# Lowpass sizing checks
+
+import copy
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "designs" / "lowpass"))
+
+import sizing  # noqa: E402
+import topology  # noqa: E402
+from bowlog import gmid  # noqa: E402
+from bowlog.errors import BuildError  # noqa: E402
+
+
+@pytest.fixture
+def sizes():
+    return topology.load()
+
+
+# Trough of the noise signal
+
+def test_trough_at_limit_passes():
+    sizing.check_trough({"tt": 1.5, "ss_cold": 2.0, "ff_hot": 1.51})
+
+
+def test_trough_just_under_fails():
+    with pytest.raises(BuildError, match=r"1\.499 U_T at ff_hot"):
+        sizing.check_trough({"tt": 2.5, "ss_cold": 2.9, "ff_hot": 1.499})
+
+
+@pytest.mark.parametrize("values", [{"tt": 1.2, "ss_cold": 1.4}, {"ss_cold": 1.4, "tt": 1.2}])
+def test_trough_names_the_lowest_in_either_order(values):
+    with pytest.raises(BuildError, match="at tt"):
+        sizing.check_trough(values)
+
+
+def test_trough_missing_or_garbled_fails():
+    with pytest.raises(BuildError, match="no trough value"):
+        sizing.check_trough({})
+    with pytest.raises(BuildError):
+        sizing.check_trough({"tt": float("nan")})
+
+
+# Limits of the other rules
+
+def test_least_just_past_limit():
+    sizing.check_least("the phase margin", {"tt e": 60.0}, 60.0)
+    with pytest.raises(BuildError, match="59.99"):
+        sizing.check_least("the phase margin", {"tt e": 59.99}, 60.0)
+
+
+@pytest.mark.parametrize("values", [{"a": 10.0, "b": 20.0}, {"b": 20.0, "a": 10.0}])
+def test_least_names_the_lowest_in_either_order(values):
+    with pytest.raises(BuildError, match="at a,"):
+        sizing.check_least("the pole", values, 30.0)
+
+
+def test_most_just_past_limit():
+    sizing.check_most("the systematic gain error", {"tt": 0.2}, 0.2)
+    with pytest.raises(BuildError, match="0.2001"):
+        sizing.check_most("the systematic gain error", {"tt": 0.2001}, 0.2)
+
+
+@pytest.mark.parametrize("values", [{"a": 0.3, "b": 0.5}, {"b": 0.5, "a": 0.3}])
+def test_most_names_the_highest_in_either_order(values):
+    with pytest.raises(BuildError, match="at b,"):
+        sizing.check_most("the gain error", values, 0.2)
+
+
+def test_limits_refuse_missing_values():
+    with pytest.raises(BuildError):
+        sizing.check_least("the pole", {}, 1.0)
+    with pytest.raises(BuildError):
+        sizing.check_most("the pole", {"tt": float("nan")}, 1.0)
+
+
+# Loop units
+
+def test_loop_of_one_unit_passes(sizes):
+    sizing.check_loop_units(sizes)
+
+
+def test_loop_of_two_unit_geometries_fails(sizes):
+    broken = copy.deepcopy(sizes)
+    broken["device"]["M2"].update(w=4.0, l=8.0)
+    broken["device"]["M3"].update(w=4.0, l=8.0)
+    with pytest.raises(BuildError, match="not one unit device"):
+        sizing.check_loop_units(broken)
+
+
+def test_loop_with_two_units_fails(sizes):
+    broken = copy.deepcopy(sizes)
+    broken["device"]["M2"]["count"] = 2
+    with pytest.raises(BuildError, match="one unit"):
+        sizing.check_loop_units(broken)
+
+
+# Tables and sizes files
+
+def test_missing_gmid_table_fails(tmp_path):
+    with pytest.raises(BuildError):
+        sizing.size(tmp_path / "sizes.toml", tmp_path)
+    assert not (tmp_path / "sizes.toml").exists()
+
+
+def test_garbled_gmid_table_fails(tmp_path):
+    for device in ("nfet_01v8_lvt", "pfet_01v8_lvt"):
+        text = (gmid.HERE / f"gmid_{device}.csv").read_text().splitlines()
+        for index, line in enumerate(text):
+            if not line.startswith("#") and "," in line and line[0].isalpha() and "corner" not in line:
+                text[index] = line.replace(",", ",x", 1)
+                break
+        (tmp_path / f"gmid_{device}.csv").write_text("\n".join(text) + "\n")
+    with pytest.raises(BuildError):
+        sizing.size(tmp_path / "sizes.toml", tmp_path)
+    assert not (tmp_path / "sizes.toml").exists()
+
+
+def test_sizes_file_refusals(tmp_path):
+    with pytest.raises(BuildError, match="missing"):
+        topology.load(tmp_path / "none.toml")
+    garbled = tmp_path / "garbled.toml"
+    garbled.write_text("[device.M1\nw = 8\n")
+    with pytest.raises(BuildError, match="cannot be read"):
+        topology.load(garbled)
+    text = topology.SIZES.read_text().replace('[device.MPO2]\ntype = "pfet_01v8_lvt"\nw = 1.5',
+                                              '[device.MPO2]\ntype = "pfet_01v8_lvt"\nw = -1.5')
+    negative = tmp_path / "negative.toml"
+    negative.write_text(text)
+    with pytest.raises(BuildError, match="MPO2.w"):
+        topology.load(negative)
+
+
+def test_written_sizes_read_back(tmp_path, sizes):
+    path = tmp_path / "sizes.toml"
+    sizing.write_sizes(sizes, {"f3db_khz_tt": 10.0}, path)
+    again = topology.load(path)
+    assert again["device"] == sizes["device"]
+    assert again["capacitor"] == sizes["capacitor"]
+
+
+# Model values
+
+def test_mim_swing_matches_hand_calculation():
+    parameters = sizing.mim_parameters()
+    # The PDK gives 2.00 fF/um2 over (w + 0.15 um)^2 at the typical corner, here in pF
+    assert sizing.mim_capacitance(10.0, parameters) == pytest.approx(2.0e-3 * 10.15 ** 2, rel=1e-6)
+    high = sizing.mim_capacitance(10.0, parameters, "high") / sizing.mim_capacitance(10.0, parameters)
+    low = sizing.mim_capacitance(10.0, parameters, "low") / sizing.mim_capacitance(10.0, parameters)
+    assert 1.10 < high < 1.16 and 0.86 < low < 0.90
+    side = sizing.mim_side_for(sizing.mim_capacitance(12.58, parameters), parameters)
+    assert side == pytest.approx(12.58, abs=1e-6)
+
+
+def test_mismatch_slopes_from_the_pdk():
+    assert sizing.mismatch_slope("nfet_01v8_lvt") == pytest.approx(5.456e-3)
+    assert sizing.mismatch_slope("pfet_01v8_lvt") == pytest.approx(1.089e-2)
+    with pytest.raises(BuildError):
+        sizing.mismatch_slope("nokit_nfet")
+
+
+def test_inversion_coefficient_against_hand_calculation():
+    # At IC = 1 the EKV interpolation gives gm/ID = 2 / (n U_T (1 + sqrt 5))
+    thermal = 0.025852
+    gm_id = 2 / (1.3 * thermal * (1 + 5 ** 0.5))
+    assert sizing.inversion_coefficient(gm_id, 1.3, thermal) == pytest.approx(1.0, rel=1e-6)
