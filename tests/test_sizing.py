@@ -167,3 +167,75 @@ def test_inversion_coefficient_against_hand_calculation():
     thermal = 0.025852
     gm_id = 2 / (1.3 * thermal * (1 + 5 ** 0.5))
     assert sizing.inversion_coefficient(gm_id, 1.3, thermal) == pytest.approx(1.0, rel=1e-6)
+
+
+# Loop gain by Tian's method against a hand calculation
+
+def test_loop_gain_method_matches_two_pole_loop(tmp_path):
+    # Two inverting transconductors with RC loads, loaded at the break by R3: T0 = 50,
+    # poles at 15.92 kHz and 3.183 MHz, so the crossover is 773.1 kHz at 77.53 degrees
+    text = f"""* two-pole loop
+G1 n1 0 inner 0 1e-3
+R1 n1 0 10k
+C1 n1 0 1n
+G2 0 outer n1 0 1e-3
+R2 outer 0 10k
+C2 outer 0 10p
+R3 inner 0 10k
+Vprobe inner outer dc 0 ac 1
+Iprobe 0 outer dc 0 ac 0
+.control
+{sizing.tian_control("vprobe", "iprobe", "outer", "inner", "dec 50 1 1G")}.endc
+.end
+"""
+    from bowlog import spice
+    values = spice.run(text, tmp_path)
+    assert values["dc_gain"] == pytest.approx(50.0, rel=1e-3)
+    assert values["crossover"] == pytest.approx(773.1e3, rel=0.01)
+    assert values["phase_margin"] == pytest.approx(77.53, abs=0.5)
+
+
+# Sizing figures against a second calculation or simulation
+
+@pytest.fixture(scope="module")
+def typical():
+    from bowlog import spice
+    return spice.corner("tt")
+
+
+def test_injected_noise_at_200_hz_matches_hand_calculation(typical):
+    # At 200 Hz the capacitor node reaches the output at y / I, about 1 at the quiescent input
+    sizes = topology.load()
+    analyses = """noise v(sense) IAC lin 2 200 210 1
+setplot noise1
+let injected_density = onoise_rnoise[0]^2
+print injected_density
+"""
+    values = sizing.run(sizing.noise_deck(sizes, typical, analyses), "test_injected_200hz")
+    expected = sizing.injected_density(typical) / (1 + (200 / 10e3) ** 2)
+    assert expected == pytest.approx(1.058e-23, rel=0.01)
+    ratio_db = 10 * __import__("math").log10(values["injected_density"] / expected)
+    print(f"injected output PSD at 200 Hz is {ratio_db:+.2f} dB from S_i |H|^2")
+    assert abs(ratio_db) < 0.5
+
+
+def test_pole_at_d4_matches_ac_impedance(typical):
+    sizes = topology.load()
+    poles = sizing.node_poles(sizes, sizing.operating_point(sizes, typical))
+    body = """BINPUT VDD IIN I=10n*(temper+273.15)/300.15
+IPROBE 0 xdut.d4 dc 0 ac 1
+.control
+ac dec 50 1k 100Meg
+let impedance = vdb(xdut.d4)
+meas ac flat find impedance at=1k
+let corner_level = flat - 3
+meas ac pole_d4 when impedance=corner_level fall=1
+print pole_d4
+.endc
+.end
+"""
+    values = sizing.run(sizing.deck(sizes, typical, body), "test_pole_d4")
+    print(f"pole at d4: {poles['d4'] / 1e3:.1f} kHz from the operating point, "
+          f"{values['pole_d4'] / 1e3:.1f} kHz from the impedance")
+    # The estimate counts every gate's whole capacitance, so it may only err low
+    assert 0.7 * values["pole_d4"] <= poles["d4"] <= 1.02 * values["pole_d4"]

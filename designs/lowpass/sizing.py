@@ -32,6 +32,7 @@ POLE_LEAST = 150e3
 PHASE_LEAST = 60.0
 MARGIN_LEAST = 20.5
 GAIN_ERROR_MOST = 0.2
+FOLLOWER_CURRENT = (10e-9, 30e-9)
 SIGMA_MOST = 0.95
 BIAS_AREA_LEAST = 128.0
 FC_TARGET = 10.0e3
@@ -357,18 +358,18 @@ print zs_1k zs_20k zs_share
     return run(deck(sizes, corner, body), f"ac_{corner.name}")
 
 
-def loop_gain(sizes, corner, loop, input_share=1.0, charge_share=1.0):
-    """Phase margin of one follower loop by Tian's method, at a held input and I2."""
-    inner, outer = {"e": ("g5", "d3"), "s": ("g6", "d6")}[loop]
-    body = f"""BINPUT VDD IIN I={input_share:g}*10n*(temper+273.15)/300.15
-BSHIFT VC 0 I={1 - charge_share:g}*10n*(temper+273.15)/300.15
-.control
-ac dec 40 100 100Meg
-let voltage_ratio = -v(xdut.{outer}) / v(xdut.{inner})
-alter v.xdut.vbreak_{loop} acmag=0
-alter i.xdut.iinject_{loop} acmag=1
-ac dec 40 100 100Meg
-let current_ratio = -(1 + i(v.xdut.vbreak_{loop})) / i(v.xdut.vbreak_{loop})
+def tian_control(probe, injector, outer, inner, sweep="dec 40 100 100Meg"):
+    """Control lines of Tian's loop-gain method for a 0 V probe source from inner to outer.
+
+    The probe's ac voltage must start at 1 and the injection current source into outer at 0.
+    The lines print crossover (Hz), phase_margin (degrees) and dc_gain.
+    """
+    return f"""ac {sweep}
+let voltage_ratio = -v({outer}) / v({inner})
+alter {probe} acmag=0
+alter {injector} acmag=1
+ac {sweep}
+let current_ratio = -(1 + i({probe})) / i({probe})
 let loop = (ac1.voltage_ratio * current_ratio - 1) / (ac1.voltage_ratio + current_ratio + 2)
 let magnitude = mag(loop)
 let phase = 180 / pi * cph(loop)
@@ -377,7 +378,16 @@ meas ac crossing_phase find phase when magnitude=1 fall=1
 let phase_margin = 180 + crossing_phase
 let dc_gain = magnitude[0]
 print crossover phase_margin dc_gain
-.endc
+"""
+
+
+def loop_gain(sizes, corner, loop, input_share=1.0, charge_share=1.0):
+    """Phase margin of one follower loop, at a held input and I2."""
+    inner, outer = {"e": ("g5", "d3"), "s": ("g6", "d6")}[loop]
+    body = f"""BINPUT VDD IIN I={input_share:g}*10n*(temper+273.15)/300.15
+BSHIFT VC 0 I={1 - charge_share:g}*10n*(temper+273.15)/300.15
+.control
+{tian_control(f"v.xdut.vbreak_{loop}", f"i.xdut.ibreak_{loop}", f"xdut.{outer}", f"xdut.{inner}")}.endc
 .end
 """
     tag = f"loop_{loop}_{corner.name}_{input_share:g}_{charge_share:g}"
@@ -395,14 +405,18 @@ def phase_margins(sizes, corners, loop):
             in zip(cases, results)}
 
 
-def noise_run(sizes, corner):
-    """Output noise at no signal, with the injected noise as one more generator."""
-    temperature = corner.temp + 273.15
-    injected = 2 * (NOISE_AMPLITUDE * ptat(corner)) ** 2 * NOISE_STEP
-    resistance = 1e6
-    gain = math.sqrt(injected / (4 * BOLTZMANN * temperature / resistance))
+def injected_density(corner):
+    """One-sided PSD of the injected noise: trnoise of rms NA and step NT gives 2 NA^2 NT."""
+    return 2 * (NOISE_AMPLITUDE * ptat(corner)) ** 2 * NOISE_STEP
 
-    # Scale a resistor's thermal noise into VC, since ngspice has no plain noise current source
+
+def noise_deck(sizes, corner, analyses):
+    """Deck with the injected noise as one more generator (a resistor's thermal noise scaled into VC)."""
+    temperature = corner.temp + 273.15
+    resistance = 1e6
+    gain = math.sqrt(injected_density(corner) / (4 * BOLTZMANN * temperature / resistance))
+
+    # Scale a resistor's noise into VC, since ngspice has no plain noise current source
     body = f"""BINPUT VDD IIN I=10n*(temper+273.15)/300.15
 IAC 0 IIN dc 0 ac 1
 HSENSE sense 0 VOUT 1
@@ -410,22 +424,29 @@ RNOISE quiet 0 {resistance:g}
 VNOISE quiet 0 0
 FINJECT 0 VC VNOISE {gain:.6g}
 .control
+{analyses}.endc
+.end
 """
+    return deck(sizes, corner, body)
+
+
+def noise_run(sizes, corner):
+    """Injection margin in each band at no signal, and each device's share of the output noise."""
+    analyses = ""
     for index, (start, stop) in enumerate(BANDS.values()):
-        body += f"""noise v(sense) IAC dec 40 {start:g} {stop:g} 1
+        analyses += f"""noise v(sense) IAC dec 40 {start:g} {stop:g} 1
 let injected_{index} = onoise_total_rnoise^2
 let total_{index} = onoise_total^2
 let margin_{index} = 10*log10(injected_{index} / (total_{index} - injected_{index}))
 print margin_{index}
 """
         if index == 0:
-            body += "print all\n"
-    body += ".endc\n.end\n"
-    values = run(deck(sizes, corner, body), f"noise_{corner.name}")
+            analyses += "print all\n"
+    values = run(noise_deck(sizes, corner, analyses), f"noise_{corner.name}")
     log = (WORK / f"noise_{corner.name}" / "run.log").read_text()
     branches = {}
-    for match in re.finditer(r"^onoise_total\.m\.xdut\.x(\w+)\.msky130_fd_pr__\w+\s*=\s*([-+0-9.eE]+)\s*$", log,
-                             re.MULTILINE):
+    for match in re.finditer(r"^onoise_total\.m\.xdut\.x(\w+)\.msky130_fd_pr__\w+\s*=\s*([-+0-9.eE]+)\s*$",
+                             log, re.MULTILINE):
         branches[match.group(1).upper()] = float(match.group(2)) ** 2
     if not branches:
         raise BuildError(f"the noise run at {corner.name} listed no device of the block")
@@ -611,6 +632,15 @@ def size(out, table_folder=gmid.HERE):
           ("corner", "V(s)", "V(e)", "V(d3) V", "V(s) trough", "V(e) trough", "V(d3) trough V",
            "s ripple mV", "s ripple still mV"), rows)
 
+    # Branch currents
+    branches = (("I (MNI)", "mni"), ("I0 (MP0)", "mp0"), ("I2 (MP1)", "mp1"), ("y (MPO1)", "mpo1"),
+                ("I_B (M7)", "m7"), ("I_R (M8)", "m8"), ("M5", "m5"), ("M6", "m6"), ("MB1", "mb1"),
+                ("MB2", "mb2"), ("MBN", "mbn"), ("MBP", "mbp"))
+    rows = [(label, *(f"{abs(points[name][f'id_{key}']) * 1e9:.2f}" for name in by_name))
+            for label, key in branches]
+    rows.append(("supply", *(f"{abs(points[name]['idd']) * 1e9:.1f}" for name in by_name)))
+    table("Branch currents at the quiescent input (nA)", ("branch", *by_name), rows)
+
     # Drains of the matched pairs
     pairs = (("M1/M4", "x1", "x4"), ("M2/M3", "x2", "x3"), ("MP1/MP2", "y1", "y2"),
              ("MPO1/MPO2", "z1", "z2"), ("MB0/MNI", "wb0", "wi"), ("MB0/MB01", "wb0", "wb1"),
@@ -652,9 +682,9 @@ def size(out, table_folder=gmid.HERE):
     for name, (_, branches) in noises.items():
         total = sum(branches.values())
         rows = [(device, f"{100 * value / total:.1f}") for device, value in
-                sorted(branches.items(), key=lambda item: -item[1])[:12]]
-        table(f"Largest shares of device noise at the output over 200 Hz to 20 kHz, {name} (%)",
-              ("device", "share"), rows)
+                sorted(branches.items(), key=lambda item: -item[1]) if value >= 0.001 * total]
+        table(f"Shares of the device noise at the output over 200 Hz to 20 kHz, {name} "
+              f"(devices under 0.1 % left out)", ("device", "share %"), rows)
 
     # Mismatch budget
     rows, sigma = expected_sigma(sizes, points["tt"])
@@ -664,6 +694,11 @@ def size(out, table_folder=gmid.HERE):
     print(f"expected gain sigma: {sigma:.3f} dB")
 
     # Refuse a sizing that breaks a rule
+    for label, key in (("I_B", "m7"), ("I_R", "m8")):
+        current = abs(points["tt"][f"id_{key}"])
+        if not FOLLOWER_CURRENT[0] <= current <= FOLLOWER_CURRENT[1]:
+            raise BuildError(f"{label} is {current * 1e9:.1f} nA at tt, outside "
+                             f"{FOLLOWER_CURRENT[0] * 1e9:g} to {FOLLOWER_CURRENT[1] * 1e9:g} nA")
     check_trough({name: troughs[name]["e_least"] / thermal_voltage(by_name[name]) for name in by_name})
     check_most("the impedance at s at 20 kHz over its limit", {name: acs[name]["zs_share"]
                                                                for name in by_name}, 1.0)

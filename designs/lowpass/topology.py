@@ -148,7 +148,7 @@ def subcircuit(sizes, name="lowpass", breaks=()):
             loop, inner, outer = gates[device]
             nets[1] = inner
             lines.append(f"Vbreak_{loop} {inner} {outer} dc 0 ac 1")
-            lines.append(f"Iinject_{loop} 0 {outer} dc 0 ac 0")
+            lines.append(f"Ibreak_{loop} 0 {outer} dc 0 ac 0")
         if kind == "mim":
             lines.append(f"X{label} {' '.join(nets)} {MODELS[kind]} W={width:g} L={length:g} MF=1")
         else:
