@@ -23,6 +23,7 @@ layouts: env
 	$(PYTHON) designs/cells/layout.py --out build
 
 netlists: env
+	$(PYTHON) designs/lowpass/schematic.py
 	$(PYTHON) -m bowlog.netlist --out build
 
 # gm/ID tables, committed beside bowlog/gmid.py

@@ -11,7 +11,9 @@ from pathlib import Path
 from .errors import BuildError
 
 ROOT = Path(__file__).resolve().parents[1]
-FOLDERS = [ROOT / "designs" / "cells" / "xschem"]
+GALLERY = ROOT / "designs" / "cells" / "xschem"
+LOWPASS = ROOT / "designs" / "lowpass" / "xschem"
+FOLDERS = [GALLERY, LOWPASS]
 BENCH_PREFIX = "tb_"
 
 # Lines that xschem prints for a schematic it could only partly read

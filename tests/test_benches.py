@@ -62,7 +62,7 @@ MIM_BENCHES = {"tb_mim_array": (5.0, 4), "tb_mim_array_4x4": (5.0, 16), "tb_mim_
 @pytest.fixture(scope="module")
 def benches(tmp_path_factory):
     out = tmp_path_factory.mktemp("netlists")
-    netlist.build(out)
+    netlist.build(out, folders=[netlist.GALLERY])
     return {path.stem: path.read_text() for path in (out / "benches").glob("*.sp")}
 
 

@@ -228,7 +228,7 @@ def load_subcircuit(sizes, corner):
         rows.append(f"X{name} {nets} {topology.MODELS['nfet']} W={device[name]['w']:g} "
                     f"L={device[name]['l']:g} nf=1")
     side = sizes["capacitor"]["CS"]["w"]
-    rows.append(f"XCS d6 VSS {topology.MODELS['mim']} W={side:g} L={side:g} MF=1")
+    rows.append(f"XCS d6 s {topology.MODELS['mim']} W={side:g} L={side:g} MF=1")
     for name, node, current in (("IB", "d6", 28e-9), ("IR", "ref", 11.4e-9), ("IC", "vb1", 5.7e-9)):
         rows.append(f"B{name} VDD {node} I={current:g}{scale}")
     rows.append(".ends")
@@ -328,10 +328,10 @@ def inversion_coefficient(gm_id, slope, thermal):
 
 # Small-signal runs
 
-def ac_run(sizes, corner):
+def ac_run(sizes, corner, input_share=1.0):
     thermal = thermal_voltage(corner)
     limit = IMPEDANCE_SHARE * thermal / (I0 * ptat(corner))
-    body = f"""BINPUT VDD IIN I=10n*(temper+273.15)/300.15
+    body = f"""BINPUT VDD IIN I={input_share:g}*10n*(temper+273.15)/300.15
 IAC 0 IIN dc 0 ac 1
 IKICK 0 xdut.s dc 0 ac 0
 .control
@@ -355,7 +355,7 @@ print zs_1k zs_20k zs_share
 .endc
 .end
 """
-    return run(deck(sizes, corner, body), f"ac_{corner.name}")
+    return run(deck(sizes, corner, body), f"ac_{corner.name}_{input_share:g}")
 
 
 def tian_control(probe, injector, outer, inner, sweep="dec 40 100 100Meg"):
@@ -381,6 +381,19 @@ print crossover phase_margin dc_gain
 """
 
 
+def static_gain(sizes, corner):
+    """Large-signal gain IOUT over IIN at held inputs from the trough to the peak of the noise signal."""
+    levels = (0.05, 0.1, 0.25, 0.5, 1.0, 1.5, 1.95)
+    body = "BINPUT VDD IIN I={level}*10n*(temper+273.15)/300.15\n.param level=1\n.control\n"
+    for index, level in enumerate(levels):
+        body += (f"alterparam level = {level:g}\nreset\nop\n"
+                 f"let gain_{index} = 20*log10(i(vout) / ({level:g}*10n*{ptat(corner):.8g}))\n"
+                 f"print gain_{index}\n")
+    body += ".endc\n.end\n"
+    values = run(deck(sizes, corner, body), f"static_{corner.name}")
+    return {level: values[f"gain_{index}"] for index, level in enumerate(levels)}
+
+
 def loop_gain(sizes, corner, loop, input_share=1.0, charge_share=1.0):
     """Phase margin of one follower loop, at a held input and I2."""
     inner, outer = {"e": ("g5", "d3"), "s": ("g6", "d6")}[loop]
@@ -394,8 +407,9 @@ BSHIFT VC 0 I={1 - charge_share:g}*10n*(temper+273.15)/300.15
     return run(deck(sizes, corner, body, breaks=(loop,)), tag)
 
 
-LOOP_CASES = {"e": [(1.0, 1.0), (1.0, 0.66), (1.0, 1.34)],
-              "s": [(1.0, 1.0), (0.054, 1.0), (1.95, 1.0)]}
+LOOP_CASES = {"e": [(1.0, 1.0), (1.0, 0.66), (1.0, 1.34), (0.05, 1.0), (1.95, 1.0)],
+              "s": [(1.0, 1.0), (0.05, 1.0), (1.95, 1.0)]}
+INPUT_LEVELS = (0.05, 1.0, 1.95)
 
 
 def phase_margins(sizes, corners, loop):
@@ -612,6 +626,10 @@ def size(out, table_folder=gmid.HERE):
     print("\nsizing: run the operating point, ac, loop gain, trough and noise at every corner", flush=True)
     points = dict(zip(by_name, parallel(lambda corner: operating_point(sizes, corner), corners)))
     acs = dict(zip(by_name, parallel(lambda corner: ac_run(sizes, corner), corners)))
+    levels = [(corner, level) for corner in corners for level in INPUT_LEVELS]
+    impedances = dict(zip([(corner.name, level) for corner, level in levels],
+                          parallel(lambda item: ac_run(sizes, item[0], item[1]), levels)))
+    statics = dict(zip(by_name, parallel(lambda corner: static_gain(sizes, corner), corners)))
     troughs = dict(zip(by_name, parallel(lambda corner: trough_run(sizes, corner), corners)))
     quiet = dict(zip(by_name, parallel(lambda corner: trough_run(sizes, corner, 0.0), corners)))
     noises = dict(zip(by_name, parallel(lambda corner: noise_run(sizes, corner), corners)))
@@ -662,6 +680,17 @@ def size(out, table_folder=gmid.HERE):
           ("corner", "gain dB", "f3db kHz", "peak dB", "supply nA", "V(OUT) V", "Zs 1k kOhm",
            "Zs 20k kOhm", "Zs 20k / limit"), rows)
 
+    # Impedance at s over the signal range
+    rows = [(name, f"{level:g}", f"{result['zs_1k'] / 1e3:.1f}", f"{result['zs_20k'] / 1e3:.1f}",
+             f"{result['zs_share']:.2f}") for (name, level), result in impedances.items()]
+    table("Impedance at s at held inputs (kOhm)", ("corner", "input / I0", "1 kHz", "20 kHz",
+                                                  "20 kHz / limit"), rows)
+
+    # Static gain over the signal range
+    first = next(iter(statics.values()))
+    table("Static gain IOUT over IIN at held inputs (dB)", ("input / I0", *by_name),
+          [(f"{level:g}", *(f"{statics[name][level]:+.3f}" for name in by_name)) for level in first])
+
     # Poles
     poles = {name: node_poles(sizes, points[name]) for name in by_name}
     table("Internal poles at the quiescent point (kHz)", ("node", *by_name),
@@ -700,8 +729,12 @@ def size(out, table_folder=gmid.HERE):
             raise BuildError(f"{label} is {current * 1e9:.1f} nA at tt, outside "
                              f"{FOLLOWER_CURRENT[0] * 1e9:g} to {FOLLOWER_CURRENT[1] * 1e9:g} nA")
     check_trough({name: troughs[name]["e_least"] / thermal_voltage(by_name[name]) for name in by_name})
-    check_most("the impedance at s at 20 kHz over its limit", {name: acs[name]["zs_share"]
-                                                               for name in by_name}, 1.0)
+    check_most("the impedance at s at 20 kHz over its limit",
+               {f"{name} at {level:g} I0": result["zs_share"] for (name, level), result in impedances.items()},
+               1.0)
+    check_least("the crossover of the follower loops at the quiescent input",
+                {f"{key[0]} {loop}": result["crossover"] for loop, results in loops.items()
+                 for key, result in results.items() if key[1:] == (1.0, 1.0)}, POLE_LEAST, " Hz")
     check_least("the lowest internal pole", {name: min(poles[name].values()) for name in by_name},
                 POLE_LEAST, " Hz")
     check_least("the phase margin", {f"{key[0]} {loop}": result["phase_margin"]

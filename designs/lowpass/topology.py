@@ -55,18 +55,24 @@ TRANSISTORS = (
     ("MSR", "pfet", "ref", "pb", "VDD", "VDD", "source_p"),
     ("MS1", "pfet", "vb1", "pb", "VDD", "VDD", "source_p"),
     ("MS2", "pfet", "vb2", "pb", "VDD", "VDD", "source_p"),
-    ("MSN", "pfet", "vbn", "pb", "VDD", "VDD", "source_p"),
+    ("MSN", "pfet", "vbn", "vbp", "VDD", "VDD", "bias_p_cascode_diode"),
     ("MBN", "nfet", "vbn", "vbn", "VSS", "VSS", "bias_n_cascode_diode"),
     ("MSP", "nfet", "vbp", "IBIAS", "VSS", "VSS", "source_n"),
     ("MBP", "pfet", "vbp", "vbp", "VDD", "VDD", "bias_p_cascode_diode"),
 )
 
-# MiM capacitors: name, top plate, bottom plate
+# MiM capacitors: name, top plate, bottom plate (the followers' capacitors are Miller capacitors)
 CAPACITORS = (
     ("C", "VC", "VSS"),
-    ("CE", "d3", "VSS"),
-    ("CS", "d6", "VSS"),
+    ("CE", "d3", "e"),
+    ("CS", "d6", "s"),
 )
+
+# Junction areas as the PDK's xschem symbols write them for nf = 1, so that sizing runs and
+# the schematic netlist see the same drain and source capacitance
+JUNCTIONS = ("ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' "
+             "pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' "
+             "nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0")
 
 # Nets that the benches probe and the sizing reports
 INNER_NETS = ("s", "e", "d2", "d3", "d4", "d6", "ref", "x1", "x2", "x3", "x4", "y1", "y2", "z1", "z2",
@@ -117,19 +123,23 @@ def check_entry(path, name, entry, kind, keys):
 
 
 def instances(sizes):
-    """Every instance of the block, with repeated devices spelled out one by one."""
+    """Every instance of the block, with repeated devices spelled out one by one.
+
+    Units are numbered after an underscore (MSB_1, C_6), so that no unit can take the name of
+    another device.
+    """
     rows = []
     for name, kind, drain, gate, source, bulk, _ in TRANSISTORS:
         entry = sizes["device"][name]
         count = int(entry["count"])
         for index in range(count):
-            label = name if count == 1 else f"{name}{index + 1}"
+            label = name if count == 1 else f"{name}_{index + 1}"
             rows.append((label, name, kind, (drain, gate, source, bulk), entry["w"], entry["l"]))
     for name, top, bottom in CAPACITORS:
         entry = sizes["capacitor"][name]
         count = int(entry["count"])
         for index in range(count):
-            label = name if count == 1 else f"{name}{index + 1}"
+            label = name if count == 1 else f"{name}_{index + 1}"
             rows.append((label, name, "mim", (top, bottom), entry["w"], entry["l"]))
     return rows
 
@@ -152,6 +162,7 @@ def subcircuit(sizes, name="lowpass", breaks=()):
         if kind == "mim":
             lines.append(f"X{label} {' '.join(nets)} {MODELS[kind]} W={width:g} L={length:g} MF=1")
         else:
-            lines.append(f"X{label} {' '.join(nets)} {MODELS[kind]} W={width:g} L={length:g} nf=1")
+            lines.append(f"X{label} {' '.join(nets)} {MODELS[kind]} W={width:g} L={length:g} nf=1 "
+                         f"{JUNCTIONS}")
     lines.append(".ends")
     return "\n".join(lines) + "\n"
