@@ -2,7 +2,7 @@
 
 PYTHON_ENV := .venv
 PYTHON := $(PYTHON_ENV)/bin/python
-CONFIGS := signoff/cells.toml
+CONFIGS := signoff/cells.toml signoff/lowpass.toml
 export PDK_ROOT ?= /opt/pdk
 export PDK ?= sky130A
 
