@@ -6,7 +6,7 @@ CONFIGS := signoff/cells.toml signoff/lowpass.toml
 export PDK_ROOT ?= /opt/pdk
 export PDK ?= sky130A
 
-.PHONY: all env layouts netlists gmid check-layout signoff test pending clean
+.PHONY: all env layouts netlists sizing gmid check-layout signoff test pending clean
 
 all: layouts netlists signoff
 
@@ -25,6 +25,10 @@ layouts: env
 netlists: env
 	$(PYTHON) designs/lowpass/schematic.py
 	$(PYTHON) -m bowlog.netlist --out build
+
+# Lowpass sizes from the gm/ID tables and schematic runs
+sizing: env
+	$(PYTHON) designs/lowpass/sizing.py
 
 # gm/ID tables, committed beside bowlog/gmid.py
 gmid: env

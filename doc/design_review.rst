@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-This table holds the findings R1 to R9 of the design review of the first plan, with the fix taken for each and the test or run that shows the fix holds. Most covering tests are built together with the lowpass. A row whose test is not built yet says so and names the step that will build it.
+This table holds the findings R1 to R9 of the design review of the first plan, with the fix taken for each and the test or run that shows the fix holds. A row whose test is not built yet says so and names the step that will build it. The sizing runs named below are those of ``python designs/lowpass/sizing.py`` (``make sizing``), and the bench figures are from ``signoff run signoff/lowpass.toml`` on the schematic, both of 22 December 2026.
 
 .. list-table::
    :header-rows: 1
@@ -16,12 +16,12 @@ This table holds the findings R1 to R9 of the design review of the first plan, w
      - At the trough of the noise signal (m = 0.95 at 1 kHz, output at 0.054 I0) node e would have to fall below VSS with N = 8 and K = 1. M5 then cannot hold I3, and the loop opens for part of each period.
      - high
      - V(e) must stay at 1.5 U_T or more at the trough at every corner, which needs N K of about 55. The sizing code prints V(e) and V(d3) at the trough and refuses a sizing under 1.5 U_T.
-     - Not built yet. The lowpass sizing step will add a test with a case just under 1.5 U_T that must fail, and the lowpass benches (noise and thd) will print the lowest v(e) and the highest v(d3) at every corner.
+     - The sizing refuses a trough V(e) under 1.5 U_T, and ``tests/test_sizing.py`` gives it 1.499 U_T, which must fail. The thd bench prints the lowest v(e) and the highest v(d3) at m = 0.95 at every corner (e_min_m95_ut of 2.53, 2.96 and 2.30 U_T at tt, ss_cold and ff_hot). The noise bench will print them too.
    * - R2
      - N reached through W/L gives the four loop devices different slope factors. A schematic run with N = 64 made that way gave 0.57 of the calculated no-signal noise gain.
      - high
      - M1 to M4 are built from one unit device, and N is a count of units.
-     - Not built yet. The noise bench will print the no-signal PSD at 2 kHz beside its hand calculation, which must agree within 0.5 dB at every corner. The lowpass sizing step will add a test that fails on loop devices of different unit geometry.
+     - The sizing refuses M1 to M4 of different unit geometry or of more than one unit, and ``tests/test_sizing.py`` gives it both cases. Not built yet: the noise bench will print the no-signal PSD at 2 kHz beside its hand calculation, which must agree within 0.5 dB at every corner.
    * - R3
      - The planned injection of 141 pA left a margin near 0 dB over the device noise at the output, and the old small-signal rule would have pushed it lower.
      - high
@@ -36,7 +36,7 @@ This table holds the findings R1 to R9 of the design review of the first plan, w
      - The single-pole formula leaves out the follower's lag, which raised fc by 16 % in the first run. With the MiM corners added, fc would reach 13.0 to 14.1 kHz at ff_hot.
      - high
      - The sizing code fits C on a schematic .ac run at tt to 10.0 kHz ±0.3 kHz and again on the extracted netlist. It takes the MiM swing of the chosen unit from the PDK and keeps CC no larger than the phase margin needs.
-     - Not built yet. The lowpass sizing step will add a test that holds the predicted fc within 3 % of the ac bench at tt. The lowpass benches will check the locked f3db row at ss_cold and ff_hot, and make characterise will run the crossings of MiM and transistor corners.
+     - The sizing fits 16 units of C to 9.93 kHz at tt on the schematic, and ``tests/test_lowpass_benches.py`` holds that prediction within 3 % of the ac bench at tt (9.925 kHz against 9.927 kHz). The ac bench meets the locked f3db row on the schematic at every corner (9.93, 8.20 and 11.78 kHz). Not built yet: the fit on the extracted netlist comes with the layout, and the crossings with make characterise.
    * - R6
      - One sigma of the noise ratio is about 0.16 dB for a 40 ms run, and three sigma exceeds the room between the ideal 1.60 dB and the lower limit.
      - medium
@@ -46,7 +46,7 @@ This table holds the findings R1 to R9 of the design review of the first plan, w
      - Poles that move with the signal tilt the noise ratio and use up the THD budget. The pole at d4 moves from 72 kHz at the peak to 2 kHz at the trough.
      - medium
      - Every internal pole sits at 150 kHz or more at the quiescent point. The sizing code prints each pole, and the gain-spread budget is moved onto the other devices.
-     - Not built yet. The noise bench will print the ratio in three sub-bands, the thd bench of the lowpass benches must give -40 dB or better at every corner, and make characterise will show over ten seeds that the sub-bands have no trend beyond the seed spread.
+     - The sizing prints each node's pole and refuses one under 150 kHz (the lowest is 163 kHz, at d2 at ff_hot), and ``tests/test_sizing.py`` compares the estimate at d4 with an ac impedance run. The thd bench gives -55.3, -53.8 and -55.2 dB at m = 0.5. Not built yet: the noise bench's sub-bands, and the ten seeds of make characterise.
    * - R8
      - The planned tolerance check compared two identical noiseless copies, which agree to rounding at any tolerance and so prove nothing.
      - medium
@@ -56,12 +56,12 @@ This table holds the findings R1 to R9 of the design review of the first plan, w
      - make test ended with the pending list, and with two configurations its last verdict depended on their order.
      - medium
      - make test prints signoff/pending first and runs the lowpass last. The README says that a configuration is signed off only when its own run ends in SIGNOFF PASS.
-     - make test prints signoff/pending first and runs ``signoff run`` on each configuration last, so each verdict line is printed where its run ends. Only signoff/cells.toml exists so far, and the lowpass configuration is not built yet.
+     - make test prints signoff/pending first and runs ``signoff run`` on signoff/cells.toml and then on signoff/lowpass.toml, so each verdict line is printed where its run ends and the lowpass verdict comes last.
 
 Second review of the plan
 -------------------------
 
-A second reading of the plan and the specification raised two more cases. Neither part is built yet, so each case is listed under the open item of the part that will answer it.
+A second reading of the plan and the specification raised S1 and S2. A review of the regulated loop source, with only the requirements and the changed plan, then raised T1 to T4.
 
 .. list-table::
    :header-rows: 1
@@ -70,15 +70,70 @@ A second reading of the plan and the specification raised two more cases. Neithe
    * - No.
      - Failing case
      - Severity
-     - Rule taken
+     - Fix
      - Covering test or run
    * - S1
-     - The trough rule, the 150 kHz internal poles and the 90 % gain yield cannot all be met with N K near 55. With N = 8 and K = 7, MP1 carries 1.4 nA (gm near 0.04 uS) and drives about 800 um2 of gate, so the pole at d2 is near 4 kHz. Holding both internal poles at 150 kHz leaves about 5 um2 for M1 and M4, and the gain sigma grows to about 1.4 dB. A one-device .op of nfet_01v8_lvt (W = 10 um, L = 4 um, tt, 1 to 90 nA) gave a gate capacitance of 2.9 to 4.1 fF/um2, so the case's figure of 2 fF/um2 is, if anything, low.
+     - The trough rule, the 150 kHz internal poles and the 90 % gain yield cannot all be met with N K near 55. With N = 8 and K = 7 the pole at d2 is near 4 kHz, and holding both internal poles at 150 kHz leaves about 5 um2 for M1 and M4, so the gain sigma grows to about 1.4 dB.
      - high
-     - The sizing must budget the trough margin, the poles and the mismatch together, and must not reach the trough rule through N K alone. One way is to hold the common source of M1 and M4 at a regulated node about 4.5 U_T above VSS, so that N = K = 1 meets the trough rule.
-     - Not built yet. The gm/ID sizing step will print V(e) at the trough, every internal pole and the expected gain sigma for the chosen topology, and the lowpass benches will check dc_gain_yield. The case is listed under study:gmid_sizing.
+     - M1 and M4 share a node s held by a flipped-voltage follower (M6, M7, M8), so N = K = 1 meets the trough rule. M7 over M8 runs at a density ratio of 300 with I_B over I_R of 2.5, which puts V(s) at 5.3 to 6.1 U_T.
+     - The sizing run gives a trough V(e) of 2.53, 2.96 and 2.30 U_T, every pole at 163 kHz or more and an expected gain sigma of 0.78 dB. On the schematic the thd bench gives e_min_m95_ut of 2.53, 2.96 and 2.30, and dc_gain_yield is 1.0 over 40 samples.
    * - S2
-     - A follower loop that oscillates at a few hundred kHz can pass every row. M2 and M3 share node e, so the translinear relation still holds at each instant, and charge balance at d3 keeps the mean current into vc right. The ac and supply benches then run at an unstable operating point, THD counts only harmonics of 1 kHz, and the noise ratio covers only 200 Hz to 20 kHz.
+     - A follower loop that oscillates at a few hundred kHz can pass every row, because charge balance at d3 keeps the mean current into vc right.
      - high
-     - The lowpass configuration carries a binding row of its own at every corner on the extracted netlist: after a small kick, the ripple at e must decay below a stated limit with the input held at the quiescent, peak and trough currents. The follower is sized for 60 degrees of phase margin at every corner.
-     - Not built yet. The row comes with the lowpass benches, and the phase margin with the gm/ID sizing. The case is listed under study:gmid_sizing.
+     - Both followers are Miller-compensated and sized for 60 degrees or more at every corner, at the quiescent input, at inputs held at 0.05 and 1.95 I0, and (e loop) with I2 from 0.66 to 1.34 I0. The lowpass configuration carries six kick rows of its own at every corner (at most 0.2 of the first peak left 20 us after a kick into d3 or s).
+     - The sizing run gives the e loop 60.4 to 89 degrees and the s loop 60.5 to 85 degrees (Tian's method, which ``tests/test_sizing.py`` checks against a two-pole loop worked by hand). The kick rows pass on the schematic at every corner (at most 0.050 for d3 kicks and 1.4e-6 for s kicks). They fail their extracted items until the layout exists, under a 'tool:' row of signoff/pending.
+   * - T1
+     - The injected noise reaches the output through \|H\|^2 while M4, the output mirror and the devices that set V(s) reach it flat or through a highpass, so the injection margin is about 20 dB at ss_cold, not 23 dB.
+     - high
+     - NA of 2.3 nA at 27 C scaled by T/300.15 K, I_B of 28.6 nA and I_R of 11.4 nA at tt, and a sizing rule of 20.5 dB or more over the band from .noise, which lists every device's share of the output noise. The bias gate lines are not filtered, because the margin holds without filters.
+     - Not covered yet. The sizing run gives 21.71, 20.68 and 22.60 dB over 200 Hz to 20 kHz and 20.60, 19.21 and 21.76 dB from 6 to 20 kHz, and ``tests/test_sizing.py`` checks the injected PSD at 200 Hz against 2 NA^2 NT within 0.5 dB. The injection_margin row is covered only by the noise bench, which is not built yet.
+   * - T2
+     - The pfet mirrors and the bias path put the gain spread nearer 1.0 dB than 0.8 dB, so 0.5 dB of systematic error would cost the yield.
+     - medium
+     - Bias mirror devices of 128 um2, and cascodes that hold the drains of every matched pair within a few mV, so the systematic gain error stays under 0.2 dB at every corner.
+     - The sizing run expects a sigma of 0.78 dB and gives a systematic error of +0.044, -0.017 and +0.120 dB, with pair drains within 4 mV. On the schematic dc_gain_yield is 1.0 over 40 samples at tt.
+   * - T3
+     - A grounded diode as the ac bench's load puts OUT 0.14 to 0.19 V lower than a next section would, so the systematic error would be trimmed at the wrong point.
+     - medium
+     - The ac, thd, kick and start-up benches load OUT through VOUT with a next section's input, a cascoded loop unit on its own copy of the s follower.
+     - The ac bench prints v_out of 0.457, 0.513 and 0.408 V beside gain_db at every corner.
+   * - T4
+     - A held input always gives I2 = I0, so a kick with the input held cannot reach the e follower's worst case in the running m = 0.95 signal.
+     - medium
+     - The sizing computes the e loop's margin with I2 held from 0.66 to 1.34 I0 by a current into VC, and the kick bench kicks d3 where u/y is least in the running signal (2.713 ms).
+     - The kick_d3_running row (0.034 to 0.035 on the schematic) and the sizing's loop table.
+
+Review of the cascoded lowpass
+------------------------------
+
+The sizing found that drain-induced barrier lowering moves the current of nfet_01v8_lvt by 0.75 to 1.2 dB for each 0.5 V of drain voltage at every length from 4 to 16 um, and cascodes were added to every matched pair. One review of that change, with only the requirements and the changed plan, worked cases on its own schematic rebuild and raised V1 to V4.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - V1
+     - The bias had a zero-current state. pb was pulled down only through MB01, whose cascode gate vbn came from MBN, fed by MSN from pb. At ss_cold with VDD ramped from 0 V the block stayed dead after 20 ms (vbn 0.014 V, pb 1.078 V).
+     - high
+     - MSN takes its gate from vbp and the geometry of MBP, so it copies MBP's current, which MSP takes from IBIAS. vbn no longer depends on pb.
+     - The start-up bench ramps VDD in 1 us and in 1 ms with every node at 0 V and the pin currents scaled with VDD, and the startup_fast and startup_slow rows require the output current within 1 % of its operating point 1 ms after the ramp. On the schematic they read at most 0.0014. With MSN fed from pb again (a run outside the tests) they read 1.20 and 1.04 at tt.
+   * - V2
+     - The e follower's crossover was 112 to 126 kHz, under the 150 kHz of the pole rule, and a smaller capacitor to VSS cost the 60 degrees.
+     - medium
+     - CE is a Miller capacitor from d3 to e across M5 (10 um, about 0.2 pF). The sizing prints each loop's crossover and refuses one under 150 kHz at the quiescent input.
+     - The sizing run gives the e loop a crossover of 220 to 286 kHz at the quiescent input and 175 kHz or more at every held case, with 60.4 degrees or more.
+   * - V3
+     - The impedance at s at 20 kHz was checked only at the quiescent input. With the input held at 0.05 I0 it reached 1.13 times the limit at ss_cold.
+     - low
+     - CS is a Miller capacitor from d6 to s across M6 (8 um), and the sizing refuses an impedance over the limit at inputs held at 0.05, 1 and 1.95 I0.
+     - The sizing run gives 0.25 to 0.69 of the limit over those inputs at every corner.
+   * - V4
+     - At ff_hot near the bottom of the signal the fixed-gate cascodes of the input diode and the output diode leave saturation, and the static gain rises by +0.33 dB at 0.1 I0 and +0.63 dB at 0.05 I0.
+     - low
+     - None in the circuit. The error is recorded here, the sizing prints the static gain from 0.05 to 1.95 I0 at every corner, and the noise row compares with the simulated y(t), which carries the error.
+     - The sizing run's static-gain table. The effect on eta_db is open until the noise bench runs at ff_hot.

@@ -1,0 +1,221 @@
+Class-A log-domain lowpass
+==========================
+
+The lowpass realises H(s) = k/(s + a) with k = I0/(C n U_T) and a = I/(C n U_T), the class-A example of Section V of "On the analysis of noise and interference in instantaneously companding signal processors", with the MOS slope factor n in place of the bipolar one. Its DC gain is I0/I and its -3 dB frequency is I/(2 pi C n U_T). All currents are 10 nA at 27 C and proportional to absolute temperature, so fc does not move with U_T.
+
+Circuit
+-------
+
+The translinear loop is closed in the alternating form. M1 and M4 share the source node s, and M2 and M3 share the source node e, so the body effect of the common substrate cancels in I1 I3 = I2 I4. All four are one unit device (W 8 um, L 4 um) and N = K = 1. The follower at e (M5, Miller-compensated by CE across it) holds I3 at I0, and the mirror MP1 and MP2 copies I2 into the capacitor node vc, where MNI draws I. The output mirror MPO1 and MPO2 copies y, the current of M4, to OUT.
+
+Node s is held about 5.5 U_T above VSS by a flipped-voltage follower. M7 senses s and carries I_B, M6 sinks u + y + I_B, and the reference diode M8 carries I_R. V(s) = U_T ln((W7/L7) I_R / ((W8/L8) I_B)), which is PTAT like the bias. CS, a Miller capacitor from d6 to s across M6, compensates this loop. With s lifted, V(e) stays above 1.5 U_T at the trough of the noise signal (output 0.054 I0) at every corner.
+
+Every matched pair has its drains held equal by cascodes, because drain-induced barrier lowering of nfet_01v8_lvt in weak inversion moves the current by 0.75 to 1.2 dB for each 0.5 V of drain voltage at lengths from 4 to 16 um. The cascodes of M1 and M4 take their gate from vb1, a low-density diode MB1 on s, and those of M2 and M3 from vb2, a diode MB2 on e. The pfet mirrors and the bias mirrors use cascode gates vbp and vbn from low-density diodes at the rails. Each bottom device then sits about 4 U_T from its source.
+
+The bias takes IBIAS into a cascoded diode MB0. MNI copies it as I, and MB01 turns it into the pfet gate line pb, from which MP0 gives I0 and the 2/16 units MSB (five), MSR (two), MS1 and MS2 give I_B, I_R and the diode currents of MB1 and MB2. MSP takes the current of the vbp diode from IBIAS, and MSN copies that current into the vbn diode, so that the bias has no zero-current state.
+
+The file ``designs/lowpass/topology.py`` lists every device with its nets and size group, and ``designs/lowpass/sizes.toml`` holds every size. The schematic, its symbol and the testbenches in ``designs/lowpass/xschem`` are written from these two files by ``designs/lowpass/schematic.py``, so a change of ``sizes.toml`` reaches the schematic at the next ``make netlists``.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Quiescent value
+   * - VDD
+     - supply
+     - 1.14 to 1.26 V
+   * - VSS
+     - ground and substrate
+     - 0 V
+   * - IBIAS
+     - current into the pin
+     - 10 nA at 27 C, PTAT
+   * - IIN
+     - current into the pin
+     - 10 nA at 27 C, PTAT, plus signal
+   * - OUT
+     - current out of the pin
+     - equal to the input current at DC, into a next section's input near 0.46 V at tt
+   * - VC
+     - capacitor node
+     - about 0.42 V at tt, where the noise current is injected
+
+Sizing
+------
+
+``make sizing`` runs ``designs/lowpass/sizing.py``. It prints gm/ID, the slope factor and the inversion coefficient of every size group from the gm/ID tables, searches the smallest compensation units that give both followers 60 degrees of phase margin, fits the unit side of C so that f3db is 10.0 kHz within 0.1 kHz at tt, and then runs every corner. It writes ``sizes.toml`` only where every rule below holds, and otherwise stops with the rule and the corner that broke it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Rule
+     - Bound
+     - How it is measured
+   * - lowest V(e) at m = 0.95, 1 kHz
+     - 1.5 U_T or more
+     - settled transient
+   * - impedance at s at 20 kHz
+     - under 2 % of U_T/I0, at inputs held at 0.05, 1 and 1.95 I0
+     - .ac with a current into s
+   * - internal poles (in, d2, d4, cascode nodes)
+     - 150 kHz or more
+     - conductance and device capacitances at the operating point
+   * - follower loops
+     - 60 degrees or more, and a crossover of 150 kHz or more at the quiescent input
+     - Tian's method at held inputs of 0.05, 1 and 1.95 I0, and (e loop) I2 from 0.66 to 1.34 I0
+   * - injection margin for NA = 2.3 nA at 27 C
+     - 20.5 dB or more over 200 Hz to 20 kHz
+     - .noise with the injected noise as one more generator
+   * - systematic gain error
+     - 0.2 dB or less, OUT into a next section's input
+     - .ac at 10 Hz
+   * - expected gain sigma
+     - 0.95 dB or less
+     - Pelgrom slopes of the PDK and gm/ID of each device at tt
+   * - I_B and I_R
+     - 10 to 30 nA at tt
+     - operating point
+   * - loop devices
+     - one unit geometry, one unit each
+     - sizes
+   * - bias mirror devices
+     - 128 um2 or more
+     - sizes
+
+The run of 22 December 2026 gave the figures below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - V(s), quiescent
+     - 143.6 mV (5.55 U_T)
+     - 121.8 mV (6.06 U_T)
+     - 162.7 mV (5.27 U_T)
+   * - lowest V(e) at m = 0.95
+     - 2.53 U_T
+     - 2.96 U_T
+     - 2.30 U_T
+   * - V(d3) at that trough
+     - 0.498 V
+     - 0.557 V
+     - 0.447 V
+   * - lowest internal pole
+     - 184 kHz (d2)
+     - 192 kHz (in)
+     - 163 kHz (d2)
+   * - e loop, worst phase margin and crossover at the quiescent input
+     - 63.3 degrees, 257 kHz
+     - 66.7 degrees, 220 kHz
+     - 60.4 degrees, 286 kHz
+   * - s loop, worst phase margin and crossover at the quiescent input
+     - 62.6 degrees, 991 kHz
+     - 63.3 degrees, 822 kHz
+     - 60.5 degrees, 1121 kHz
+   * - impedance at s at 20 kHz over its limit, worst held input
+     - 0.54
+     - 0.69
+     - 0.53
+   * - injection margin over the band, and from 6 to 20 kHz
+     - 21.71 dB, 20.60 dB
+     - 20.68 dB, 19.21 dB
+     - 22.60 dB, 21.76 dB
+   * - systematic gain error
+     - +0.044 dB
+     - -0.017 dB
+     - +0.120 dB
+   * - supply current
+     - 120.6 nA
+     - 91.3 nA
+     - 147.0 nA
+
+C is 16 units of 12.79 um (5.36 pF at the typical corner, +13.1 % at cap high and -12.3 % at cap low from the PDK's values). CE is one unit of 10 um and CS one of 8 um. The expected gain sigma is 0.78 dB, of which the pfet mirrors of 24 um2 take the largest part.
+
+The static gain rises near the bottom of the signal range at ff_hot, by +0.33 dB at 0.1 I0 and +0.63 dB at 0.05 I0, because the fixed-gate cascodes of the input diode and the output diode leave saturation there. It stays within 0.07 dB at tt and ss_cold. The noise modulation row compares with the simulated y(t), which carries this error.
+
+Testbenches
+-----------
+
+Each testbench drives IBIAS and IIN from behavioural PTAT sources and loads OUT through the 0 V source VOUT with ``lowpass_load``, the input of a next section (a cascoded loop unit on its own copy of the s follower, with ideal PTAT currents). ``signoff run signoff/lowpass.toml`` runs them at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Figures
+     - Analysis
+   * - ac
+     - gain_db, f3db_khz, gain_ok, peak_db, v_out
+     - operating point and .ac, gain at 10 Hz
+   * - supply
+     - idd_na
+     - operating point, the block's own VDD current
+   * - thd
+     - thd_db, e_min_ut, s_ripple_mv, d3_max, and the same with _m95
+     - transient at 1 kHz, 8 ms settled, 4 periods analysed, m = 0.5 and m = 0.95
+   * - kick
+     - kick_d3_quiescent, kick_d3_trough, kick_d3_running, kick_s_quiescent, kick_s_trough, kick_s_running
+     - three copies (reference, kicked at d3 by 2 nA for 1 us, kicked at s by 10 nA for 1 us), the ripple at e or s 20 to 30 us after the kick over its first 10 us
+   * - startup
+     - startup_fast, startup_slow
+     - transient from 0 V on every node with VDD ramped in 1 us and 1 ms, output current 1 ms after the ramp against its operating point
+
+The kick and start-up rows are the project's own and bind at every corner. The kick rows allow 0.2, against about 0.05 of filter settling in a stable block, and the start-up rows allow 1 %.
+
+Results on the schematic
+------------------------
+
+``signoff run signoff/lowpass.toml`` of 22 December 2026 ended in SIGNOFF OPEN. Every row below was met on the schematic, and each stays open until the extracted netlist exists.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+   * - dc_gain
+     - -2 to 2 dB
+     - +0.044 dB
+     - -0.017 dB
+     - +0.120 dB
+   * - dc_gain_yield
+     - 0.9 or more over 40 samples
+     - 1.0
+     -
+     -
+   * - f3db
+     - 7.5 to 12.5 kHz
+     - 9.93 kHz
+     - 8.20 kHz
+     - 11.78 kHz
+   * - supply_current
+     - 200 nA or less
+     - 120.6 nA
+     - 91.3 nA
+     - 147.0 nA
+   * - thd
+     - -34 dB or less
+     - -55.3 dB
+     - -53.8 dB
+     - -55.2 dB
+   * - kick rows (worst of d3, s)
+     - 0.2 or less
+     - 0.049, 3e-7
+     - 0.050, 3e-7
+     - 0.046, 1.3e-6
+   * - startup rows (worst)
+     - 0.01 or less
+     - 0.0002
+     - 0.0014
+     - 0.0004
+
+The area, noise_modulation and injection_margin rows are open, because the block has no layout and no noise bench yet.

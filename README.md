@@ -2,7 +2,7 @@
 
 Bowlog is a Python layout library for analog blocks on sky130. It builds matched pairs and current mirrors with integer ratios and several outputs as rows of equal units, in a common-centroid pattern chosen from the ratio (one row, or two where one row cannot be centred), with one dummy unit at each row end, and closes the rows with a guard ring. It also builds arrays of square cap_mim_m3_1 units, with an optional ring of dummy units, whose top plates are joined on met4 and bottom plates on met3. Each device is drawn by Magic's sky130 device generators, and the devices are placed, wired and ringed with klayout.db. The layout check reads each built GDS back and fails where a row has lost a dummy or its guard ring. Schematics and testbenches are drawn in xschem and simulated with ngspice.
 
-The first block, a class-A log-domain lowpass, and the other parts still to come are listed in `signoff/pending`.
+The first block is a class-A first-order log-domain lowpass in weak inversion (1.2 V, 10 nA, fc near 10 kHz), sized as code from gm/ID tables and signed off on its schematic so far. Its layout, its noise bench and the other parts still to come are listed in `signoff/pending`.
 
 ## Tools
 
@@ -26,7 +26,7 @@ Two commands set up and check the project:
 | Command | What it does |
 | --- | --- |
 | `make` | installs the Python environment in `.venv`, builds every layout and netlist, and runs `signoff run` on every configuration |
-| `make test` | prints `signoff/pending`, builds, runs the tests and `make check-layout`, then runs `signoff run` on every configuration (so far only the gallery, `signoff/cells.toml`) |
+| `make test` | prints `signoff/pending`, builds, runs the tests and `make check-layout`, then runs `signoff run` on the gallery (`signoff/cells.toml`) and then on the lowpass (`signoff/lowpass.toml`) |
 
 `make check-layout` builds the layouts and runs the layout check on every cell of the gallery. It prints a line for each cell and fails when any cell has lost a dummy or a guard ring.
 
@@ -95,15 +95,22 @@ Two caveats apply to the numbers. The models are binned in width, so a width oth
 
 Regenerate the tables with `make gmid` (or `python -m bowlog.gmid --out bowlog`). It runs 36 sweeps, three at a time, in `build/gmid` and takes a few seconds. The output is byte-identical as long as the PDK and ngspice are unchanged.
 
+## The lowpass
+
+The block's topology is listed in `designs/lowpass/topology.py`, and every device size is in `designs/lowpass/sizes.toml`, which `make sizing` writes from `designs/lowpass/sizing.py`. The sizing prints its tables (operating point, trough of the noise signal, drains of the matched pairs, poles, loop gains of both followers, impedance at s, injection margin and noise shares, expected gain spread) and refuses a sizing that breaks one of its rules. It takes about 20 seconds on four cores. `make netlists` writes the xschem schematic, its symbol and the testbenches from these two files and netlists them, so a change of `sizes.toml` reaches the schematic and every bench. A test fails when the schematic netlist and `sizes.toml` disagree.
+
+The lowpass configuration has no layout yet, so its run ends in SIGNOFF OPEN, with the rows met on the schematic listed as open. The user guide `doc/lowpass.rst` describes the circuit, the sizing rules, the testbenches and the figures, and `doc/design_review.rst` holds the review findings with their fixes and covering runs.
+
 ## Repository layout
 
 | Path | Contents |
 | --- | --- |
 | `bowlog/` | the library (technology module, Magic runner, cells, MiM arrays, routing, guard rings, GDS readback, layout check, ngspice runner, gm/ID tables) |
 | `designs/cells/` | layout script, schematic generator and xschem schematics of the signed-off cell gallery |
-| `signoff/` | sign-off configuration of the gallery, the locked limits and the list of open items |
+| `designs/lowpass/` | topology, sizing, `sizes.toml`, and the generator of the xschem schematic and testbenches |
+| `signoff/` | sign-off configurations of the gallery and the lowpass, the locked limits and the list of open items |
 | `tests/` | pytest tests, and the planted faults in `tests/faults` |
-| `doc/` | user guide of the cell gallery and the design review table |
+| `doc/` | user guides of the cell gallery and the lowpass, and the design review table |
 
 Everything under `build/` is generated and is not committed.
 
