@@ -16,7 +16,7 @@ This table holds the findings R1 to R9 of the design review of the first plan, w
      - At the trough of the noise signal (m = 0.95 at 1 kHz, output at 0.054 I0) node e would have to fall below VSS with N = 8 and K = 1. M5 then cannot hold I3, and the loop opens for part of each period.
      - high
      - V(e) must stay at 1.5 U_T or more at the trough at every corner, which needs N K of about 55. The sizing code prints V(e) and V(d3) at the trough and refuses a sizing under 1.5 U_T.
-     - The sizing refuses a trough V(e) under 1.5 U_T, and ``tests/test_sizing.py`` gives it 1.499 U_T, which must fail. The thd bench prints the lowest v(e) and the highest v(d3) at m = 0.95 at every corner (e_min_m95_ut of 2.53, 2.96 and 2.30 U_T at tt, ss_cold and ff_hot). The noise bench will print them too.
+     - The sizing refuses a trough V(e) under 1.5 U_T, and ``tests/test_sizing.py`` gives it 1.499 U_T, which must fail. The thd bench prints the lowest v(e) and the highest v(d3) at m = 0.95 at every corner (e_min_m95_ut of 2.52, 2.96 and 2.30 U_T at tt, ss_cold and ff_hot). The noise bench will print them too.
    * - R2
      - N reached through W/L gives the four loop devices different slope factors. A schematic run with N = 64 made that way gave 0.57 of the calculated no-signal noise gain.
      - high
@@ -36,7 +36,7 @@ This table holds the findings R1 to R9 of the design review of the first plan, w
      - The single-pole formula leaves out the follower's lag, which raised fc by 16 % in the first run. With the MiM corners added, fc would reach 13.0 to 14.1 kHz at ff_hot.
      - high
      - The sizing code fits C on a schematic .ac run at tt to 10.0 kHz ±0.3 kHz and again on the extracted netlist. It takes the MiM swing of the chosen unit from the PDK and keeps CC no larger than the phase margin needs.
-     - The sizing fits 16 units of C to 9.93 kHz at tt on the schematic, and ``tests/test_lowpass_benches.py`` holds that prediction within 3 % of the ac bench at tt (9.925 kHz against 9.927 kHz). The ac bench meets the locked f3db row on the schematic at every corner (9.93, 8.20 and 11.78 kHz). Not built yet: the fit on the extracted netlist comes with the layout, and the crossings with make characterise.
+     - The sizing fits 16 units of C to 9.94 kHz at tt on the schematic, and ``tests/test_lowpass_benches.py`` holds that prediction within 3 % of the ac bench at tt. The ac bench meets the locked f3db row on the schematic at every corner (9.94, 8.24 and 11.68 kHz). Not built yet: the fit on the extracted netlist comes with the layout, and the crossings with make characterise.
    * - R6
      - One sigma of the noise ratio is about 0.16 dB for a 40 ms run, and three sigma exceeds the room between the ideal 1.60 dB and the lower limit.
      - medium
@@ -46,7 +46,7 @@ This table holds the findings R1 to R9 of the design review of the first plan, w
      - Poles that move with the signal tilt the noise ratio and use up the THD budget. The pole at d4 moves from 72 kHz at the peak to 2 kHz at the trough.
      - medium
      - Every internal pole sits at 150 kHz or more at the quiescent point. The sizing code prints each pole, and the gain-spread budget is moved onto the other devices.
-     - The sizing prints each node's pole and refuses one under 150 kHz (the lowest is 163 kHz, at d2 at ff_hot), and ``tests/test_sizing.py`` compares the estimate at d4 with an ac impedance run. The thd bench gives -55.3, -53.8 and -55.2 dB at m = 0.5. Not built yet: the noise bench's sub-bands, and the ten seeds of make characterise.
+     - The sizing prints each node's pole and refuses one under 150 kHz (the lowest is 175 kHz, at d2 at ff_hot), and ``tests/test_sizing.py`` compares the estimate at d4 with an ac impedance run. The thd bench gives -54.0, -53.1 and -53.1 dB at m = 0.5. Not built yet: the noise bench's sub-bands, and the ten seeds of make characterise.
    * - R8
      - The planned tolerance check compared two identical noiseless copies, which agree to rounding at any tolerance and so prove nothing.
      - medium
@@ -76,22 +76,22 @@ A second reading of the plan and the specification raised S1 and S2. A review of
      - The trough rule, the 150 kHz internal poles and the 90 % gain yield cannot all be met with N K near 55. With N = 8 and K = 7 the pole at d2 is near 4 kHz, and holding both internal poles at 150 kHz leaves about 5 um2 for M1 and M4, so the gain sigma grows to about 1.4 dB.
      - high
      - M1 and M4 share a node s held by a flipped-voltage follower (M6, M7, M8), so N = K = 1 meets the trough rule. M7 over M8 runs at a density ratio of 300 with I_B over I_R of 2.5, which puts V(s) at 5.3 to 6.1 U_T.
-     - The sizing run gives a trough V(e) of 2.53, 2.96 and 2.30 U_T, every pole at 163 kHz or more and an expected gain sigma of 0.78 dB. On the schematic the thd bench gives e_min_m95_ut of 2.53, 2.96 and 2.30, and dc_gain_yield is 1.0 over 40 samples.
+     - The sizing run gives a trough V(e) of 2.52, 2.96 and 2.30 U_T, every pole at 175 kHz or more and an expected gain sigma of 0.79 dB. On the schematic the thd bench gives e_min_m95_ut of 2.52, 2.96 and 2.30, and dc_gain_yield is 1.0 over 40 samples, with a sigma of 0.53 dB.
    * - S2
      - A follower loop that oscillates at a few hundred kHz can pass every row, because charge balance at d3 keeps the mean current into vc right.
      - high
      - Both followers are Miller-compensated and sized for 60 degrees or more at every corner, at the quiescent input, at inputs held at 0.05 and 1.95 I0, and (e loop) with I2 from 0.66 to 1.34 I0. The lowpass configuration carries six kick rows of its own at every corner (at most 0.2 of the first peak left 20 us after a kick into d3 or s).
-     - The sizing run gives the e loop 60.4 to 89 degrees and the s loop 60.5 to 85 degrees (Tian's method, which ``tests/test_sizing.py`` checks against a two-pole loop worked by hand). The kick rows pass on the schematic at every corner (at most 0.050 for d3 kicks and 1.4e-6 for s kicks). They fail their extracted items until the layout exists, under a 'tool:' row of signoff/pending.
+     - The sizing run gives the e loop 60.6 to 89.1 degrees and the s loop 60.5 to 85.0 degrees (Tian's method, which ``tests/test_sizing.py`` checks against a two-pole loop worked by hand). The kick rows pass on the schematic at every corner (at most 0.042 for d3 kicks and 1.3e-6 for s kicks). They fail their extracted items until the layout exists, under a 'tool:' row of signoff/pending.
    * - T1
      - The injected noise reaches the output through \|H\|^2 while M4, the output mirror and the devices that set V(s) reach it flat or through a highpass, so the injection margin is about 20 dB at ss_cold, not 23 dB.
      - high
      - NA of 2.3 nA at 27 C scaled by T/300.15 K, I_B of 28.6 nA and I_R of 11.4 nA at tt, and a sizing rule of 20.5 dB or more over the band from .noise, which lists every device's share of the output noise. The bias gate lines are not filtered, because the margin holds without filters.
-     - Not covered yet. The sizing run gives 21.71, 20.68 and 22.60 dB over 200 Hz to 20 kHz and 20.60, 19.21 and 21.76 dB from 6 to 20 kHz, and ``tests/test_sizing.py`` checks the injected PSD at 200 Hz against 2 NA^2 NT within 0.5 dB. The injection_margin row is covered only by the noise bench, which is not built yet.
+     - Not covered yet. The sizing run gives 21.67, 20.65 and 22.56 dB over 200 Hz to 20 kHz and 20.58, 19.19 and 21.73 dB from 6 to 20 kHz, and ``tests/test_sizing.py`` checks the injected PSD at 200 Hz against 2 NA^2 NT within 0.5 dB. The injection_margin row is covered only by the noise bench, which is not built yet.
    * - T2
      - The pfet mirrors and the bias path put the gain spread nearer 1.0 dB than 0.8 dB, so 0.5 dB of systematic error would cost the yield.
      - medium
      - Bias mirror devices of 128 um2, and cascodes that hold the drains of every matched pair within a few mV, so the systematic gain error stays under 0.2 dB at every corner.
-     - The sizing run expects a sigma of 0.78 dB and gives a systematic error of +0.044, -0.017 and +0.120 dB, with pair drains within 4 mV. On the schematic dc_gain_yield is 1.0 over 40 samples at tt.
+     - The sizing run expects a sigma of 0.79 dB and gives a systematic error of +0.035, -0.014 and +0.084 dB, with the drains of each pair within 8.4 mV. On the schematic dc_gain_yield is 1.0 over 40 samples at tt, whose sigma is 0.53 dB, and ``tests/test_sizing.py`` holds 40 samples of its own within 0.5 to 1.5 times the expected sigma.
    * - T3
      - A grounded diode as the ac bench's load puts OUT 0.14 to 0.19 V lower than a next section would, so the systematic error would be trimmed at the wrong point.
      - medium
@@ -101,7 +101,7 @@ A second reading of the plan and the specification raised S1 and S2. A review of
      - A held input always gives I2 = I0, so a kick with the input held cannot reach the e follower's worst case in the running m = 0.95 signal.
      - medium
      - The sizing computes the e loop's margin with I2 held from 0.66 to 1.34 I0 by a current into VC, and the kick bench kicks d3 where u/y is least in the running signal (2.713 ms).
-     - The kick_d3_running row (0.034 to 0.035 on the schematic) and the sizing's loop table.
+     - The kick_d3_running row (0.029 to 0.030 on the schematic) and the sizing's loop table.
 
 Review of the cascoded lowpass
 ------------------------------
@@ -126,14 +126,46 @@ The sizing found that drain-induced barrier lowering moves the current of nfet_0
      - The e follower's crossover was 112 to 126 kHz, under the 150 kHz of the pole rule, and a smaller capacitor to VSS cost the 60 degrees.
      - medium
      - CE is a Miller capacitor from d3 to e across M5 (10 um, about 0.2 pF). The sizing prints each loop's crossover and refuses one under 150 kHz at the quiescent input.
-     - The sizing run gives the e loop a crossover of 220 to 286 kHz at the quiescent input and 175 kHz or more at every held case, with 60.4 degrees or more.
+     - The sizing run gives the e loop a crossover of 220 to 285 kHz at the quiescent input and 175 kHz or more at every held case, with 60.6 degrees or more.
    * - V3
      - The impedance at s at 20 kHz was checked only at the quiescent input. With the input held at 0.05 I0 it reached 1.13 times the limit at ss_cold.
      - low
      - CS is a Miller capacitor from d6 to s across M6 (8 um), and the sizing refuses an impedance over the limit at inputs held at 0.05, 1 and 1.95 I0.
      - The sizing run gives 0.25 to 0.69 of the limit over those inputs at every corner.
    * - V4
-     - At ff_hot near the bottom of the signal the fixed-gate cascodes of the input diode and the output diode leave saturation, and the static gain rises by +0.33 dB at 0.1 I0 and +0.63 dB at 0.05 I0.
+     - At ff_hot near the bottom of the signal the fixed-gate cascodes of the input diode and the output diode leave saturation, and the static gain rises by +0.38 dB at 0.1 I0 and +0.68 dB at 0.05 I0.
      - low
      - None in the circuit. The error is recorded here, the sizing prints the static gain from 0.05 to 1.95 I0 at every corner, and the noise row compares with the simulated y(t), which carries the error.
      - The sizing run's static-gain table. The effect on eta_db is open until the noise bench runs at ff_hot.
+
+A second review, again with only the requirements and the revised plan (Miller compensation of both followers and MSN fed from vbp), worked cases on its own rebuild and raised W1 to W4.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - W1
+     - On an input step from 0.05 to 1.95 I0 the loop asks for I2 of up to 39 I0, but the 8/8 cascode of the MP1 diode capped it near 10 I0. d2 collapsed to 0.25 V, and its slow recovery overcharged C, so the output overshot by 77 % at ff_hot and 10 % at tt.
+     - medium
+     - The cascodes of the pfet mirrors are 16/2 instead of 8/8, so their gate-source voltage at large currents stays well inside VDD - vbp.
+     - The step bench and its two rows (overshoot and undershoot at most 5 % of the step). On the schematic both read at most 0.0007 at every corner, and d2 stays at 0.31 V or more. A step run outside the tests with the 8/8 cascodes overshot by 0.44 of the final current at ff_hot.
+   * - W2
+     - The s loop has about 60.5 degrees at the ff_hot trough, and 50 fF of wiring at d6 and s would take it to 52.5 degrees.
+     - low
+     - None on the schematic, because the sizing keeps each compensation capacitor no larger than 60 degrees needs. The sizing runs again on the extracted netlist once the layout exists.
+     - Not built yet. The kick rows on the extracted netlist, and the sizing's loop table on it.
+   * - W3
+     - Held at 0.05 I0 at ff_hot, the cascoded input and output diodes cannot both stay saturated (M1 has 4.3 U_T of gate voltage for two devices), and the static gain rises by +0.74 dB on the review's rebuild.
+     - low
+     - None in the circuit (a self-cascode was proposed and not simulated). This is the same error as V4, printed by the sizing.
+     - The sizing's static-gain table. The noise bench's y(t) at ff_hot will show its effect on eta_db.
+   * - W4
+     - The start-up bench's 1 % bound can be missed through the simulator's tolerance alone: at reltol 1e-4 a start with d6 at VDD read +2.08 % at ss_cold.
+     - low
+     - The start-up bench already runs at reltol 1e-5 and abstol 1e-15, as every lowpass bench does. It starts from every node at 0 V only.
+     - The startup rows (at most 0.0009 on the schematic). Starts from d3 or d6 at VDD are not run.

@@ -10,7 +10,7 @@ The translinear loop is closed in the alternating form. M1 and M4 share the sour
 
 Node s is held about 5.5 U_T above VSS by a flipped-voltage follower. M7 senses s and carries I_B, M6 sinks u + y + I_B, and the reference diode M8 carries I_R. V(s) = U_T ln((W7/L7) I_R / ((W8/L8) I_B)), which is PTAT like the bias. CS, a Miller capacitor from d6 to s across M6, compensates this loop. With s lifted, V(e) stays above 1.5 U_T at the trough of the noise signal (output 0.054 I0) at every corner.
 
-Every matched pair has its drains held equal by cascodes, because drain-induced barrier lowering of nfet_01v8_lvt in weak inversion moves the current by 0.75 to 1.2 dB for each 0.5 V of drain voltage at lengths from 4 to 16 um. The cascodes of M1 and M4 take their gate from vb1, a low-density diode MB1 on s, and those of M2 and M3 from vb2, a diode MB2 on e. The pfet mirrors and the bias mirrors use cascode gates vbp and vbn from low-density diodes at the rails. Each bottom device then sits about 4 U_T from its source.
+Every matched pair has its drains held equal by cascodes, because drain-induced barrier lowering of nfet_01v8_lvt in weak inversion moves the current by 0.75 to 1.2 dB for each 0.5 V of drain voltage at lengths from 4 to 16 um. The cascodes of M1 and M4 take their gate from vb1, a low-density diode MB1 on s, and those of M2 and M3 from vb2, a diode MB2 on e. The pfet mirrors and the bias mirrors use cascode gates vbp and vbn from low-density diodes at the rails. Each bottom device then sits about 4 U_T from its source. The cascodes of MP1, MP2, MPO1 and MPO2 are wide and short (16/2), so that a large input step can draw I2 of many times I0 through them without collapsing d2.
 
 The bias takes IBIAS into a cascoded diode MB0. MNI copies it as I, and MB01 turns it into the pfet gate line pb, from which MP0 gives I0 and the 2/16 units MSB (five), MSR (two), MS1 and MS2 give I_B, I_R and the diode currents of MB1 and MB2. MSP takes the current of the vbp diode from IBIAS, and MSN copies that current into the vbn diode, so that the bias has no zero-current state.
 
@@ -100,7 +100,7 @@ The run of 22 December 2026 gave the figures below.
      - 121.8 mV (6.06 U_T)
      - 162.7 mV (5.27 U_T)
    * - lowest V(e) at m = 0.95
-     - 2.53 U_T
+     - 2.52 U_T
      - 2.96 U_T
      - 2.30 U_T
    * - V(d3) at that trough
@@ -108,13 +108,13 @@ The run of 22 December 2026 gave the figures below.
      - 0.557 V
      - 0.447 V
    * - lowest internal pole
-     - 184 kHz (d2)
+     - 191 kHz (d2)
      - 192 kHz (in)
-     - 163 kHz (d2)
+     - 175 kHz (d2)
    * - e loop, worst phase margin and crossover at the quiescent input
-     - 63.3 degrees, 257 kHz
-     - 66.7 degrees, 220 kHz
-     - 60.4 degrees, 286 kHz
+     - 63.4 degrees, 256 kHz
+     - 66.8 degrees, 220 kHz
+     - 60.6 degrees, 285 kHz
    * - s loop, worst phase margin and crossover at the quiescent input
      - 62.6 degrees, 991 kHz
      - 63.3 degrees, 822 kHz
@@ -124,21 +124,21 @@ The run of 22 December 2026 gave the figures below.
      - 0.69
      - 0.53
    * - injection margin over the band, and from 6 to 20 kHz
-     - 21.71 dB, 20.60 dB
-     - 20.68 dB, 19.21 dB
-     - 22.60 dB, 21.76 dB
+     - 21.67 dB, 20.58 dB
+     - 20.65 dB, 19.19 dB
+     - 22.56 dB, 21.73 dB
    * - systematic gain error
-     - +0.044 dB
-     - -0.017 dB
-     - +0.120 dB
+     - +0.035 dB
+     - -0.014 dB
+     - +0.084 dB
    * - supply current
      - 120.6 nA
      - 91.3 nA
      - 147.0 nA
 
-C is 16 units of 12.79 um (5.36 pF at the typical corner, +13.1 % at cap high and -12.3 % at cap low from the PDK's values). CE is one unit of 10 um and CS one of 8 um. The expected gain sigma is 0.78 dB, of which the pfet mirrors of 24 um2 take the largest part.
+C is 16 units of 12.75 um (5.33 pF at the typical corner, +13.1 % at cap high and -12.3 % at cap low from the PDK's values). CE is one unit of 10 um and CS one of 8 um. The expected gain sigma is 0.79 dB, of which the pfet mirrors of 24 um2 take the largest part. It errs high: the 40 mismatch samples of the sign-off run gave 0.53 dB.
 
-The static gain rises near the bottom of the signal range at ff_hot, by +0.33 dB at 0.1 I0 and +0.63 dB at 0.05 I0, because the fixed-gate cascodes of the input diode and the output diode leave saturation there. It stays within 0.07 dB at tt and ss_cold. The noise modulation row compares with the simulated y(t), which carries this error.
+The static gain rises near the bottom of the signal range at ff_hot, by +0.38 dB at 0.1 I0 and +0.68 dB at 0.05 I0, because the fixed-gate cascodes of the input diode and the output diode leave saturation there. It stays within 0.08 dB at tt and ss_cold. The noise modulation row compares with the simulated y(t), which carries this error.
 
 Testbenches
 -----------
@@ -163,16 +163,19 @@ Each testbench drives IBIAS and IIN from behavioural PTAT sources and loads OUT 
    * - kick
      - kick_d3_quiescent, kick_d3_trough, kick_d3_running, kick_s_quiescent, kick_s_trough, kick_s_running
      - three copies (reference, kicked at d3 by 2 nA for 1 us, kicked at s by 10 nA for 1 us), the ripple at e or s 20 to 30 us after the kick over its first 10 us
+   * - step
+     - step_overshoot, step_undershoot, d2_min, e_min
+     - transient with the input stepped from 0.05 to 1.95 I0 and back, overshoot and undershoot of the output over the step
    * - startup
      - startup_fast, startup_slow
      - transient from 0 V on every node with VDD ramped in 1 us and 1 ms, output current 1 ms after the ramp against its operating point
 
-The kick and start-up rows are the project's own and bind at every corner. The kick rows allow 0.2, against about 0.05 of filter settling in a stable block, and the start-up rows allow 1 %.
+The kick, step and start-up rows are the project's own and bind at every corner. The kick rows allow 0.2, against about 0.05 of filter settling in a stable block, the step rows 5 % of the step, and the start-up rows 1 %.
 
 Results on the schematic
 ------------------------
 
-``signoff run signoff/lowpass.toml`` of 22 December 2026 ended in SIGNOFF OPEN. Every row below was met on the schematic, and each stays open until the extracted netlist exists.
+``signoff run signoff/lowpass.toml`` of 22 December 2026 ended in SIGNOFF OPEN. Every row below was met on the schematic, and each stays open until the extracted netlist exists. The 40 mismatch samples of dc_gain_yield had a mean of +0.05 dB and a sigma of 0.53 dB, and all lay between -1.41 and +1.04 dB.
 
 .. list-table::
    :header-rows: 1
@@ -184,9 +187,9 @@ Results on the schematic
      - ff_hot
    * - dc_gain
      - -2 to 2 dB
-     - +0.044 dB
-     - -0.017 dB
-     - +0.120 dB
+     - +0.035 dB
+     - -0.014 dB
+     - +0.084 dB
    * - dc_gain_yield
      - 0.9 or more over 40 samples
      - 1.0
@@ -194,9 +197,9 @@ Results on the schematic
      -
    * - f3db
      - 7.5 to 12.5 kHz
-     - 9.93 kHz
-     - 8.20 kHz
-     - 11.78 kHz
+     - 9.94 kHz
+     - 8.24 kHz
+     - 11.68 kHz
    * - supply_current
      - 200 nA or less
      - 120.6 nA
@@ -204,18 +207,23 @@ Results on the schematic
      - 147.0 nA
    * - thd
      - -34 dB or less
-     - -55.3 dB
-     - -53.8 dB
-     - -55.2 dB
+     - -54.0 dB
+     - -53.1 dB
+     - -53.1 dB
    * - kick rows (worst of d3, s)
      - 0.2 or less
-     - 0.049, 3e-7
-     - 0.050, 3e-7
-     - 0.046, 1.3e-6
+     - 0.041, 9e-7
+     - 0.042, 1.0e-6
+     - 0.039, 1.3e-6
+   * - step rows (overshoot, undershoot)
+     - 0.05 or less
+     - 0, 0.0005
+     - 0, 0.0002
+     - 0, 0.0007
    * - startup rows (worst)
      - 0.01 or less
+     - 0.0009
      - 0.0002
-     - 0.0014
-     - 0.0004
+     - 0.0001
 
 The area, noise_modulation and injection_margin rows are open, because the block has no layout and no noise bench yet.

@@ -239,3 +239,31 @@ print pole_d4
           f"{values['pole_d4'] / 1e3:.1f} kHz from the impedance")
     # The estimate counts every gate's whole capacitance, so it may only err low
     assert 0.7 * values["pole_d4"] <= poles["d4"] <= 1.02 * values["pole_d4"]
+
+
+def test_expected_gain_sigma_against_mismatch_samples(typical):
+    # Forty mismatch samples of the sizing's own ac run at tt, as the dc_gain_yield row runs them
+    import statistics
+    from concurrent.futures import ThreadPoolExecutor
+    sizes = topology.load()
+    predicted = sizes["prediction"]["sigma_db"]
+    body = """BINPUT VDD IIN I=10n*(temper+273.15)/300.15
+IAC 0 IIN dc 0 ac 1
+.control
+ac lin 1 10 10
+let gain_db = vdb(i(vout))
+print gain_db
+.endc
+.end
+"""
+
+    def sample(seed):
+        text = sizing.deck(sizes, typical, body, mismatch=True, seed=seed)
+        return sizing.run(text, f"test_sigma_{seed}")["gain_db"]
+
+    with ThreadPoolExecutor(2) as pool:
+        gains = list(pool.map(sample, range(1, 41)))
+    sigma = statistics.stdev(gains)
+    print(f"gain sigma over 40 samples: {sigma:.3f} dB, expected by the sizing: {predicted:.3f} dB")
+    assert len(set(gains)) > 30, "the samples do not differ, so mismatch is not switched on"
+    assert 0.5 * predicted < sigma < 1.5 * predicted

@@ -342,6 +342,30 @@ print startup_{name}
 """ for name, ramp, ramp_end in (("fast", "1u", 1e-6), ("slow", "1m", 1e-3))) + ".endc\n"
 
 
+# End the waveform with a flat segment, because a B-source pwl extrapolates its last slope
+STEP_INPUT = "pwl(time, 0, 0.05, 200u, 0.05, 201u, 1.95, 600u, 1.95, 601u, 0.05, 1, 0.05)"
+
+STEP = """
+.control
+save i(vout) v(xdut.d2) v(xdut.e)
+tran 0.1u 1m 0 0.1u
+meas tran y_start find i(vout) at=190u
+meas tran y_high find i(vout) at=590u
+meas tran y_peak max i(vout) from=200u to=590u
+meas tran y_low find i(vout) at=990u
+meas tran y_least min i(vout) from=600u to=990u
+let step_overshoot = (y_peak - y_high) / (y_high - y_start)
+let step_undershoot = (y_low - y_least) / (y_high - y_low)
+meas tran d2_min min v(xdut.d2) from=200u to=990u
+meas tran e_min min v(xdut.e) from=200u to=990u
+print step_overshoot
+print step_undershoot
+print d2_min
+print e_min
+.endc
+"""
+
+
 def seconds(text):
     scale = {"m": 1e-3, "u": 1e-6, "n": 1e-9}
     return float(text[:-1]) * scale[text[-1]] if text[-1] in scale else float(text)
@@ -366,7 +390,12 @@ def kick_control():
 
 
 def input_function(signal):
-    """Input current: 10 nA PTAT, scaled by level, with an optional 1 kHz sine of depth m."""
+    """Input current: 10 nA PTAT, scaled by level, with an optional 1 kHz sine of depth m.
+
+    A string is taken as the input's own waveform over the quiescent current.
+    """
+    if isinstance(signal, str):
+        return f"10n * {PTAT} * {signal}"
     if signal:
         return f"10n * {PTAT} * (\\{{level\\}} + \\{{m\\}} * sin(2 * pi * 1e3 * time))"
     return f"10n * {PTAT}"
@@ -436,6 +465,9 @@ def write_benches(folder):
                 "Lowpass follower kicks at d3 and s, against an unkicked reference copy", kick_control(),
                 [("r", "xr"), ("d", "xd"), ("s", "xs")], params=".param level=1 m=0 kick=50u\n",
                 signal=True, raw=kicks)
+    write_bench(folder / "tb_lowpass_step.sch",
+                "Lowpass input steps from 0.05 to 1.95 times the quiescent current and back", STEP,
+                [("", "xdut")], signal=STEP_INPUT)
     write_bench(folder / "tb_lowpass_startup.sch",
                 "Lowpass start-up from 0 V on every node, VDD ramped in 1 us and in 1 ms", STARTUP,
                 [("", "xdut")], params=".param ramp=1u\n", ramp=True)

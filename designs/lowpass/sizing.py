@@ -51,7 +51,7 @@ GROUPS = {
     "follower_s": (2.0, 2.0),
     "reference": (0.42, 20.0),
     "mirror": (1.5, 16.0),
-    "mirror_cascode": (8.0, 8.0),
+    "mirror_cascode": (16.0, 2.0),
     "bias_n": (8.0, 16.0),
     "bias_n_cascode": (8.0, 8.0),
     "bias_p": (6.4, 20.0),
