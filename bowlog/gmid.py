@@ -3,7 +3,6 @@
 import argparse
 import json
 import math
-import os
 import re
 import subprocess
 import sys
@@ -151,9 +150,8 @@ def simulator_version():
 
 def file_header(device, corners, command):
     root = spice.model_root()
-    pdk_root = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
     try:
-        models = root.relative_to(pdk_root)
+        models = root.relative_to(spice.pdk_root())
     except ValueError:
         models = root
     source = "VDD" if device.startswith("pfet") else "0 V"

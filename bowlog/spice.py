@@ -65,10 +65,16 @@ def corner(name, path=CORNER_FILE):
     raise BuildError(f"there is no corner {name!r} in {Path(path).name}")
 
 
+def pdk_root():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise BuildError("PDK_ROOT is not set, so the PDK's models cannot be found")
+    return Path(root)
+
+
 def model_root():
-    pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
     pdk = os.environ.get("PDK", "sky130A")
-    folder = Path(pdk_root) / pdk / "libs.tech" / "combined"
+    folder = pdk_root() / pdk / "libs.tech" / "combined"
     if not folder.is_dir():
         raise BuildError(f"the PDK's combined model folder is missing: {folder}")
     return folder

@@ -218,3 +218,9 @@ def test_values_reads_number_lines_only():
     found = spice.values(text)
     print(f"values: {found}", flush=True)
     assert found == {"gain_db": -0.15}
+
+
+def test_missing_pdk_root_fails(monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(BuildError, match="PDK_ROOT is not set"):
+        spice.model_root()
