@@ -36,13 +36,10 @@ ROW = 220
 PER_ROW = 10
 STUB = 30
 
-# Kit's junction expressions, as the symbol's template writes them
-JUNCTIONS = """ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0"""
+# Junction expressions in the attribute form of the kit's symbols
+JUNCTIONS = "\n".join(f'{name}="\'{value}\'"' for name, value in topology.JUNCTION_EXPRESSIONS[:4])
+JUNCTIONS += "\n" + " ".join(f'{name}="\'{value}\'"' for name, value in topology.JUNCTION_EXPRESSIONS[4:])
+JUNCTIONS += "\nsa=0 sb=0 sd=0"
 
 # Pins of the two symbols, in port order
 BLOCK_PINS = {"VDD": (0, -80), "VSS": (0, 80), "IBIAS": (-100, -20), "IIN": (-100, 20),

@@ -70,9 +70,15 @@ CAPACITORS = (
 
 # Junction areas as the PDK's xschem symbols write them for nf = 1, so that sizing runs and
 # the schematic netlist see the same drain and source capacitance
-JUNCTIONS = ("ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' "
-             "pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' "
-             "nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0")
+JUNCTION_EXPRESSIONS = (
+    ("ad", "int((nf+1)/2) * W/nf * 0.29"),
+    ("pd", "2*int((nf+1)/2) * (W/nf + 0.29)"),
+    ("as", "int((nf+2)/2) * W/nf * 0.29"),
+    ("ps", "2*int((nf+2)/2) * (W/nf + 0.29)"),
+    ("nrd", "0.29 / W"),
+    ("nrs", "0.29 / W"),
+)
+JUNCTIONS = " ".join(f"{name}='{value}'" for name, value in JUNCTION_EXPRESSIONS) + " sa=0 sb=0 sd=0"
 
 # Nets that the benches probe and the sizing reports
 INNER_NETS = ("s", "e", "d2", "d3", "d4", "d6", "ref", "x1", "x2", "x3", "x4", "y1", "y2", "z1", "z2",
