@@ -50,9 +50,6 @@ LOAD_PORTS = ("IN", "VDD", "VSS")
 # Transistors of the next section's input and of its own s follower, whose capacitor is found by its net
 LOAD_TRANSISTORS = ("M1", "MC1", "MB1", "M6", "M7", "M8")
 
-# PTAT currents of the load, from VDD into its nets, in nA at 27 C
-LOAD_SOURCES = (("IB", "d6", 28), ("IR", "ref", 11.4), ("IB1", "vb1", 5.7))
-
 PTAT = "(temper + 273.15) / 300.15"
 THERMAL = "8.617333e-5 * (temper + 273.15)"
 
@@ -168,7 +165,7 @@ def write_load(sizes, path):
 
     # PTAT sources of the follower, the reference and the cascode diode
     sheet.text("Bias currents, proportional to absolute temperature", 300, y - 100, 0.4)
-    for index, (name, net, nanoamps) in enumerate(LOAD_SOURCES):
+    for index, (name, net, nanoamps) in enumerate(topology.LOAD_CURRENTS):
         sheet.labelled("devices/bsource.sym", 400 + 200 * index, y,
                        f'name=B{name} VAR=I FUNC="{number(nanoamps)}n * {PTAT}"',
                        zip(TWO_PINS, ("VDD", net)))

@@ -128,7 +128,7 @@ def check_most(name, values, most, unit=""):
 
 # Sizes
 
-def source_width(corner_thermal=None):
+def source_width():
     """Width of M7 for V(s) near SOURCE_TARGET U_T, from I_B over I_R and M8's density."""
     w8, l8 = GROUPS["reference"]
     ratio = COUNTS["MSB"] / COUNTS["MSR"]
@@ -218,26 +218,25 @@ def mismatch_slope(device):
 
 # Decks
 
-def load_subcircuit(sizes, corner):
+def load_subcircuit(sizes):
     """Next section's input: a cascoded loop unit on its own copy of the s follower."""
     device = sizes["device"]
-    scale = f"*(temper+273.15)/300.15"
     rows = [(".subckt lowpass_load IN VDD VSS")]
     for name, nets in (("M1", "x1 IN s VSS"), ("MC1", "IN vb1 x1 VSS"), ("MB1", "vb1 vb1 s VSS"),
                        ("M6", "s d6 VSS VSS"), ("M7", "d6 ref s VSS"), ("M8", "ref ref VSS VSS")):
         rows.append(f"X{name} {nets} {topology.MODELS['nfet']} W={device[name]['w']:g} "
-                    f"L={device[name]['l']:g} nf=1")
+                    f"L={device[name]['l']:g} nf=1 {topology.JUNCTIONS}")
     side = sizes["capacitor"]["CS"]["w"]
     rows.append(f"XCS d6 s {topology.MODELS['mim']} W={side:g} L={side:g} MF=1")
-    for name, node, current in (("IB", "d6", 28e-9), ("IR", "ref", 11.4e-9), ("IC", "vb1", 5.7e-9)):
-        rows.append(f"B{name} VDD {node} I={current:g}{scale}")
+    for name, node, nanoamps in topology.LOAD_CURRENTS:
+        rows.append(f"B{name} VDD {node} I={nanoamps:g}n*(temper+273.15)/300.15")
     rows.append(".ends")
     return "\n".join(rows) + "\n"
 
 
 def deck(sizes, corner, body, breaks=(), mismatch=False, seed=1):
     return ("* lowpass sizing run\n" + spice.header(corner, mismatch, seed)
-            + topology.subcircuit(sizes, breaks=breaks) + load_subcircuit(sizes, corner) + f"""
+            + topology.subcircuit(sizes, breaks=breaks) + load_subcircuit(sizes) + f"""
 VSUPPLY VDD 0 {{vdd}}
 VBLOCK VDD VDDBLOCK 0
 XDUT VDDBLOCK 0 IBIAS IIN OUT VC lowpass

@@ -80,6 +80,10 @@ JUNCTION_EXPRESSIONS = (
 )
 JUNCTIONS = " ".join(f"{name}='{value}'" for name, value in JUNCTION_EXPRESSIONS) + " sa=0 sb=0 sd=0"
 
+# Ideal PTAT currents of the benches' next-section input (lowpass_load), in nA at 27 C:
+# I_B, I_R and the current of its cascode diode, as the block's own sources give them at tt
+LOAD_CURRENTS = (("IB", "d6", 28.0), ("IR", "ref", 11.4), ("IB1", "vb1", 5.7))
+
 # Nets that the benches probe and the sizing reports
 INNER_NETS = ("s", "e", "d2", "d3", "d4", "d6", "ref", "x1", "x2", "x3", "x4", "y1", "y2", "z1", "z2",
               "vb1", "vb2", "vbn", "vbp", "pb", "wb0", "wi", "wb1", "wpb", "w0")
