@@ -20,7 +20,6 @@ import topology  # noqa: E402
 
 I0 = 10e-9
 BOLTZMANN = 1.380649e-23
-CHARGE = 1.602176634e-19
 WORK = ROOT / "build" / "sizing"
 WORKERS = 4
 
@@ -71,10 +70,6 @@ CAPACITOR_UNITS = 16
 CAPACITOR_SIDE = 12.5
 COMPENSATION_GRID = 0.5
 COMPENSATION_RANGE = (2.0, 25.0)
-
-
-def thermal_voltage(corner):
-    return BOLTZMANN * (corner.temp + 273.15) / CHARGE
 
 
 def ptat(corner):
@@ -328,7 +323,7 @@ def inversion_coefficient(gm_id, slope, thermal):
 # Small-signal runs
 
 def ac_run(sizes, corner, input_share=1.0):
-    thermal = thermal_voltage(corner)
+    thermal = corner.thermal_voltage
     limit = IMPEDANCE_SHARE * thermal / (I0 * ptat(corner))
     body = f"""BINPUT VDD IIN I={input_share:g}*10n*(temper+273.15)/300.15
 IAC 0 IIN dc 0 ac 1
@@ -597,7 +592,7 @@ def size(out, table_folder=gmid.HERE):
         kind = kinds[group]
         nearest = min(gmid.LENGTHS, key=lambda value: abs(math.log(value / length)))
         point = gmid.inversion_point(tables[kind], "tt", nearest, I0, width / length * nearest)
-        coefficient = inversion_coefficient(point.gm_id, point.n, thermal_voltage(typical))
+        coefficient = inversion_coefficient(point.gm_id, point.n, typical.thermal_voltage)
         rows.append((group, kind, f"{width:g}/{length:g}", f"{width * length:.1f}",
                      f"{nearest:g}", f"{point.vgs:.3f}", f"{point.gm_id:.1f}", f"{point.n:.3f}",
                      f"{coefficient:.3f}"))
@@ -637,7 +632,7 @@ def size(out, table_folder=gmid.HERE):
     # Operating point and trough
     rows = []
     for name, corner in by_name.items():
-        thermal = thermal_voltage(corner)
+        thermal = corner.thermal_voltage
         point, trough, still = points[name], troughs[name], quiet[name]
         rows.append((name, f"{point['v_s'] * 1e3:.1f} ({point['v_s'] / thermal:.2f})",
                      f"{point['v_e'] * 1e3:.1f}", f"{point['v_d3']:.3f}",
@@ -727,7 +722,7 @@ def size(out, table_folder=gmid.HERE):
         if not FOLLOWER_CURRENT[0] <= current <= FOLLOWER_CURRENT[1]:
             raise BuildError(f"{label} is {current * 1e9:.1f} nA at tt, outside "
                              f"{FOLLOWER_CURRENT[0] * 1e9:g} to {FOLLOWER_CURRENT[1] * 1e9:g} nA")
-    check_trough({name: troughs[name]["e_least"] / thermal_voltage(by_name[name]) for name in by_name})
+    check_trough({name: troughs[name]["e_least"] / by_name[name].thermal_voltage for name in by_name})
     check_most("the impedance at s at 20 kHz over its limit",
                {f"{name} at {level:g} I0": result["zs_share"] for (name, level), result in impedances.items()},
                1.0)
