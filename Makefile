@@ -6,6 +6,11 @@ CONFIGS := signoff/cells.toml signoff/lowpass.toml
 export PDK_ROOT ?= /opt/pdk
 export PDK ?= sky130A
 
+# Give xschem a home folder where HOME is empty, because it crashes without one
+ifeq ($(strip $(HOME)),)
+export HOME := $(CURDIR)/build/home
+endif
+
 .PHONY: all env layouts netlists sizing gmid check-layout signoff test pending clean
 
 all: layouts netlists signoff
@@ -22,7 +27,9 @@ $(PYTHON_ENV)/.done: pyproject.toml
 layouts: env
 	$(PYTHON) designs/cells/layout.py --out build
 
+# Create ~/.xschem first, because xschem exits 1 with no netlist where it is missing
 netlists: env
+	mkdir -p "$(HOME)/.xschem"
 	$(PYTHON) designs/lowpass/schematic.py
 	$(PYTHON) -m bowlog.netlist --out build
 

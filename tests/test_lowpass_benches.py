@@ -59,18 +59,134 @@ def test_thd_matches_numpy(tmp_path):
     assert printed == pytest.approx(expected, abs=0.05)
 
 
-def test_sizing_predicted_fc_matches_ac_bench(tmp_path):
+@pytest.fixture(scope="module")
+def ac_bench(tmp_path_factory):
+    text = netlist.run_xschem(COMMITTED / "tb_lowpass_ac.sch",
+                              tmp_path_factory.mktemp("ac") / "tb_lowpass_ac.sp", as_cell=False)
+    print(f"netlisted tb_lowpass_ac.sch: {len(text.splitlines())} lines", flush=True)
+    return text
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss_cold", "ff_hot"])
+def test_ac_bench_matches_the_sizing_predictions(ac_bench, corner, tmp_path):
     import tomllib
     from bowlog import spice
 
     # Run the ac bench as netlisted from the committed schematic, with the sign-off model header
-    text = netlist.run_xschem(COMMITTED / "tb_lowpass_ac.sch", tmp_path / "tb_lowpass_ac.sp", as_cell=False)
-    lines = text.splitlines()
-    deck = "\n".join([lines[0], spice.header(spice.corner("tt"))] + lines[1:]) + "\n"
-    print("running the ac bench at tt", flush=True)
+    lines = ac_bench.splitlines()
+    deck = "\n".join([lines[0], spice.header(spice.corner(corner))] + lines[1:]) + "\n"
+    print(f"running the ac bench at {corner}", flush=True)
     values = spice.run(deck, tmp_path / "run", init=spice.INIT)
 
-    sizes = tomllib.loads((COMMITTED.parent / "sizes.toml").read_text())
-    predicted = sizes["prediction"]["f3db_khz_tt"]
-    print(f"f3db at tt: {values['f3db_khz']:.3f} kHz from the bench, {predicted:.3f} kHz from the sizing")
-    assert values["f3db_khz"] == pytest.approx(predicted, rel=0.03)
+    predictions = tomllib.loads((COMMITTED.parent / "sizes.toml").read_text())["prediction"]
+    gain, f3db = predictions[f"gain_db_{corner}"], predictions[f"f3db_khz_{corner}"]
+    print(f"{corner}: gain {values['gain_db']:+.4f} dB from the bench, {gain:+.4f} dB from the sizing; "
+          f"f3db {values['f3db_khz']:.3f} kHz from the bench, {f3db:.3f} kHz from the sizing", flush=True)
+    assert values["gain_db"] == pytest.approx(gain, abs=0.05)
+    assert values["f3db_khz"] == pytest.approx(f3db, rel=0.03)
+
+
+# Current sources of the benches and the load, as xschem writes them
+SOURCE_LINE = re.compile(r"^(B\S+)\s+\S+\s+\S+\s+I\s*=\s*(.+?)(?:\s+m=1)?\s*$", re.MULTILINE)
+
+
+def source_expressions(folder):
+    """Current expression of every behavioural source in the netlisted benches and load, by place."""
+    found = {}
+    for path in sorted(COMMITTED.glob("*.sch")):
+        if path.stem == "lowpass":
+            continue
+        text = netlist.run_xschem(path, folder / f"{path.stem}.sp",
+                                  as_cell=not path.stem.startswith("tb_"))
+        for name, expression in SOURCE_LINE.findall(text):
+            found[f"{path.stem} {name}"] = expression
+    return found
+
+
+def source_current(expression, temperature, folder):
+    from bowlog import spice
+
+    deck = f"""* one behavioural source
+.param vdd=1.2 level=1 m=0.5
+.temp {temperature:g}
+VDD VDD 0 {{vdd}}
+Btest 0 out I={expression}
+Vmeter out 0 0
+.control
+op
+let current = i(vmeter)
+print current
+.endc
+.end
+"""
+    values = spice.run(deck, folder)
+    if "current" not in values:
+        raise AssertionError(f"no current printed for {expression}")
+    return abs(values["current"])
+
+
+def ptat_faults(currents):
+    """Sources whose currents at -40, 27 and 85 C do not scale as T / 300.15 K from 10 nA levels."""
+    faults = []
+    for where, (cold, room, hot) in currents.items():
+        for temperature, value in ((-40, cold), (85, hot)):
+            expected = room * (temperature + 273.15) / 300.15
+            if not abs(value - expected) <= 1e-6 * expected:
+                faults.append(f"{where}: {value:.6g} A at {temperature} C, not {expected:.6g} A")
+        if where.split()[-1].lower().startswith("bbias") and not abs(room - 10e-9) <= 1e-14:
+            faults.append(f"{where}: {room:.6g} A at 27 C, not 10 nA")
+    return faults
+
+
+def test_ptat_faults_catch_a_flat_or_wrong_source():
+    ptat = {"tb ok Bbias": (10e-9 * 233.15 / 300.15, 10e-9, 10e-9 * 358.15 / 300.15)}
+    assert ptat_faults(ptat) == []
+    flat = {"tb flat Bbias": (10e-9, 10e-9, 10e-9)}
+    assert len(ptat_faults(flat)) == 2
+    high = {"tb high Bbias": (11e-9 * 233.15 / 300.15, 11e-9, 11e-9 * 358.15 / 300.15)}
+    assert ptat_faults(high) == ["tb high Bbias: 1.1e-08 A at 27 C, not 10 nA"]
+    # Just past the tolerance on the hot side
+    near = {"tb near BIB": (233.15 / 300.15, 1.0, 358.15 / 300.15 * (1 + 2e-6))}
+    assert len(ptat_faults(near)) == 1
+    print("ptat_faults refuses a flat source, a wrong level and a source 2 ppm off", flush=True)
+
+
+def test_every_bench_source_is_ptat(tmp_path):
+    expressions = source_expressions(tmp_path / "netlists")
+    places = sorted(expressions)
+    print(f"{len(places)} behavioural current sources, {len(set(expressions.values()))} distinct", flush=True)
+
+    # Every bench must feed IBIAS and IIN from such a source, and the load its three currents
+    benches = {path.stem for path in COMMITTED.glob("tb_*.sch")}
+    for bench in sorted(benches):
+        assert any(place.startswith(f"{bench} Bbias") for place in places), f"{bench} has no Bbias"
+        assert any(place.startswith(f"{bench} Binput") for place in places), f"{bench} has no Binput"
+    for name in ("BIB", "BIR", "BIB1"):
+        assert f"lowpass_load {name}" in places, f"the load has no {name}"
+
+    # Simulate each distinct expression at three temperatures
+    simulated = {}
+    for index, expression in enumerate(sorted(set(expressions.values()))):
+        simulated[expression] = tuple(source_current(expression, temperature, tmp_path / f"{index}_{temperature}")
+                                      for temperature in (-40, 27, 85))
+    currents = {place: simulated[expressions[place]] for place in places}
+    for place, (cold, room, hot) in currents.items():
+        print(f"{place}: {cold:.4g}, {room:.4g} and {hot:.4g} A at -40, 27 and 85 C", flush=True)
+    assert ptat_faults(currents) == []
+
+
+def test_startup_reads_no_integration_ringing(tmp_path):
+    from bowlog import spice
+
+    # At sf, 85 C and 1.14 V trapezoidal integration alternated the output current by 1.3 % on
+    # every step after the start-up, while every node had settled
+    crossing = spice.Corner("sf_hot_low", "sf", 1.14, 85)
+    text = netlist.run_xschem(COMMITTED / "tb_lowpass_startup.sch", tmp_path / "tb_lowpass_startup.sp",
+                              as_cell=False)
+    lines = text.splitlines()
+    deck = "\n".join([lines[0], spice.header(crossing)] + lines[1:]) + "\n"
+    print("running the start-up bench at sf, 85 C, 1.14 V", flush=True)
+    values = spice.run(deck, tmp_path / "run", init=spice.INIT)
+    print(f"startup_fast {values.get('startup_fast')}, startup_slow {values.get('startup_slow')}", flush=True)
+    assert values["startup_fast"] <= 0.01
+    assert values["startup_slow"] <= 0.01

@@ -16,8 +16,6 @@ import schematic  # noqa: E402
 import topology  # noqa: E402
 
 COMMITTED = ROOT / "designs" / "lowpass" / "xschem"
-GENERATED = ("lowpass.sch", "lowpass.sym", "lowpass_load.sch", "lowpass_load.sym", "tb_lowpass_ac.sch",
-             "tb_lowpass_supply.sch", "tb_lowpass_thd.sch", "tb_lowpass_kick.sch")
 
 # First letters of the simulator's own ideal elements
 IDEAL = re.compile(r"^[RCLVIBEFGH]", re.IGNORECASE)
@@ -42,8 +40,13 @@ def sizes_with(tmp_path, device, change):
 
 
 def test_committed_files_are_generated(tmp_path):
-    schematic.generate(tmp_path)
-    for name in GENERATED:
+    # Generate into a folder of the test's own, because make netlists rewrites the committed files
+    written = schematic.generate(tmp_path)
+    committed = sorted(path.name for path in COMMITTED.glob("*.s[cy][hm]"))
+    print(f"generated {len(written)} files, {len(committed)} committed", flush=True)
+    assert written, "the generator wrote nothing"
+    assert written == committed, "the generated and the committed schematics are not the same files"
+    for name in written:
         print(f"comparing {name}", flush=True)
         assert (COMMITTED / name).read_text() == (tmp_path / name).read_text(), \
             f"{name} differs from the generator's, so run designs/lowpass/schematic.py"

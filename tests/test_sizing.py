@@ -1,6 +1,7 @@
 # Lowpass sizing checks
 
 import copy
+import math
 import sys
 from pathlib import Path
 
@@ -9,10 +10,13 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "designs" / "lowpass"))
 
+import schematic  # noqa: E402
 import sizing  # noqa: E402
 import topology  # noqa: E402
-from bowlog import gmid  # noqa: E402
+from bowlog import gmid, spice  # noqa: E402
 from bowlog.errors import BuildError  # noqa: E402
+
+NAN = float("nan")
 
 
 @pytest.fixture
@@ -48,6 +52,7 @@ def test_trough_missing_or_garbled_fails():
 
 def test_least_just_past_limit():
     sizing.check_least("the phase margin", {"tt e": 60.0}, 60.0)
+    print("60 degrees against a least of 60 passes", flush=True)
     with pytest.raises(BuildError, match="59.99"):
         sizing.check_least("the phase margin", {"tt e": 59.99}, 60.0)
 
@@ -75,6 +80,11 @@ def test_limits_refuse_missing_values():
         sizing.check_least("the pole", {}, 1.0)
     with pytest.raises(BuildError):
         sizing.check_most("the pole", {"tt": float("nan")}, 1.0)
+    for check in (sizing.check_least, sizing.check_most):
+        for value in (None, NAN, "12"):
+            with pytest.raises(BuildError, match="at tt"):
+                check("the pole", {"tt": value, "ss_cold": 1.0}, 1.0)
+    print("empty, NaN, None and text values refused by both checks", flush=True)
 
 
 # Loop units
@@ -142,6 +152,474 @@ def test_written_sizes_read_back(tmp_path, sizes):
     assert again["capacitor"] == sizes["capacitor"]
 
 
+# Phase margins of the follower loops
+
+S_LOOP_FF_HOT = {("ff_hot", 1.0, 1.0): 74.6, ("ff_hot", 0.05, 1.0): 43.7, ("ff_hot", 1.95, 1.0): 82.8}
+
+
+def held_at(margin):
+    """The s loop at ff_hot with another margin at the input held at 0.05 I0."""
+    return {**S_LOOP_FF_HOT, ("ff_hot", 0.05, 1.0): margin}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_phase_margin_judges_every_held_case(order):
+    cases = dict(list(S_LOOP_FF_HOT.items())[::order])
+    with pytest.raises(BuildError, match=r"43\.7 deg at ff_hot, s loop, input 0\.05 I0, I2 1 I0") as refusal:
+        sizing.check_phase_margins({"e": {("ff_hot", 1.0, 1.0): 70.9}, "s": cases})
+    print(f"held cases in order {order}: {refusal.value}", flush=True)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_phase_margin_names_the_real_i2(order):
+    cases = {("tt", 1.0, 1.0): 75.3, ("tt", 1.0, 0.66): 59.9, ("tt", 1.0, 1.34): 85.0}
+    cases = dict(list(cases.items())[::order])
+    with pytest.raises(BuildError, match=r"59\.9 deg at tt, e loop, input 1 I0, I2 0\.66 I0"):
+        sizing.check_phase_margins({"e": cases})
+    print(f"I2 cases in order {order}: the 0.66 I0 case is named", flush=True)
+
+
+def test_phase_margin_just_past_limit():
+    sizing.check_phase_margins({"s": held_at(60.0)})
+    with pytest.raises(BuildError, match="59.99"):
+        sizing.check_phase_margins({"s": held_at(59.99)})
+    print("60 degrees passes, 59.99 degrees is refused", flush=True)
+
+
+def test_phase_margin_missing_or_nan_fails():
+    for margins in ({}, {"e": {}}, {"s": held_at(NAN)},
+                    {"s": held_at(None)}):
+        with pytest.raises(BuildError):
+            sizing.check_phase_margins(margins)
+    print("empty, NaN and missing phase margins refused", flush=True)
+
+
+def test_loop_cases_cover_both_i2_shifts():
+    assert (1.0, 0.66) in sizing.LOOP_CASES["e"] and (1.0, 1.34) in sizing.LOOP_CASES["e"]
+    assert {share for share, _ in sizing.LOOP_CASES["s"]} == {0.05, 1.0, 1.95}
+    print(f"held cases: {sizing.LOOP_CASES}", flush=True)
+
+
+@pytest.mark.parametrize("current_share", [0.66, 1.34])
+def test_held_i2_is_what_the_mirror_carries(typical, tmp_path, current_share):
+    sizes = topology.load()
+    probe = sizing.vector("MP2", "pfet", "id")
+    body = sizing.held_sources(1.0, current_share) + f""".control
+save all {probe}
+op
+let i2 = abs({probe})
+print i2
+.endc
+.end
+"""
+    values = sizing.run(sizing.deck(sizes, typical, body), "held_i2", tmp_path)
+    print(f"I2 held at {current_share:g} I0: MP2 carries {values['i2'] * 1e9:.3f} nA", flush=True)
+    assert values["i2"] == pytest.approx(current_share * 10e-9, rel=0.01)
+
+
+# Crossover of the follower loops
+
+def crossovers(tt, ff_hot):
+    return {"s": {("tt", 1.0, 1.0): tt, ("tt", 0.05, 1.0): 100e3, ("ff_hot", 1.0, 1.0): ff_hot,
+                  ("ff_hot", 0.05, 1.0): 100e3}}
+
+
+def test_crossover_just_past_limit():
+    sizing.check_crossovers(crossovers(150e3, 991e3))
+    print("150 kHz at the quiescent input passes, held cases are not judged", flush=True)
+    with pytest.raises(BuildError, match="149990 Hz at tt s"):
+        sizing.check_crossovers(crossovers(149.99e3, 991e3))
+
+
+@pytest.mark.parametrize("values", [(120e3, 140e3), (140e3, 120e3)])
+def test_crossover_names_the_lowest_in_either_order(values):
+    with pytest.raises(BuildError, match="is 120000 Hz") as refusal:
+        sizing.check_crossovers(crossovers(*values))
+    print(f"crossovers {values}: {refusal.value}", flush=True)
+    assert ("at tt s" in str(refusal.value)) == (values[0] < values[1])
+
+
+def test_crossover_missing_or_nan_fails():
+    cases = crossovers(991e3, 1121e3)
+    del cases["s"][("ff_hot", 1.0, 1.0)]
+    with pytest.raises(BuildError, match="at ff_hot s"):
+        sizing.check_crossovers(cases)
+    with pytest.raises(BuildError):
+        sizing.check_crossovers(crossovers(NAN, 1121e3))
+    with pytest.raises(BuildError):
+        sizing.check_crossovers({})
+    print("a corner without its quiescent case, a NaN and no loops refused", flush=True)
+
+
+# Compensation search
+
+def made_up_margins(offsets):
+    """Margins that rise 2 degrees a um of side, one curve a corner."""
+    return lambda side: {corner: offset + 2.0 * side for corner, offset in offsets.items()}
+
+
+@pytest.mark.parametrize("offsets", [{"tt": 45.0, "ff_hot": 30.0}, {"ff_hot": 30.0, "tt": 45.0}])
+def test_compensation_takes_the_smallest_side_of_the_worst_case(offsets):
+    side = sizing.smallest_side(made_up_margins(offsets), "s", "CS")
+    print(f"curves {offsets}: side {side:g} um", flush=True)
+    assert side == 15.0
+
+
+def test_compensation_just_past_limit():
+    assert sizing.smallest_side(made_up_margins({"tt": 40.0}), "e", "CE") == 10.0
+    assert sizing.smallest_side(made_up_margins({"tt": 39.99}), "e", "CE") == 10.5
+    assert sizing.smallest_side(made_up_margins({"tt": 60.0}), "e", "CE") == 2.0
+    print("a margin of exactly 60 degrees takes that side, 59.99 the next one", flush=True)
+
+
+def test_compensation_refuses_a_loop_that_never_reaches():
+    with pytest.raises(BuildError, match="even with CS at 25 um"):
+        sizing.smallest_side(made_up_margins({"tt": 9.99}), "s", "CS")
+    print("59.99 degrees at the largest side refused", flush=True)
+
+
+def test_compensation_refuses_missing_or_nan_margins():
+    for margins in (lambda side: {}, lambda side: {"tt": 70.0, "ff_hot": NAN},
+                    lambda side: {"tt": 70.0, "ff_hot": None}):
+        with pytest.raises(BuildError, match="phase margin"):
+            sizing.smallest_side(margins, "s", "CS")
+    print("empty, NaN and missing margins refused by the search", flush=True)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_margin_picks_the_least(order):
+    margins = dict(list({"tt": 75.3, "ff_hot": 60.6, "ss_cold": 66.8}.items())[::order])
+    assert sizing.worst_margin(margins, "here") == ("ff_hot", 60.6)
+    print(f"margins in order {order}: ff_hot is the worst", flush=True)
+
+
+# Internal poles
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_lowest_pole_in_either_order(order):
+    poles = dict(list({"d2": 191e3, "IIN": 210e3, "x1": 1545e3}.items())[::order])
+    assert sizing.lowest_pole(poles) == ("d2", 191e3)
+    nan = dict(list({"d2": 191e3, "IIN": NAN}.items())[::order])
+    assert sizing.lowest_pole(nan)[0] == "IIN"
+    print(f"poles in order {order}: d2 is the lowest, a NaN pole is taken first", flush=True)
+
+
+def test_poles_just_past_limit():
+    sizing.check_poles({"tt": {"d2": 150e3, "IIN": 210e3}, "ff_hot": {"d2": 175e3}})
+    with pytest.raises(BuildError, match=r"at tt \(d2\)"):
+        sizing.check_poles({"tt": {"IIN": 210e3, "d2": 149.99e3}, "ff_hot": {"d2": 175e3}})
+    print("150 kHz passes, 149.99 kHz at d2 refused", flush=True)
+
+
+def test_poles_missing_or_nan_fail():
+    for poles in ({}, {"tt": {}}, {"tt": {"d2": NAN, "IIN": 210e3}}, {"tt": {"IIN": 210e3, "d2": None}}):
+        with pytest.raises(BuildError):
+            sizing.check_poles(poles)
+    print("no corner, no node, NaN and missing poles refused", flush=True)
+
+
+# Trough of the noise signal in the waveform
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_trough_point_takes_the_least_v_e(order):
+    e = [0.140, 0.065, 0.090, 0.143][::order]
+    s = [0.1436, 0.1433, 0.1434, 0.1437][::order]
+    d3 = [0.49, 0.498, 0.495, 0.488][::order]
+    point = sizing.trough_point(e, s, d3)
+    print(f"waveform order {order}: {point}", flush=True)
+    assert point["e_least"] == 0.065 and point["s_trough"] == 0.1433 and point["d3_trough"] == 0.498
+    assert point["s_ripple"] == pytest.approx(0.0004) and point["d3_most"] == 0.498
+
+
+def test_trough_point_refuses_nan_or_short_waveforms():
+    for e, s, d3 in (([0.1, NAN], [0.1, 0.1], [0.5, 0.5]), ([], [], []), ([0.1, 0.2], [0.1], [0.5, 0.5]),
+                     ([0.1, None], [0.1, 0.1], [0.5, 0.5])):
+        with pytest.raises(BuildError):
+            sizing.trough_point(e, s, d3)
+    print("NaN, empty and unequal waveforms refused", flush=True)
+
+
+# I_B and I_R at tt
+
+def test_follower_currents_just_past_both_limits():
+    sizing.check_follower_currents({"I_B": 30e-9, "I_R": 10e-9})
+    with pytest.raises(BuildError, match=r"30\.01 nA at I_B, over 30 nA"):
+        sizing.check_follower_currents({"I_B": 30.01e-9, "I_R": 11.4e-9})
+    with pytest.raises(BuildError, match=r"9\.99 nA at I_R, under 10 nA"):
+        sizing.check_follower_currents({"I_B": 28.6e-9, "I_R": 9.99e-9})
+    print("10 and 30 nA pass, 9.99 and 30.01 nA refused", flush=True)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_follower_currents_name_the_worst_in_either_order(order):
+    currents = dict(list({"I_B": 45e-9, "I_R": 35e-9}.items())[::order])
+    with pytest.raises(BuildError, match="at I_B") as refusal:
+        sizing.check_follower_currents(currents)
+    print(f"currents in order {order}: {refusal.value}", flush=True)
+
+
+def test_follower_currents_missing_or_nan_fail():
+    for currents in ({}, {"I_B": NAN, "I_R": 11.4e-9}, {"I_B": 28.6e-9, "I_R": None}):
+        with pytest.raises(BuildError):
+            sizing.check_follower_currents(currents)
+    print("empty, NaN and missing currents refused", flush=True)
+
+
+# Gate area of the bias mirrors
+
+def test_bias_area_just_past_limit():
+    sizing.check_bias_areas({"MB0": 128.0, "MPB": 6.4 * 20})
+    with pytest.raises(BuildError, match=r"127\.9 um2 at MPB"):
+        sizing.check_bias_areas({"MB0": 128.0, "MPB": 127.9})
+    print("128 um2 passes, 127.9 um2 refused", flush=True)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_bias_area_names_the_smallest_in_either_order(order):
+    with pytest.raises(BuildError, match="at MNI") as refusal:
+        sizing.check_bias_areas(dict(list({"MB0": 100.0, "MNI": 64.0}.items())[::order]))
+    print(f"areas in order {order}: {refusal.value}", flush=True)
+
+
+def test_bias_area_missing_or_nan_fails():
+    for areas in ({}, {"MB0": NAN}, {"MB0": None}):
+        with pytest.raises(BuildError):
+            sizing.check_bias_areas(areas)
+    print("empty, NaN and missing areas refused", flush=True)
+
+
+def test_bias_groups_of_half_the_area_are_refused(monkeypatch):
+    monkeypatch.setitem(sizing.GROUPS, "bias_n", (8.0, 8.0))
+    with pytest.raises(BuildError, match="64 um2 at MB0"):
+        sizing.build_sizes(12.75, 10.0, 8.0)
+    print("bias_n at 8/8 refused by build_sizes", flush=True)
+
+
+# Fit of f3db at tt
+
+def test_f3db_aim_and_tolerance_just_past_limits():
+    assert sizing.f3db_on_aim(10.1e3) and sizing.f3db_on_aim(9.9e3)
+    assert not sizing.f3db_on_aim(10.101e3) and not sizing.f3db_on_aim(9.899e3)
+    sizing.check_f3db(10.1e3)
+    sizing.check_f3db(9.9e3)
+    for frequency in (10.101e3, 9.899e3):
+        with pytest.raises(BuildError, match="within 0.1 kHz"):
+            sizing.check_f3db(frequency)
+    print("aim and acceptance 10 kHz +- 0.1 kHz, 1 Hz past each side refused", flush=True)
+
+
+def test_f3db_missing_or_nan_fails():
+    for frequency in (NAN, None):
+        assert not sizing.f3db_on_aim(frequency)
+        with pytest.raises(BuildError):
+            sizing.check_f3db(frequency)
+    print("NaN and missing f3db refused", flush=True)
+
+
+def test_fit_scales_the_side_to_the_aim():
+    parameters = sizing.mim_parameters()
+    reference = sizing.mim_capacitance(12.75, parameters)
+    calls = []
+
+    def f3db_at(side):
+        calls.append(side)
+        return 9.939e3 * reference / sizing.mim_capacitance(side, parameters)
+
+    side, frequency = sizing.fit_capacitor(f3db_at, 12.5, parameters)
+    print(f"fit of a made-up curve: sides {calls}, {frequency:.1f} Hz", flush=True)
+    assert side == calls[-1] and abs(frequency - 10e3) <= 100 and len(calls) <= 3
+
+
+@pytest.mark.parametrize("frequency, accepted", [(10.09e3, True), (10.11e3, False), (NAN, False)])
+def test_fit_of_a_stuck_curve(frequency, accepted):
+    calls = []
+
+    def f3db_at(side):
+        calls.append(side)
+        return frequency
+
+    parameters = sizing.mim_parameters()
+    if accepted:
+        side, found = sizing.fit_capacitor(f3db_at, 12.5, parameters)
+        assert side == calls[-1] and found == frequency
+    else:
+        with pytest.raises(BuildError, match="could not be brought"):
+            sizing.fit_capacitor(f3db_at, 12.5, parameters)
+    print(f"stuck at {frequency} Hz: {len(calls)} runs, accepted {accepted}", flush=True)
+    assert len(calls) == (1 if accepted or frequency != frequency else sizing.FIT_ATTEMPTS)
+
+
+# Injection margin
+
+def bands(whole, high):
+    return {"band": whole, "200 Hz-2 kHz": 23.9, "2-6 kHz": 23.4, "6-20 kHz": high}
+
+
+def test_injection_margin_is_read_over_the_whole_band():
+    assert sizing.BANDS["band"] == (200.0, 20e3)
+    sizing.check_injection({"tt": bands(20.6, 19.0), "ff_hot": bands(20.5, 19.0)})
+    with pytest.raises(BuildError, match=r"20\.49 dB at tt"):
+        sizing.check_injection({"tt": bands(20.49, 30.0), "ff_hot": bands(22.6, 30.0)})
+    print("20.5 dB over the band passes with a low 6-20 kHz sub-band, 20.49 dB refused", flush=True)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_injection_margin_names_the_lowest_in_either_order(order):
+    margins = dict(list({"tt": bands(20.0, 25.0), "ss_cold": bands(19.0, 25.0)}.items())[::order])
+    with pytest.raises(BuildError, match="at ss_cold") as refusal:
+        sizing.check_injection(margins)
+    print(f"margins in order {order}: {refusal.value}", flush=True)
+
+
+def test_injection_margin_missing_or_nan_fails():
+    for margins in ({}, {"tt": {"6-20 kHz": 25.0}}, {"tt": bands(NAN, 25.0)}):
+        with pytest.raises(BuildError):
+            sizing.check_injection(margins)
+    print("no corner, no whole band and NaN refused", flush=True)
+
+
+# Impedance at s
+
+def test_impedance_limit_matches_hand_calculation(typical):
+    # 2 % of U_T / I0 at 27 C is 0.02 * 25.865 mV / 10 nA
+    limit = sizing.impedance_limit(typical.thermal_voltage, 10e-9)
+    print(f"impedance limit at tt: {limit / 1e3:.2f} kOhm", flush=True)
+    assert limit == pytest.approx(51.73e3, rel=1e-3)
+
+
+def test_impedance_just_past_limit():
+    sizing.check_impedance({"tt at 0.05 I0": 1.0, "tt at 1 I0": 0.36})
+    with pytest.raises(BuildError, match="1.001 at tt at 0.05 I0"):
+        sizing.check_impedance({"tt at 0.05 I0": 1.001, "tt at 1 I0": 0.36})
+    print("an impedance of its limit passes, 1.001 times it refused", flush=True)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_impedance_names_the_highest_in_either_order(order):
+    with pytest.raises(BuildError, match="at ss_cold at 0.05 I0") as refusal:
+        sizing.check_impedance(dict(list({"tt at 0.05 I0": 1.2, "ss_cold at 0.05 I0": 1.5}.items())[::order]))
+    print(f"impedances in order {order}: {refusal.value}", flush=True)
+
+
+def test_impedance_missing_or_nan_fails():
+    for shares in ({}, {"tt at 1 I0": NAN}, {"tt at 1 I0": None}):
+        with pytest.raises(BuildError):
+            sizing.check_impedance(shares)
+    print("empty, NaN and missing impedances refused", flush=True)
+
+
+# Gain error and gain spread
+
+def test_gain_error_just_past_both_signs():
+    sizing.check_gain_error({"tt": 0.2, "ss_cold": -0.2})
+    for value in (0.2001, -0.2001):
+        with pytest.raises(BuildError, match="0.2001 dB at ff_hot"):
+            sizing.check_gain_error({"tt": 0.035, "ff_hot": value})
+    print("0.2 dB of either sign passes, 0.2001 dB of either sign refused", flush=True)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_gain_error_names_the_largest_in_either_order(order):
+    with pytest.raises(BuildError, match="at ss_cold") as refusal:
+        sizing.check_gain_error(dict(list({"tt": 0.25, "ss_cold": -0.3}.items())[::order]))
+    print(f"gains in order {order}: {refusal.value}", flush=True)
+
+
+def test_gain_error_missing_or_nan_fails():
+    for gains in ({}, {"tt": NAN}, {"tt": None}):
+        with pytest.raises(BuildError):
+            sizing.check_gain_error(gains)
+    print("empty, NaN and missing gains refused", flush=True)
+
+
+def test_sigma_just_past_limit():
+    sizing.check_sigma(0.95)
+    with pytest.raises(BuildError, match="0.9501 dB"):
+        sizing.check_sigma(0.9501)
+    for sigma in (NAN, None):
+        with pytest.raises(BuildError):
+            sizing.check_sigma(sigma)
+    print("0.95 dB passes, 0.9501 dB, NaN and None refused", flush=True)
+
+
+# Currents of the next section's sources
+
+POINT = {"id_m7": 28.64e-9, "id_m8": 11.41e-9, "id_mb1": 5.668e-9}
+
+
+def test_load_currents_from_the_operating_point():
+    assert sizing.load_currents(POINT, 27.0) == {"IB": 28.64, "IR": 11.41, "IB1": 5.668}
+    hot = sizing.load_currents({key: value * 358.15 / 300.15 for key, value in POINT.items()}, 85.0)
+    print(f"currents at 85 C referred to 27 C: {hot}", flush=True)
+    assert hot == {"IB": 28.64, "IR": 11.41, "IB1": 5.668}
+
+
+def test_load_currents_missing_or_nan_fail():
+    for point in ({"id_m7": 28.64e-9, "id_m8": 11.41e-9}, dict(POINT, id_m8=NAN), dict(POINT, id_mb1=0.0)):
+        with pytest.raises(BuildError, match="operating point"):
+            sizing.load_currents(point, 27.0)
+    print("a missing device, a NaN and no current refused", flush=True)
+
+
+def test_load_settles_in_the_second_pass():
+    calls = []
+
+    def measure(currents):
+        calls.append(dict(currents))
+        return {"IB": 28.64, "IR": 11.41, "IB1": 5.668}
+
+    assert sizing.settle_load(measure, sizing.LOAD_GUESS) == {"IB": 28.64, "IR": 11.41, "IB1": 5.668}
+    assert calls == [sizing.LOAD_GUESS, {"IB": 28.64, "IR": 11.41, "IB1": 5.668}]
+    print(f"settled after {len(calls)} passes", flush=True)
+
+
+def test_load_that_keeps_moving_fails():
+    counter = iter(range(100))
+
+    def measure(currents):
+        return {"IB": 28.0 + next(counter) * 0.01, "IR": 11.41, "IB1": 5.668}
+
+    with pytest.raises(BuildError, match="did not settle in 3 passes") as refusal:
+        sizing.settle_load(measure, sizing.LOAD_GUESS)
+    print(f"refused: {refusal.value}", flush=True)
+
+
+def test_committed_load_is_the_blocks_own_at_tt(typical, tmp_path):
+    sizes = topology.load()
+    measured = sizing.load_currents(sizing.operating_point(sizes, typical, tmp_path), typical.temp)
+    print(f"committed {sizes['load']}, measured {measured}", flush=True)
+    assert measured == sizes["load"]
+
+
+def test_load_currents_reach_the_decks_and_the_schematic(tmp_path):
+    sizes = topology.load()
+    sizes["load"] = {"IB": 31.5, "IR": 12.25, "IB1": 6.125}
+    text = sizing.load_subcircuit(sizes)
+    schematic.write_load(sizes, tmp_path / "lowpass_load.sch")
+    drawn = (tmp_path / "lowpass_load.sch").read_text()
+    for name, net, _ in topology.LOAD_SOURCES:
+        value = f"{sizes['load'][name]:g}"
+        print(f"B{name} into {net}: {value} nA", flush=True)
+        assert f"B{name} VDD {net} I={value}n*" in text
+        assert f'name=B{name} VAR=I FUNC="{value}n * ' in drawn
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda text: text.split("\n[load]")[0] + "\n", "no \\[load\\]"),
+    (lambda text: text.replace("\nIR = ", "\nIR = -"), "load.IR"),
+    (lambda text: text.replace("\nIB = ", "\nIB = 0*"), "cannot be read"),
+    (lambda text: text.replace("\nIB1 = ", '\nIB1 = "5.7"\nold = '), "load.IB1"),
+    (lambda text: text.replace("\nIB1 = ", "\nIB1 = nan\nold = "), "load.IB1"),
+    (lambda text: text + "IX = 3.0\n", "IX"),
+])
+def test_sizes_file_load_refusals(tmp_path, change, message):
+    path = tmp_path / "sizes.toml"
+    path.write_text(change(topology.SIZES.read_text()))
+    with pytest.raises(BuildError, match=message) as refusal:
+        topology.load(path)
+    print(f"refused: {refusal.value}", flush=True)
+
+
 # Model values
 
 def test_mim_swing_matches_hand_calculation():
@@ -188,8 +666,8 @@ Iprobe 0 outer dc 0 ac 0
 {sizing.tian_control("vprobe", "iprobe", "outer", "inner", "dec 50 1 1G")}.endc
 .end
 """
-    from bowlog import spice
     values = spice.run(text, tmp_path)
+    print(f"two-pole loop: {values}", flush=True)
     assert values["dc_gain"] == pytest.approx(50.0, rel=1e-3)
     assert values["crossover"] == pytest.approx(773.1e3, rel=0.01)
     assert values["phase_margin"] == pytest.approx(77.53, abs=0.5)
@@ -199,11 +677,10 @@ Iprobe 0 outer dc 0 ac 0
 
 @pytest.fixture(scope="module")
 def typical():
-    from bowlog import spice
     return spice.corner("tt")
 
 
-def test_injected_noise_at_200_hz_matches_hand_calculation(typical):
+def test_injected_noise_at_200_hz_matches_hand_calculation(typical, tmp_path):
     # At 200 Hz the capacitor node reaches the output at y / I, about 1 at the quiescent input
     sizes = topology.load()
     analyses = """noise v(sense) IAC lin 2 200 210 1
@@ -211,7 +688,7 @@ setplot noise1
 let injected_density = onoise_rnoise[0]^2
 print injected_density
 """
-    values = sizing.run(sizing.noise_deck(sizes, typical, analyses), "test_injected_200hz")
+    values = sizing.run(sizing.noise_deck(sizes, typical, analyses), "injected_200hz", tmp_path)
     expected = sizing.injected_density(typical) / (1 + (200 / 10e3) ** 2)
     assert expected == pytest.approx(1.058e-23, rel=0.01)
     ratio_db = 10 * __import__("math").log10(values["injected_density"] / expected)
@@ -219,9 +696,9 @@ print injected_density
     assert abs(ratio_db) < 0.5
 
 
-def test_pole_at_d4_matches_ac_impedance(typical):
+def test_pole_at_d4_matches_ac_impedance(typical, tmp_path):
     sizes = topology.load()
-    poles = sizing.node_poles(sizes, sizing.operating_point(sizes, typical))
+    poles = sizing.node_poles(sizes, sizing.operating_point(sizes, typical, tmp_path))
     body = """BINPUT VDD IIN I=10n*(temper+273.15)/300.15
 IPROBE 0 xdut.d4 dc 0 ac 1
 .control
@@ -234,14 +711,14 @@ print pole_d4
 .endc
 .end
 """
-    values = sizing.run(sizing.deck(sizes, typical, body), "test_pole_d4")
+    values = sizing.run(sizing.deck(sizes, typical, body), "pole_d4", tmp_path)
     print(f"pole at d4: {poles['d4'] / 1e3:.1f} kHz from the operating point, "
           f"{values['pole_d4'] / 1e3:.1f} kHz from the impedance")
     # The estimate counts every gate's whole capacitance, so it may only err low
     assert 0.7 * values["pole_d4"] <= poles["d4"] <= 1.02 * values["pole_d4"]
 
 
-def test_expected_gain_sigma_against_mismatch_samples(typical):
+def test_expected_gain_sigma_against_mismatch_samples(typical, tmp_path):
     # Forty mismatch samples of the sizing's own ac run at tt, as the dc_gain_yield row runs them
     import statistics
     from concurrent.futures import ThreadPoolExecutor
@@ -259,7 +736,7 @@ print gain_db
 
     def sample(seed):
         text = sizing.deck(sizes, typical, body, mismatch=True, seed=seed)
-        return sizing.run(text, f"test_sigma_{seed}")["gain_db"]
+        return sizing.run(text, f"sigma_{seed}", tmp_path)["gain_db"]
 
     with ThreadPoolExecutor(2) as pool:
         gains = list(pool.map(sample, range(1, 41)))
@@ -267,3 +744,34 @@ print gain_db
     print(f"gain sigma over 40 samples: {sigma:.3f} dB, expected by the sizing: {predicted:.3f} dB")
     assert len(set(gains)) > 30, "the samples do not differ, so mismatch is not switched on"
     assert 0.5 * predicted < sigma < 1.5 * predicted
+
+
+# Committed sizes against a fresh sizing
+
+# Tolerances of the predictions: f3db within 0.1 % (a step of 0.01 um in C's unit side moves it
+# 0.16 %), gains and sigma within 0.002 dB, and the load's currents within 0.1 %
+PREDICTION_TOLERANCE = {"f3db_khz": (1e-3, 0.0), "gain_db": (0.0, 2e-3), "sigma_db": (0.0, 2e-3)}
+LOAD_TOLERANCE = 1e-3
+
+
+def test_committed_sizes_are_the_sizings(tmp_path):
+    path = tmp_path / "sizes.toml"
+    print("running the whole sizing into a temporary folder", flush=True)
+    assert sizing.size(path, work=tmp_path / "work") == 0
+    fresh, committed = topology.load(path), topology.load()
+    for section in ("device", "capacitor"):
+        changed = sorted(name for name in fresh[section].keys() | committed[section].keys()
+                         if fresh[section].get(name) != committed[section].get(name))
+        print(f"[{section}]: {len(fresh[section])} entries, changed {changed}", flush=True)
+        assert changed == [], f"sizes.toml is not what the sizing writes for {changed}, so run make sizing"
+    assert fresh["prediction"].keys() == committed["prediction"].keys()
+    for key, value in fresh["prediction"].items():
+        kinds = [kind for kind in PREDICTION_TOLERANCE if key.startswith(kind)]
+        assert len(kinds) == 1, f"no tolerance for the prediction {key}"
+        relative, absolute = PREDICTION_TOLERANCE[kinds[0]]
+        print(f"{key}: sizing {value:g}, committed {committed['prediction'][key]:g}", flush=True)
+        assert committed["prediction"][key] == pytest.approx(value, rel=relative, abs=absolute), key
+    for name, value in fresh["load"].items():
+        print(f"load {name}: sizing {value:g} nA, committed {committed['load'][name]:g} nA", flush=True)
+        assert committed["load"][name] == pytest.approx(value, rel=LOAD_TOLERANCE), name
+    assert fresh["load"].keys() == committed["load"].keys()

@@ -165,9 +165,9 @@ def write_load(sizes, path):
 
     # PTAT sources of the follower, the reference and the cascode diode
     sheet.text("Bias currents, proportional to absolute temperature", 300, y - 100, 0.4)
-    for index, (name, net, nanoamps) in enumerate(topology.LOAD_CURRENTS):
+    for index, (name, net, _) in enumerate(topology.LOAD_SOURCES):
         sheet.labelled("devices/bsource.sym", 400 + 200 * index, y,
-                       f'name=B{name} VAR=I FUNC="{number(nanoamps)}n * {PTAT}"',
+                       f'name=B{name} VAR=I FUNC="{number(sizes["load"][name])}n * {PTAT}"',
                        zip(TWO_PINS, ("VDD", net)))
     sheet.write(path)
 
@@ -293,30 +293,106 @@ alterparam level = {level}
 alterparam m = {m}
 alterparam kick = {kick}
 reset
-tran {step} {stop} {start} {step}
-let first = (time ge {kick}) * (time le {kick} + 10u)
-let late = (time ge {kick} + 20u) * (time le {kick} + 30u)
-let kicked = abs(v(xd.e) - v(xr.e))
-let kick_d3_{name} = vecmax(kicked * late) / vecmax(kicked * first)
-let kick_d3_{name}_mv = vecmax(kicked * first) * 1e3
-let kicked = abs(v(xs.s) - v(xr.s))
-let kick_s_{name} = vecmax(kicked * late) / vecmax(kicked * first)
-let kick_s_{name}_mv = vecmax(kicked * first) * 1e3
-print kick_d3_{name}
-print kick_s_{name}
-print kick_d3_{name}_mv
-print kick_s_{name}_mv
+{transient}{figures}"""
+
+# The difference of a kicked copy from the reference falls into lobes, each running from one sign
+# change to the next, the kick's own push first. The figure is the peak of the second whole lobe
+# over that of the first. Where the sign changes stop inside the window, what is left at its end
+# stands in for the missing lobe, so a response that has not died away never reads 0. A sign
+# change counts only past KICK_HYSTERESIS of the push, so that solver noise on a settled node
+# starts no lobe.
+KICK_FIGURE = """
+* {name}: lobes of {difference} after the kick
+let difference = {difference}
+let count = length(time)
+let index = 0
+while index lt count - 1
+  if time[index + 1] gt {kick}
+    break
+  end
+  let index = index + 1
+end
+let difference = difference - difference[index]
+while index lt count - 1
+  if time[index] ge {settled}
+    break
+  end
+  let index = index + 1
+end
+let push = abs(difference[index])
+let sign = (difference[index] gt 0) - (difference[index] lt 0)
+let lobe = 0
+let first = 0
+let second = 0
+let value = difference[index]
+while (index lt count) and (lobe lt 3)
+  if time[index] gt {stop}
+    break
+  end
+  let value = difference[index]
+  if value * sign lt -{hysteresis} * push
+    let lobe = lobe + 1
+    let sign = -sign
+  end
+  if lobe eq 0
+    let push = max(push, abs(value))
+  end
+  if lobe eq 1
+    let first = max(first, abs(value))
+  end
+  if lobe eq 2
+    let second = max(second, abs(value))
+  end
+  let index = index + 1
+end
+let last = abs(value)
+let peak = (lobe eq 0) * push + (lobe eq 1) * first + (lobe eq 2) * second
+if push lt {floor}
+  echo Error: {name}: the kick moves the node by less than {floor} V
+else
+  if time[count - 1] lt {stop}
+    echo Error: {name}: the transient ends before the window does
+  else
+    if (lobe lt 3) and (last ge peak)
+      echo Error: {name}: the difference still grows at the end of the window
+    else
+      if lobe ge 2
+        let {name} = second / first
+      else
+        if lobe eq 1
+          let {name} = last / first
+        else
+          let {name} = last / push
+        end
+      end
+      let {name}_mv = push * 1e3
+      print {name}
+      print {name}_mv
+    end
+  end
+end
 """
 
-# Name, title, input level, modulation and kick time of each kick scenario
+# Name, title, input level, modulation and kick time of each kick scenario. The running signal is
+# kicked in its first period, whose nodes repeat those of the third to seven digits at every corner.
 KICKS = (
     ("quiescent", "Quiescent input", 1, 0, "50u"),
     ("trough", "Input held at the trough of the m = 0.95 signal", 0.054, 0, "50u"),
-    ("running", "Running m = 0.95 signal, kicked where u/y is least in the third period", 1, 0.95,
-     "2.713m"),
+    ("running", "Running m = 0.95 signal, kicked where u/y is least in the first period", 1, 0.95,
+     "0.713m"),
 )
-KICK_D3 = "2n"
-KICK_S = "10n"
+
+# Kicks of 40 nA into d3 and 60 nA into s for 11 ns move e and s by 3 to 5 mV, far under U_T, in a
+# pulse far shorter than the rings of 0.2 to 1.5 MHz. The 20 ns step puts 30 points or more in each
+# period of those rings.
+KICK_D3 = "40n"
+KICK_S = "60n"
+KICK_EDGE = 1e-9
+KICK_WIDTH = 10e-9
+KICK_WINDOW = 15e-6
+KICK_STEP = "20n"
+KICK_HYSTERESIS = 1e-3
+KICK_FLOOR = 1e-5
 
 
 STARTUP = """
@@ -329,6 +405,10 @@ print target
 * VDD ramp of {ramp}, every node starting at 0 V
 alterparam ramp = {ramp}
 reset
+
+* Integrate with Gear after the reset, which restores the deck's options. Trapezoidal ringing
+* alternates the output current by over 1 % on every step at some crossings once every node has settled.
+option method=gear
 tran 1u {ramp_end + 1.5e-3:g} 0 1u uic
 meas tran settled_{name} find i(vout) at={ramp_end + 1e-3:g}
 let startup_{name} = abs(settled_{name} / op1.target - 1)
@@ -373,12 +453,32 @@ def thd_control():
     return "\n.control\nsave i(vout) v(xdut.e) v(xdut.s) v(xdut.d3) v(thermal)\n" + "".join(runs) + ".endc\n"
 
 
+def kick_pulse(amplitude, delay):
+    return f"pulse(0 {amplitude} {delay} {KICK_EDGE:g} {KICK_EDGE:g} {KICK_WIDTH:g} 1)"
+
+
+def kick_transient(kick):
+    """Transient from 1 us before a kick to 1 us past its window, at the kick bench's step."""
+    start, stop = seconds(kick) - 1e-6, seconds(kick) + KICK_WINDOW + 1e-6
+    return f"tran {KICK_STEP} {stop:g} {start:g} {KICK_STEP}\n"
+
+
+def kick_figure(name, difference, kick):
+    """Control lines that print name, the ring of difference after a kick, and name_mv, its push."""
+    start = seconds(kick)
+    return KICK_FIGURE.format(name=name, difference=difference, kick=f"{start:g}",
+                              settled=f"{start + 2 * KICK_EDGE + KICK_WIDTH:g}",
+                              stop=f"{start + KICK_WINDOW:g}", hysteresis=f"{KICK_HYSTERESIS:g}",
+                              floor=f"{KICK_FLOOR:g}")
+
+
 def kick_control():
     runs = []
     for name, title, level, m, kick in KICKS:
-        start = max(seconds(kick) - 20e-6, 0)
-        runs.append(KICK_RUN.format(name=name, title=title, level=level, m=m, kick=kick, step="0.1u",
-                                    start=f"{start:g}", stop=f"{seconds(kick) + 35e-6:g}"))
+        figures = (kick_figure(f"kick_d3_{name}", "v(xd.e) - v(xr.e)", kick)
+                   + kick_figure(f"kick_s_{name}", "v(xs.s) - v(xr.s)", kick))
+        runs.append(KICK_RUN.format(title=title, level=level, m=m, kick=kick,
+                                    transient=kick_transient(kick), figures=figures))
     saved = "save v(xr.e) v(xd.e) v(xr.s) v(xs.s)\n"
     return "\n.control\n" + saved + "".join(runs) + ".endc\n"
 
@@ -453,8 +553,13 @@ def write_benches(folder):
     write_bench(folder / "tb_lowpass_thd.sch", "Lowpass THD at 1 kHz, m = 0.5 and m = 0.95",
                 thd_control(), [("", "xdut")], params=".param level=1 m=0.5\n", signal=True,
                 thermal=True)
-    kicks = (f"Ikd 0 xd.d3 pulse(0 {KICK_D3} \\{{kick\\}} 10n 10n 1u 1)\n"
-             f"Iks 0 xs.s pulse(0 {KICK_S} \\{{kick\\}} 10n 10n 1u 1)\n")
+    # Drive VC of the kicked copies from the reference copy, so that the kicks cannot move the
+    # filter's state and its own response (fc near 10 kHz) stays out of the differences
+    delay = "\\{kick\\}"
+    kicks = (f"Ikd 0 xd.d3 {kick_pulse(KICK_D3, delay)}\n"
+             f"Iks 0 xs.s {kick_pulse(KICK_S, delay)}\n"
+             "Evcd VC_d 0 VC_r 0 1\n"
+             "Evcs VC_s 0 VC_r 0 1\n")
     write_bench(folder / "tb_lowpass_kick.sch",
                 "Lowpass follower kicks at d3 and s, against an unkicked reference copy", kick_control(),
                 [("r", "xr"), ("d", "xd"), ("s", "xs")], params=".param level=1 m=0 kick=50u\n",

@@ -3,6 +3,7 @@
 
 import argparse
 import math
+import os
 import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -21,7 +22,7 @@ import topology  # noqa: E402
 I0 = 10e-9
 BOLTZMANN = 1.380649e-23
 WORK = ROOT / "build" / "sizing"
-WORKERS = 4
+WORKERS = min(4, len(os.sched_getaffinity(0)))
 
 # Rules of the block
 TROUGH_MODULATION = 0.95
@@ -35,7 +36,7 @@ FOLLOWER_CURRENT = (10e-9, 30e-9)
 SIGMA_MOST = 0.95
 BIAS_AREA_LEAST = 128.0
 FC_TARGET = 10.0e3
-FC_TOLERANCE = 0.3e3
+FC_TOLERANCE = 0.1e3
 NOISE_AMPLITUDE = 2.3e-9
 NOISE_STEP = 1e-6
 BANDS = {"band": (200.0, 20e3), "200 Hz-2 kHz": (200.0, 2e3), "2-6 kHz": (2e3, 6e3),
@@ -70,6 +71,11 @@ CAPACITOR_UNITS = 16
 CAPACITOR_SIDE = 12.5
 COMPENSATION_GRID = 0.5
 COMPENSATION_RANGE = (2.0, 25.0)
+FIT_ATTEMPTS = 6
+
+# First guess of the next section's currents (nA at 27 C), and the passes allowed to settle them
+LOAD_GUESS = {"IB": 28.0, "IR": 11.4, "IB1": 5.7}
+LOAD_PASSES = 3
 
 
 def ptat(corner):
@@ -77,6 +83,22 @@ def ptat(corner):
 
 
 # Checks that refuse a sizing
+
+def is_number(value):
+    return isinstance(value, (int, float)) and not isinstance(value, bool)
+
+
+def is_finite(value):
+    return is_number(value) and math.isfinite(value)
+
+
+def shown(value, unit):
+    return f"{value:.6g}{unit}" if is_number(value) else f"missing ({value!r})"
+
+
+def scaled(values, function):
+    return {key: function(value) if is_number(value) else value for key, value in values.items()}
+
 
 def check_loop_units(sizes):
     """M1 to M4 must be one unit device, so that they share one slope factor."""
@@ -90,44 +112,216 @@ def check_loop_units(sizes):
         raise BuildError("the loop devices must each be one unit (N = K = 1)")
 
 
+def check_least(name, values, least, unit=""):
+    """Refuse where any value is under its least, missing or not a number."""
+    if not values:
+        raise BuildError(f"nothing to check for {name}")
+    low = {key: value for key, value in values.items() if not (is_number(value) and value >= least)}
+    if low:
+        worst = min(low, key=lambda key: low[key] if is_number(low[key]) and low[key] == low[key]
+                    else -math.inf)
+        raise BuildError(f"{name} is {shown(low[worst], unit)} at {worst}, under {least:g}{unit}")
+
+
+def check_most(name, values, most, unit=""):
+    """Refuse where any value is over its most, missing or not a number."""
+    if not values:
+        raise BuildError(f"nothing to check for {name}")
+    high = {key: value for key, value in values.items() if not (is_number(value) and value <= most)}
+    if high:
+        worst = max(high, key=lambda key: high[key] if is_number(high[key]) and high[key] == high[key]
+                    else math.inf)
+        raise BuildError(f"{name} is {shown(high[worst], unit)} at {worst}, over {most:g}{unit}")
+
+
 def check_trough(troughs):
     """troughs: {corner: V(e) at the trough in U_T}; every corner must reach TROUGH_LEAST."""
     if not troughs:
         raise BuildError("no trough value to check")
-    low = {name: value for name, value in troughs.items() if not value >= TROUGH_LEAST}
+    low = {name: value for name, value in troughs.items() if not (is_number(value) and value >= TROUGH_LEAST)}
     if low:
-        worst = min(low, key=low.get)
-        raise BuildError(f"V(e) at the trough is {low[worst]:.3f} U_T at {worst}, "
+        worst = min(low, key=lambda name: low[name] if is_number(low[name]) and low[name] == low[name]
+                    else -math.inf)
+        raise BuildError(f"V(e) at the trough is {shown(low[worst], ' U_T')} at {worst}, "
                          f"under {TROUGH_LEAST} U_T")
 
 
-def check_least(name, values, least, unit=""):
-    """Refuse where any corner's value is under its least (or missing)."""
-    if not values:
-        raise BuildError(f"no {name} to check")
-    low = {key: value for key, value in values.items() if not value >= least}
-    if low:
-        worst = min(low, key=lambda key: (low[key] if low[key] == low[key] else -math.inf))
-        raise BuildError(f"{name} is {low[worst]:.4g}{unit} at {worst}, under {least:g}{unit}")
+def trough_point(e, s, d3):
+    """V(e), V(s) and V(d3) where V(e) is least, and the ripple of V(s), from one waveform."""
+    waves = [numpy.asarray(wave, dtype=float) for wave in (e, s, d3)]
+    if waves[0].ndim != 1 or waves[0].size == 0 or any(wave.shape != waves[0].shape for wave in waves):
+        raise BuildError(f"the trough waveforms have shapes {[wave.shape for wave in waves]}")
+    if not all(numpy.all(numpy.isfinite(wave)) for wave in waves):
+        raise BuildError("the trough waveforms hold a value that is not a number")
+    e, s, d3 = waves
+    least = int(numpy.argmin(e))
+    return {"e_least": float(e[least]), "s_trough": float(s[least]), "d3_trough": float(d3[least]),
+            "d3_most": float(d3.max()), "s_ripple": float(s.max() - s.min())}
 
 
-def check_most(name, values, most, unit=""):
-    """Refuse where any corner's value is over its most (or missing)."""
-    if not values:
-        raise BuildError(f"no {name} to check")
-    high = {key: value for key, value in values.items() if not value <= most}
-    if high:
-        worst = max(high, key=lambda key: (high[key] if high[key] == high[key] else math.inf))
-        raise BuildError(f"{name} is {high[worst]:.4g}{unit} at {worst}, over {most:g}{unit}")
+def lowest_pole(poles):
+    """Node and frequency of the lowest of {node: Hz}; a pole that is not a number is taken first."""
+    if not poles:
+        raise BuildError("no internal pole to compare")
+    for node, value in poles.items():
+        if not (is_number(value) and value == value):
+            return node, value
+    node = min(poles, key=poles.get)
+    return node, poles[node]
+
+
+def check_poles(poles):
+    """poles: {corner: {node: Hz}}; the lowest pole of every corner must reach POLE_LEAST."""
+    lowest = {}
+    for corner, nodes in poles.items():
+        node, value = lowest_pole(nodes)
+        lowest[f"{corner} ({node})"] = value
+    check_least("the lowest internal pole", lowest, POLE_LEAST, " Hz")
+
+
+def check_phase_margins(margins):
+    """margins: {loop: {(corner, input / I0, I2 / I0): degrees}}; every held case must reach PHASE_LEAST."""
+    check_least("the phase margin",
+                {f"{corner}, {loop} loop, input {share:g} I0, I2 {current:g} I0": value
+                 for loop, cases in margins.items() for (corner, share, current), value in cases.items()},
+                PHASE_LEAST, " deg")
+
+
+def check_crossovers(crossovers):
+    """crossovers: {loop: {(corner, input / I0, I2 / I0): Hz}}; the quiescent case of every corner
+    must reach POLE_LEAST."""
+    quiescent = {}
+    for loop, cases in crossovers.items():
+        for corner in dict.fromkeys(corner for corner, *_ in cases):
+            quiescent[f"{corner} {loop}"] = cases.get((corner, 1.0, 1.0))
+    check_least("the crossover of the follower loops at the quiescent input", quiescent, POLE_LEAST, " Hz")
+
+
+def worst_margin(margins, where):
+    """Held case and phase margin of the least of {case: degrees}; a missing or NaN margin refuses."""
+    if not margins:
+        raise BuildError(f"no phase margin {where}")
+    for case, value in margins.items():
+        if not is_finite(value):
+            raise BuildError(f"the phase margin {where} is {shown(value, ' deg')} at {case}")
+    case = min(margins, key=margins.get)
+    return case, margins[case]
+
+
+def smallest_side(margins_at, loop, name):
+    """Smallest side on the compensation grid whose worst phase margin reaches PHASE_LEAST.
+
+    margins_at(side) gives the phase margin of every held case with that side. The search halves
+    the grid, so the worst margin must rise with the side.
+    """
+    low, high = COMPENSATION_RANGE
+    steps = int(round((high - low) / COMPENSATION_GRID))
+
+    def passes(step):
+        side = low + step * COMPENSATION_GRID
+        case, margin = worst_margin(margins_at(side), f"of the {loop} loop with {name} at {side:g} um")
+        return margin >= PHASE_LEAST, case, margin
+
+    reached, case, margin = passes(steps)
+    if not reached:
+        raise BuildError(f"the {loop} loop has {margin:.4g} degrees at {case} even with {name} at "
+                         f"{high:g} um, under {PHASE_LEAST:g}")
+    lower, upper = -1, steps
+    while upper - lower > 1:
+        middle = (lower + upper) // 2
+        if passes(middle)[0]:
+            upper = middle
+        else:
+            lower = middle
+    side = low + upper * COMPENSATION_GRID
+    print(f"sizing: {name} side {side:g} um is the smallest that gives the {loop} loop "
+          f"{PHASE_LEAST:g} degrees at every corner", flush=True)
+    return side
+
+
+def check_follower_currents(currents):
+    """currents: {label: A} of I_B and I_R at tt; each must lie within FOLLOWER_CURRENT."""
+    least, most = FOLLOWER_CURRENT
+    nanoamps = scaled(currents, lambda value: value * 1e9)
+    check_least("the follower current", nanoamps, least * 1e9, " nA")
+    check_most("the follower current", nanoamps, most * 1e9, " nA")
+
+
+def check_bias_areas(areas):
+    """areas: {device: um2} of the bias mirrors, each at least BIAS_AREA_LEAST for the gain spread."""
+    check_least("the gate area that the gain spread needs", areas, BIAS_AREA_LEAST, " um2")
+
+
+def f3db_on_aim(frequency):
+    """True where f3db is within FC_TOLERANCE of FC_TARGET, where the fit stops."""
+    return is_number(frequency) and abs(frequency - FC_TARGET) <= FC_TOLERANCE
+
+
+def check_f3db(frequency):
+    """f3db at tt after the fit must be within FC_TOLERANCE of FC_TARGET."""
+    if not (is_number(frequency) and abs(frequency - FC_TARGET) <= FC_TOLERANCE):
+        raise BuildError(f"f3db could not be brought within {FC_TOLERANCE / 1e3:g} kHz of "
+                         f"{FC_TARGET / 1e3:g} kHz at tt (last {shown(frequency, ' Hz')})")
+
+
+def check_injection(margins):
+    """margins: {corner: {band: dB}}; the rule reads the whole band, 200 Hz to 20 kHz."""
+    check_least("the injection margin over the band",
+                {corner: bands.get("band") for corner, bands in margins.items()}, MARGIN_LEAST, " dB")
+
+
+def impedance_limit(thermal_voltage, current):
+    """Most impedance at s, in ohms, for a bias current in A."""
+    return IMPEDANCE_SHARE * thermal_voltage / current
+
+
+def check_impedance(shares):
+    """shares: {case: impedance at s at 20 kHz over its limit}; none may be over 1."""
+    check_most("the impedance at s at 20 kHz over its limit", shares, 1.0)
+
+
+def check_gain_error(gains):
+    """gains: {corner: dB} at 10 Hz; the size of each must stay within GAIN_ERROR_MOST."""
+    check_most("the systematic gain error", scaled(gains, abs), GAIN_ERROR_MOST, " dB")
+
+
+def check_sigma(sigma):
+    check_most("the expected gain sigma", {"tt": sigma}, SIGMA_MOST, " dB")
+
+
+def load_currents(values, temperature):
+    """Currents of the next section's sources (nA at 27 C, four figures) from the block's devices."""
+    scale = 1e9 * 300.15 / (temperature + 273.15)
+    currents = {}
+    for name, _, device in topology.LOAD_SOURCES:
+        value = values.get(f"id_{device.lower()}")
+        if not (is_finite(value) and value != 0):
+            raise BuildError(f"the operating point gives no current of {device} for the load's {name}: "
+                             f"{value!r}")
+        currents[name] = float(f"{abs(value) * scale:.4g}")
+    return currents
+
+
+def settle_load(measure, guess):
+    """Measure the load currents with a load of the last ones until two passes agree."""
+    currents = dict(guess)
+    for attempt in range(LOAD_PASSES):
+        found = measure(currents)
+        print(f"sizing: a load of {currents} gives the block's currents {found}", flush=True)
+        if found == currents:
+            return currents
+        currents = found
+    raise BuildError(f"the next section's currents did not settle in {LOAD_PASSES} passes "
+                     f"(last {currents})")
 
 
 # Sizes
 
 def source_width():
     """Width of M7 for V(s) near SOURCE_TARGET U_T, from I_B over I_R and M8's density."""
-    w8, l8 = GROUPS["reference"]
+    reference_width, reference_length = GROUPS["reference"]
     ratio = COUNTS["MSB"] / COUNTS["MSR"]
-    width = 1.0 * (w8 / l8) * ratio * math.exp(SOURCE_TARGET)
+    width = 1.0 * (reference_width / reference_length) * ratio * math.exp(SOURCE_TARGET)
     return round(width * 20) / 20
 
 
@@ -137,9 +331,9 @@ def mim_side_for(capacitance, parameters):
     return math.sqrt(capacitance / area) - bias
 
 
-def build_sizes(capacitor_side, compensation_side, follower_side):
+def build_sizes(capacitor_side, compensation_side, follower_side, load=LOAD_GUESS):
     groups = dict(GROUPS, sense=(source_width(), 1.0))
-    sizes = {"device": {}, "capacitor": {}}
+    sizes = {"device": {}, "capacitor": {}, "load": dict(load)}
     for name, kind, *_, group in topology.TRANSISTORS:
         width, length = groups[group]
         sizes["device"][name] = {"type": topology.KINDS[kind], "w": width, "l": length,
@@ -148,13 +342,16 @@ def build_sizes(capacitor_side, compensation_side, follower_side):
                               ("CS", follower_side, 1)):
         sizes["capacitor"][name] = {"type": "cap_mim_m3_1", "w": side, "l": side, "count": count}
     check_loop_units(sizes)
-    for name, kind, *_, group in topology.TRANSISTORS:
-        if group in ("bias_n", "bias_p"):
-            entry = sizes["device"][name]
-            if entry["w"] * entry["l"] < BIAS_AREA_LEAST:
-                raise BuildError(f"{name} has {entry['w'] * entry['l']:g} um2, under the "
-                                 f"{BIAS_AREA_LEAST:g} um2 that the gain spread needs")
+    check_bias_areas({name: sizes["device"][name]["w"] * sizes["device"][name]["l"]
+                      for name, *_, group in topology.TRANSISTORS if group in ("bias_n", "bias_p")})
     return sizes
+
+
+def with_capacitor(sizes, name, side):
+    """Copy of the sizes with one capacitor's unit side changed."""
+    trial = dict(sizes, capacitor=dict(sizes["capacitor"]))
+    trial["capacitor"][name] = dict(trial["capacitor"][name], w=side, l=side)
+    return trial
 
 
 def write_sizes(sizes, predictions, path):
@@ -171,6 +368,10 @@ def write_sizes(sizes, predictions, path):
     lines += ["# Figures of the sizing's own schematic runs", "[prediction]"]
     for key, value in predictions.items():
         lines.append(f"{key} = {value:.4g}")
+    lines += ["", "# Currents of the next section's sources in nA at 27 C, as the block's own at tt",
+              "[load]"]
+    for name, *_ in topology.LOAD_SOURCES:
+        lines.append(f"{name} = {sizes['load'][name]:g}")
     Path(path).write_text("\n".join(lines) + "\n")
 
 
@@ -223,8 +424,8 @@ def load_subcircuit(sizes):
                     f"L={device[name]['l']:g} nf=1 {topology.JUNCTIONS}")
     side = sizes["capacitor"]["CS"]["w"]
     rows.append(f"XCS d6 s {topology.MODELS['mim']} W={side:g} L={side:g} MF=1")
-    for name, node, nanoamps in topology.LOAD_CURRENTS:
-        rows.append(f"B{name} VDD {node} I={nanoamps:g}n*(temper+273.15)/300.15")
+    for name, node, _ in topology.LOAD_SOURCES:
+        rows.append(f"B{name} VDD {node} I={sizes['load'][name]:g}n*(temper+273.15)/300.15")
     rows.append(".ends")
     return "\n".join(rows) + "\n"
 
@@ -241,8 +442,8 @@ VOUT OUT LOADIN 0
 """ + body)
 
 
-def run(text, name):
-    return spice.run(text, WORK / name, init=spice.INIT)
+def run(text, name, work=WORK):
+    return spice.run(text, Path(work) / name, init=spice.INIT)
 
 
 def parallel(function, items):
@@ -259,7 +460,7 @@ def vector(device, kind, quantity):
     return f"@m.xdut.x{device.lower()}.m{topology.MODELS[kind]}[{quantity}]"
 
 
-def operating_point(sizes, corner):
+def operating_point(sizes, corner, work=WORK):
     rows = topology.instances(sizes)
     transistors = [(label, kind) for label, _, kind, *_ in rows if kind != "mim"]
     saves = " ".join(vector(label, kind, quantity) for label, kind in transistors
@@ -285,7 +486,7 @@ print idd iout
 .endc
 .end
 """
-    return run(deck(sizes, corner, body), f"op_{corner.name}")
+    return run(deck(sizes, corner, body), f"op_{corner.name}", work)
 
 
 def node_poles(sizes, values):
@@ -322,9 +523,8 @@ def inversion_coefficient(gm_id, slope, thermal):
 
 # Small-signal runs
 
-def ac_run(sizes, corner, input_share=1.0):
-    thermal = corner.thermal_voltage
-    limit = IMPEDANCE_SHARE * thermal / (I0 * ptat(corner))
+def ac_run(sizes, corner, input_share=1.0, work=WORK):
+    limit = impedance_limit(corner.thermal_voltage, I0 * ptat(corner))
     body = f"""BINPUT VDD IIN I={input_share:g}*10n*(temper+273.15)/300.15
 IAC 0 IIN dc 0 ac 1
 IKICK 0 xdut.s dc 0 ac 0
@@ -349,7 +549,7 @@ print zs_1k zs_20k zs_share
 .endc
 .end
 """
-    return run(deck(sizes, corner, body), f"ac_{corner.name}_{input_share:g}")
+    return run(deck(sizes, corner, body), f"ac_{corner.name}_{input_share:g}", work)
 
 
 def tian_control(probe, injector, outer, inner, sweep="dec 40 100 100Meg"):
@@ -375,7 +575,7 @@ print crossover phase_margin dc_gain
 """
 
 
-def static_gain(sizes, corner):
+def static_gain(sizes, corner, work=WORK):
     """Large-signal gain IOUT over IIN at held inputs from the trough to the peak of the noise signal."""
     levels = (0.05, 0.1, 0.25, 0.5, 1.0, 1.5, 1.95)
     body = "BINPUT VDD IIN I={level}*10n*(temper+273.15)/300.15\n.param level=1\n.control\n"
@@ -384,32 +584,40 @@ def static_gain(sizes, corner):
                  f"let gain_{index} = 20*log10(i(vout) / ({level:g}*10n*{ptat(corner):.8g}))\n"
                  f"print gain_{index}\n")
     body += ".endc\n.end\n"
-    values = run(deck(sizes, corner, body), f"static_{corner.name}")
+    values = run(deck(sizes, corner, body), f"static_{corner.name}", work)
     return {level: values[f"gain_{index}"] for index, level in enumerate(levels)}
 
 
-def loop_gain(sizes, corner, loop, input_share=1.0, charge_share=1.0):
-    """Phase margin of one follower loop, at a held input and I2."""
+def held_sources(input_share, current_share):
+    """Sources of a held input and a held I2, both over I0.
+
+    BSHIFT draws I2 - I0 out of VC, so that the mirror into VC carries I2 against the I of MNI.
+    """
+    return (f"BINPUT VDD IIN I={input_share:g}*10n*(temper+273.15)/300.15\n"
+            f"BSHIFT VC 0 I={current_share - 1:g}*10n*(temper+273.15)/300.15\n")
+
+
+def loop_gain(sizes, corner, loop, input_share=1.0, current_share=1.0, work=WORK):
+    """Phase margin of one follower loop, at a held input and I2 (both over I0)."""
     inner, outer = {"e": ("g5", "d3"), "s": ("g6", "d6")}[loop]
-    body = f"""BINPUT VDD IIN I={input_share:g}*10n*(temper+273.15)/300.15
-BSHIFT VC 0 I={1 - charge_share:g}*10n*(temper+273.15)/300.15
-.control
+    body = held_sources(input_share, current_share) + f""".control
 {tian_control(f"v.xdut.vbreak_{loop}", f"i.xdut.ibreak_{loop}", f"xdut.{outer}", f"xdut.{inner}")}.endc
 .end
 """
-    tag = f"loop_{loop}_{corner.name}_{input_share:g}_{charge_share:g}"
-    return run(deck(sizes, corner, body, breaks=(loop,)), tag)
+    tag = f"loop_{loop}_{corner.name}_{input_share:g}_{current_share:g}"
+    return run(deck(sizes, corner, body, breaks=(loop,)), tag, work)
 
 
+# Held cases of each loop: input and I2, both over I0
 LOOP_CASES = {"e": [(1.0, 1.0), (1.0, 0.66), (1.0, 1.34), (0.05, 1.0), (1.95, 1.0)],
               "s": [(1.0, 1.0), (0.05, 1.0), (1.95, 1.0)]}
 INPUT_LEVELS = (0.05, 1.0, 1.95)
 
 
-def phase_margins(sizes, corners, loop):
-    cases = [(corner, share, charge) for corner in corners for share, charge in LOOP_CASES[loop]]
-    results = parallel(lambda case: loop_gain(sizes, case[0], loop, case[1], case[2]), cases)
-    return {(corner.name, share, charge): result for (corner, share, charge), result
+def phase_margins(sizes, corners, loop, work=WORK):
+    cases = [(corner, share, current) for corner in corners for share, current in LOOP_CASES[loop]]
+    results = parallel(lambda case: loop_gain(sizes, case[0], loop, case[1], case[2], work), cases)
+    return {(corner.name, share, current): result for (corner, share, current), result
             in zip(cases, results)}
 
 
@@ -438,7 +646,7 @@ FINJECT 0 VC VNOISE {gain:.6g}
     return deck(sizes, corner, body)
 
 
-def noise_run(sizes, corner):
+def noise_run(sizes, corner, work=WORK):
     """Injection margin in each band at no signal, and each device's share of the output noise."""
     analyses = ""
     for index, (start, stop) in enumerate(BANDS.values()):
@@ -450,8 +658,8 @@ print margin_{index}
 """
         if index == 0:
             analyses += "print all\n"
-    values = run(noise_deck(sizes, corner, analyses), f"noise_{corner.name}")
-    log = (WORK / f"noise_{corner.name}" / "run.log").read_text()
+    values = run(noise_deck(sizes, corner, analyses), f"noise_{corner.name}", work)
+    log = (Path(work) / f"noise_{corner.name}" / "run.log").read_text()
     branches = {}
     for match in re.finditer(r"^onoise_total\.m\.xdut\.x(\w+)\.msky130_fd_pr__\w+\s*=\s*([-+0-9.eE]+)\s*$",
                              log, re.MULTILINE):
@@ -462,7 +670,7 @@ print margin_{index}
     return margins, branches
 
 
-def trough_run(sizes, corner, modulation=TROUGH_MODULATION):
+def trough_run(sizes, corner, modulation=TROUGH_MODULATION, work=WORK):
     """Settled transient at 1 kHz: V(s), V(e) and V(d3) at the lowest V(e), and the ripple of V(s)."""
     body = f"""BINPUT VDD IIN I=10n*(temper+273.15)/300.15*(1+{modulation:g}*sin(2*pi*1e3*time))
 .options reltol=1e-5 abstol=1e-15
@@ -475,65 +683,32 @@ echo written = 1
 .end
 """
     name = f"trough_{corner.name}_{modulation:g}"
-    run(deck(sizes, corner, body), name)
-    path = WORK / name / "trough.txt"
+    run(deck(sizes, corner, body), name, work)
+    path = Path(work) / name / "trough.txt"
     try:
         data = numpy.loadtxt(path)
     except (OSError, ValueError) as error:
         raise BuildError(f"the trough run at {corner.name} wrote no readable waveform: {error}") from None
     if data.ndim != 2 or data.shape[1] != 6 or len(data) < 100:
         raise BuildError(f"the trough run at {corner.name} wrote a waveform of shape {data.shape}")
-    e, s, d3 = data[:, 1], data[:, 3], data[:, 5]
-    least = int(numpy.argmin(e))
-    return {"e_least": float(e[least]), "s_trough": float(s[least]), "d3_trough": float(d3[least]),
-            "d3_most": float(d3.max()), "s_ripple": float(s.max() - s.min())}
+    return trough_point(data[:, 1], data[:, 3], data[:, 5])
 
 
 # Searches
 
-def smallest_side(sizes, corners, loop, name):
-    """Smallest compensation unit on the grid whose worst phase margin reaches PHASE_LEAST."""
-    low, high = COMPENSATION_RANGE
-    steps = int(round((high - low) / COMPENSATION_GRID))
-
-    def worst(step):
-        side = low + step * COMPENSATION_GRID
-        trial = {"device": sizes["device"], "capacitor": dict(sizes["capacitor"])}
-        trial["capacitor"][name] = dict(trial["capacitor"][name], w=side, l=side)
-        margins = phase_margins(trial, corners, loop)
-        return min(result["phase_margin"] for result in margins.values())
-
-    if worst(steps) < PHASE_LEAST:
-        raise BuildError(f"the {loop} loop has under {PHASE_LEAST:g} degrees even with {name} at {high:g} um")
-    lower, upper = -1, steps
-    while upper - lower > 1:
-        middle = (lower + upper) // 2
-        if worst(middle) >= PHASE_LEAST:
-            upper = middle
-        else:
-            lower = middle
-    side = low + upper * COMPENSATION_GRID
-    print(f"sizing: {name} side {side:g} um is the smallest that gives the {loop} loop "
-          f"{PHASE_LEAST:g} degrees at every corner", flush=True)
-    return side
-
-
-def fit_capacitor(sizes, typical, parameters):
-    """Scale the unit side until f3db at tt is within FC_TOLERANCE of FC_TARGET."""
-    side = sizes["capacitor"]["C"]["w"]
-    for attempt in range(6):
-        trial = {"device": sizes["device"], "capacitor": dict(sizes["capacitor"])}
-        trial["capacitor"]["C"] = dict(trial["capacitor"]["C"], w=side, l=side)
-        frequency = ac_run(trial, typical)["f3db_khz"] * 1e3
-        print(f"sizing: C units of {side:.2f} um give f3db {frequency / 1e3:.3f} kHz at tt", flush=True)
-        if abs(frequency - FC_TARGET) <= FC_TOLERANCE / 3:
-            return side, frequency
-        capacitance = mim_capacitance(side, parameters) * frequency / FC_TARGET
-        side = round(mim_side_for(capacitance, parameters), 2)
-    if abs(frequency - FC_TARGET) <= FC_TOLERANCE:
-        return side, frequency
-    raise BuildError(f"f3db could not be brought within {FC_TOLERANCE / 1e3:g} kHz of "
-                     f"{FC_TARGET / 1e3:g} kHz at tt (last {frequency / 1e3:.3f} kHz)")
+def fit_capacitor(f3db_at, side, parameters):
+    """Scale the unit side of C until f3db_at(side), f3db at tt in Hz, is on aim."""
+    for attempt in range(FIT_ATTEMPTS):
+        frequency = f3db_at(side)
+        reading = f"{frequency / 1e3:.3f} kHz" if is_number(frequency) else repr(frequency)
+        print(f"sizing: C units of {side:.2f} um give f3db {reading} at tt", flush=True)
+        if f3db_on_aim(frequency) or not (is_finite(frequency) and frequency > 0):
+            break
+        if attempt + 1 < FIT_ATTEMPTS:
+            capacitance = mim_capacitance(side, parameters) * frequency / FC_TARGET
+            side = round(mim_side_for(capacitance, parameters), 2)
+    check_f3db(frequency)
+    return side, frequency
 
 
 # Reports
@@ -574,7 +749,7 @@ def main(argv=None):
         return 1
 
 
-def size(out, table_folder=gmid.HERE):
+def size(out, table_folder=gmid.HERE, work=WORK):
     corners = spice.corners()
     by_name = {corner.name: corner for corner in corners}
     typical = by_name["tt"]
@@ -584,6 +759,13 @@ def size(out, table_folder=gmid.HERE):
     # Start from the first guesses
     print("sizing: start from the fixed geometries and a first capacitor", flush=True)
     sizes = build_sizes(CAPACITOR_SIDE, 12.0, 12.0)
+
+    # Measure the next section's currents on the block at tt
+    def measure_load(currents):
+        trial = dict(sizes, load=currents)
+        return load_currents(operating_point(trial, typical, work), typical.temp)
+
+    sizes["load"] = settle_load(measure_load, LOAD_GUESS)
 
     # Print gm/ID of every group at 10 nA from the tables
     rows = []
@@ -601,14 +783,20 @@ def size(out, table_folder=gmid.HERE):
 
     # Size the compensation of both followers
     print("\nsizing: search the compensation of the e and s followers", flush=True)
-    sizes["capacitor"]["CE"].update(w=smallest_side(sizes, corners, "e", "CE"))
-    sizes["capacitor"]["CE"]["l"] = sizes["capacitor"]["CE"]["w"]
-    sizes["capacitor"]["CS"].update(w=smallest_side(sizes, corners, "s", "CS"))
-    sizes["capacitor"]["CS"]["l"] = sizes["capacitor"]["CS"]["w"]
+    for loop, name in (("e", "CE"), ("s", "CS")):
+        def margins_at(side):
+            trial = with_capacitor(sizes, name, side)
+            results = phase_margins(trial, corners, loop, work)
+            return {key: result.get("phase_margin") for key, result in results.items()}
+
+        side = smallest_side(margins_at, loop, name)
+        sizes["capacitor"][name].update(w=side, l=side)
 
     # Fit the integrating capacitor at tt
     print("\nsizing: fit C on the schematic at tt", flush=True)
-    side, frequency = fit_capacitor(sizes, typical, parameters)
+    side, frequency = fit_capacitor(
+        lambda side: ac_run(with_capacitor(sizes, "C", side), typical, work=work)["f3db_khz"] * 1e3,
+        sizes["capacitor"]["C"]["w"], parameters)
     sizes["capacitor"]["C"].update(w=side, l=side)
     unit = {corner: mim_capacitance(side, parameters, corner) for corner in parameters}
     table("MiM unit of C from the PDK's values",
@@ -618,18 +806,18 @@ def size(out, table_folder=gmid.HERE):
 
     # Run every corner
     print("\nsizing: run the operating point, ac, loop gain, trough and noise at every corner", flush=True)
-    points = dict(zip(by_name, parallel(lambda corner: operating_point(sizes, corner), corners)))
-    acs = dict(zip(by_name, parallel(lambda corner: ac_run(sizes, corner), corners)))
+    points = dict(zip(by_name, parallel(lambda corner: operating_point(sizes, corner, work), corners)))
+    acs = dict(zip(by_name, parallel(lambda corner: ac_run(sizes, corner, work=work), corners)))
     levels = [(corner, level) for corner in corners for level in INPUT_LEVELS]
     impedances = dict(zip([(corner.name, level) for corner, level in levels],
-                          parallel(lambda item: ac_run(sizes, item[0], item[1]), levels)))
-    statics = dict(zip(by_name, parallel(lambda corner: static_gain(sizes, corner), corners)))
-    troughs = dict(zip(by_name, parallel(lambda corner: trough_run(sizes, corner), corners)))
-    quiet = dict(zip(by_name, parallel(lambda corner: trough_run(sizes, corner, 0.0), corners)))
-    noises = dict(zip(by_name, parallel(lambda corner: noise_run(sizes, corner), corners)))
-    loops = {loop: phase_margins(sizes, corners, loop) for loop in ("e", "s")}
+                          parallel(lambda item: ac_run(sizes, item[0], item[1], work), levels)))
+    statics = dict(zip(by_name, parallel(lambda corner: static_gain(sizes, corner, work), corners)))
+    troughs = dict(zip(by_name, parallel(lambda corner: trough_run(sizes, corner, work=work), corners)))
+    quiet = dict(zip(by_name, parallel(lambda corner: trough_run(sizes, corner, 0.0, work), corners)))
+    noises = dict(zip(by_name, parallel(lambda corner: noise_run(sizes, corner, work), corners)))
+    loops = {loop: phase_margins(sizes, corners, loop, work) for loop in ("e", "s")}
 
-    # Operating point and trough
+    # Print the quiescent point and the trough
     rows = []
     for name, corner in by_name.items():
         thermal = corner.thermal_voltage
@@ -644,7 +832,7 @@ def size(out, table_folder=gmid.HERE):
           ("corner", "V(s)", "V(e)", "V(d3) V", "V(s) trough", "V(e) trough", "V(d3) trough V",
            "s ripple mV", "s ripple still mV"), rows)
 
-    # Branch currents
+    # Print the branch currents
     branches = (("I (MNI)", "mni"), ("I0 (MP0)", "mp0"), ("I2 (MP1)", "mp1"), ("y (MPO1)", "mpo1"),
                 ("I_B (M7)", "m7"), ("I_R (M8)", "m8"), ("M5", "m5"), ("M6", "m6"), ("MB1", "mb1"),
                 ("MB2", "mb2"), ("MBN", "mbn"), ("MBP", "mbp"))
@@ -652,8 +840,10 @@ def size(out, table_folder=gmid.HERE):
             for label, key in branches]
     rows.append(("supply", *(f"{abs(points[name]['idd']) * 1e9:.1f}" for name in by_name)))
     table("Branch currents at the quiescent input (nA)", ("branch", *by_name), rows)
+    table("Currents of the next section's sources at 27 C (nA)", ("source", "net", "copies", "nA"),
+          [(name, net, device, f"{sizes['load'][name]:g}") for name, net, device in topology.LOAD_SOURCES])
 
-    # Drains of the matched pairs
+    # Print the drains of the matched pairs
     pairs = (("M1/M4", "x1", "x4"), ("M2/M3", "x2", "x3"), ("MP1/MP2", "y1", "y2"),
              ("MPO1/MPO2", "z1", "z2"), ("MB0/MNI", "wb0", "wi"), ("MB0/MB01", "wb0", "wb1"),
              ("MPB/MP0", "wpb", "w0"))
@@ -663,7 +853,7 @@ def size(out, table_folder=gmid.HERE):
                               for name in by_name)))
     table("Drain voltage difference of each matched pair (mV)", ("pair", *by_name), rows)
 
-    # Gain, bandwidth, supply and impedance at s
+    # Print gain, bandwidth, supply and impedance at s
     rows = []
     for name, corner in by_name.items():
         ac, point = acs[name], points[name]
@@ -674,32 +864,32 @@ def size(out, table_folder=gmid.HERE):
           ("corner", "gain dB", "f3db kHz", "peak dB", "supply nA", "V(OUT) V", "Zs 1k kOhm",
            "Zs 20k kOhm", "Zs 20k / limit"), rows)
 
-    # Impedance at s over the signal range
+    # Print the impedance at s over the signal range
     rows = [(name, f"{level:g}", f"{result['zs_1k'] / 1e3:.1f}", f"{result['zs_20k'] / 1e3:.1f}",
              f"{result['zs_share']:.2f}") for (name, level), result in impedances.items()]
     table("Impedance at s at held inputs (kOhm)", ("corner", "input / I0", "1 kHz", "20 kHz",
                                                   "20 kHz / limit"), rows)
 
-    # Static gain over the signal range
+    # Print the static gain over the signal range
     first = next(iter(statics.values()))
     table("Static gain IOUT over IIN at held inputs (dB)", ("input / I0", *by_name),
           [(f"{level:g}", *(f"{statics[name][level]:+.3f}" for name in by_name)) for level in first])
 
-    # Poles
+    # Print the poles
     poles = {name: node_poles(sizes, points[name]) for name in by_name}
     table("Internal poles at the quiescent point (kHz)", ("node", *by_name),
           [(node, *(f"{poles[name][node] / 1e3:.0f}" for name in by_name)) for node in poles["tt"]])
 
-    # Phase margins
+    # Print the phase margins
     rows = []
     for loop, results in loops.items():
-        for (name, share, charge), result in results.items():
-            rows.append((loop, name, f"{share:g}", f"{charge:g}", f"{result['crossover'] / 1e3:.0f}",
+        for (name, share, current), result in results.items():
+            rows.append((loop, name, f"{share:g}", f"{current:g}", f"{result['crossover'] / 1e3:.0f}",
                          f"{result['phase_margin']:.1f}", f"{result['dc_gain']:.0f}"))
     table("Follower loops (Tian's method)", ("loop", "corner", "input / I0", "I2 / I0",
                                              "crossover kHz", "phase margin deg", "DC loop gain"), rows)
 
-    # Noise
+    # Print the injection margin and the noise shares
     rows = [(name, *(f"{margins[band]:.2f}" for band in BANDS)) for name, (margins, _) in noises.items()]
     table(f"Injection margin for NA = {NOISE_AMPLITUDE * 1e9:g} nA at 27 C (dB)", ("corner", *BANDS), rows)
     for name, (_, branches) in noises.items():
@@ -709,7 +899,7 @@ def size(out, table_folder=gmid.HERE):
         table(f"Shares of the device noise at the output over 200 Hz to 20 kHz, {name} "
               f"(devices under 0.1 % left out)", ("device", "share %"), rows)
 
-    # Mismatch budget
+    # Print the mismatch budget
     rows, sigma = expected_sigma(sizes, points["tt"])
     table("Expected gain spread at tt (sigma of each device's current)",
           ("device", "area um2", "gm/ID 1/V", "sigma %"),
@@ -717,28 +907,18 @@ def size(out, table_folder=gmid.HERE):
     print(f"expected gain sigma: {sigma:.3f} dB")
 
     # Refuse a sizing that breaks a rule
-    for label, key in (("I_B", "m7"), ("I_R", "m8")):
-        current = abs(points["tt"][f"id_{key}"])
-        if not FOLLOWER_CURRENT[0] <= current <= FOLLOWER_CURRENT[1]:
-            raise BuildError(f"{label} is {current * 1e9:.1f} nA at tt, outside "
-                             f"{FOLLOWER_CURRENT[0] * 1e9:g} to {FOLLOWER_CURRENT[1] * 1e9:g} nA")
+    check_follower_currents({"I_B": abs(points["tt"]["id_m7"]), "I_R": abs(points["tt"]["id_m8"])})
     check_trough({name: troughs[name]["e_least"] / by_name[name].thermal_voltage for name in by_name})
-    check_most("the impedance at s at 20 kHz over its limit",
-               {f"{name} at {level:g} I0": result["zs_share"] for (name, level), result in impedances.items()},
-               1.0)
-    check_least("the crossover of the follower loops at the quiescent input",
-                {f"{key[0]} {loop}": result["crossover"] for loop, results in loops.items()
-                 for key, result in results.items() if key[1:] == (1.0, 1.0)}, POLE_LEAST, " Hz")
-    check_least("the lowest internal pole", {name: min(poles[name].values()) for name in by_name},
-                POLE_LEAST, " Hz")
-    check_least("the phase margin", {f"{key[0]} {loop}": result["phase_margin"]
-                                     for loop, results in loops.items()
-                                     for key, result in results.items()}, PHASE_LEAST, " deg")
-    check_least("the injection margin over the band", {name: noises[name][0]["band"] for name in by_name},
-                MARGIN_LEAST, " dB")
-    check_most("the systematic gain error", {name: abs(acs[name]["gain_db"]) for name in by_name},
-               GAIN_ERROR_MOST, " dB")
-    check_most("the expected gain sigma", {"tt": sigma}, SIGMA_MOST, " dB")
+    check_impedance({f"{name} at {level:g} I0": result.get("zs_share")
+                     for (name, level), result in impedances.items()})
+    check_crossovers({loop: {key: result.get("crossover") for key, result in results.items()}
+                      for loop, results in loops.items()})
+    check_poles(poles)
+    check_phase_margins({loop: {key: result.get("phase_margin") for key, result in results.items()}
+                         for loop, results in loops.items()})
+    check_injection({name: margins for name, (margins, _) in noises.items()})
+    check_gain_error({name: acs[name].get("gain_db") for name in by_name})
+    check_sigma(sigma)
 
     # Write the sizes
     predictions = {f"f3db_khz_{name}": acs[name]["f3db_khz"] for name in by_name}

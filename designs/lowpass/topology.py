@@ -1,5 +1,6 @@
 # Lowpass topology
 
+import math
 import tomllib
 from pathlib import Path
 
@@ -80,9 +81,9 @@ JUNCTION_EXPRESSIONS = (
 )
 JUNCTIONS = " ".join(f"{name}='{value}'" for name, value in JUNCTION_EXPRESSIONS) + " sa=0 sb=0 sd=0"
 
-# Ideal PTAT currents of the benches' next-section input (lowpass_load), in nA at 27 C:
-# I_B, I_R and the current of its cascode diode, as the block's own sources give them at tt
-LOAD_CURRENTS = (("IB", "d6", 28.0), ("IR", "ref", 11.4), ("IB1", "vb1", 5.7))
+# Ideal PTAT sources of the benches' next-section input (lowpass_load): name, net and the block's
+# device whose current at tt the source copies. The sizing writes the currents into [load].
+LOAD_SOURCES = (("IB", "d6", "M7"), ("IR", "ref", "M8"), ("IB1", "vb1", "MB1"))
 
 # Nets that the benches probe and the sizing reports
 INNER_NETS = ("s", "e", "d2", "d3", "d4", "d6", "ref", "x1", "x2", "x3", "x4", "y1", "y2", "z1", "z2",
@@ -114,6 +115,18 @@ def load(path=SIZES):
     extra = sorted((set(devices) | set(capacitors)) - known)
     if extra:
         raise BuildError(f"{path.name} sizes devices the topology does not have: {', '.join(extra)}")
+
+    # Check the next section's currents
+    currents = data.get("load")
+    if not isinstance(currents, dict):
+        raise BuildError(f"{path.name} has no [load] section of the next section's currents")
+    for name, *_ in LOAD_SOURCES:
+        value = currents.get(name)
+        if not isinstance(value, (int, float)) or isinstance(value, bool) or not 0 < value < math.inf:
+            raise BuildError(f"{path.name}: load.{name} must be a positive current in nA, not {value!r}")
+    extra = sorted(set(currents) - {name for name, *_ in LOAD_SOURCES})
+    if extra:
+        raise BuildError(f"{path.name} has currents of sources the load does not have: {', '.join(extra)}")
     return data
 
 
@@ -122,7 +135,8 @@ def check_entry(path, name, entry, kind, keys):
         raise BuildError(f"{path.name}: {name} must be of type {kind}, not {entry.get('type')!r}")
     for key in keys:
         value = entry.get(key)
-        if not isinstance(value, (int, float)) or isinstance(value, bool) or value <= 0:
+        if not isinstance(value, (int, float)) or isinstance(value, bool) or not math.isfinite(value) \
+                or value <= 0:
             raise BuildError(f"{path.name}: {name}.{key} must be a positive number, not {value!r}")
     if int(entry["count"]) != entry["count"]:
         raise BuildError(f"{path.name}: {name}.count must be a whole number")
@@ -176,3 +190,44 @@ def subcircuit(sizes, name="lowpass", breaks=()):
                          f"{JUNCTIONS}")
     lines.append(".ends")
     return "\n".join(lines) + "\n"
+
+
+# Cascode gate line of each bottom device's source: type and source net, gate net
+CASCODE_GATES = {("nfet", "s"): "vb1", ("nfet", "e"): "vb2", ("nfet", "VSS"): "vbn",
+                 ("pfet", "VDD"): "vbp"}
+
+
+def cascode_faults(transistors=TRANSISTORS):
+    """Cascodes whose gate is not the diode line of their own bottom device's source.
+
+    A cascode is a device of a *_cascode group. Its bottom device is the one whose drain is the
+    cascode's source, and its gate must be the net of CASCODE_GATES for that device's type and
+    source, drawn by a diode of the same type on that same source.
+    """
+    faults = []
+    drains = {}
+    for name, kind, drain, *_ in transistors:
+        drains.setdefault(drain, []).append(name)
+    by_name = {row[0]: row for row in transistors}
+    diodes = {(kind, drain, source) for name, kind, drain, gate, source, _, _ in transistors
+              if drain == gate}
+
+    # Check each cascode against the line of its bottom device's source
+    cascodes = [row for row in transistors if row[6].endswith("_cascode")]
+    if not cascodes:
+        return ["no cascode found in the topology"]
+    for name, kind, _, gate, source, _, _ in cascodes:
+        bottoms = drains.get(source, [])
+        if len(bottoms) != 1:
+            faults.append(f"{name} has {len(bottoms)} bottom devices on {source}, not one")
+            continue
+        bottom = by_name[bottoms[0]]
+        line = CASCODE_GATES.get((kind, bottom[4]))
+        if line is None:
+            faults.append(f"{name} sits on {bottom[0]}, whose source {bottom[4]} has no cascode line")
+        elif gate != line:
+            faults.append(f"{name} takes its gate from {gate}, not {line}, the line of "
+                          f"{bottom[0]}'s source {bottom[4]}")
+        elif (kind, line, bottom[4]) not in diodes:
+            faults.append(f"{line} is not drawn by a {kind} diode on {bottom[4]}")
+    return faults

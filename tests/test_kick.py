@@ -1,0 +1,191 @@
+# Kick bench figure
+
+import math
+import re
+import shutil
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+import pytest
+
+from bowlog import spice
+from bowlog.errors import BuildError
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "designs" / "lowpass"))
+
+import schematic  # noqa: E402
+
+FAULTS = ROOT / "tests" / "faults"
+KICK = "20u"
+POLE = 2 * math.pi * 1e6
+
+
+def hand_ratio(margin):
+    """Lobe ratio of a kicked unity loop k / (s (1 + s/p2)) with the given phase margin in degrees."""
+    crossing = math.tan(math.radians(90 - margin))
+    gain = crossing * math.sqrt(1 + crossing * crossing)
+    zeta = 0.5 * math.sqrt(1 / gain)
+    return math.exp(-math.pi * zeta / math.sqrt(1 - zeta * zeta))
+
+
+def two_pole(margin):
+    """Integrator on 1 pF and a unity-gain pole at 1 MHz, closed with the given phase margin."""
+    crossing = math.tan(math.radians(90 - margin))
+    gain = crossing * math.sqrt(1 + crossing * crossing) * POLE
+    return (f"G1 x1 0 x2 0 {gain * 1e-12:.9g}\nC1 x1 0 1p\n"
+            f"G2 0 x2 x1 0 1u\nR2 x2 0 1meg\nC2 x2 0 {1 / (POLE * 1e6):.9g}\n")
+
+
+def kicked(elements, folder, amplitude="100n", transient=None, difference="v(x1)"):
+    """Kick x1 of a circuit with the bench's pulse and return what the bench's figure prints."""
+    transient = transient or schematic.kick_transient(KICK)
+    deck = (f"* kicked loop\n{elements}Ikick 0 x1 {schematic.kick_pulse(amplitude, KICK)}\n"
+            f"{schematic.OPTIONS}\n.control\n{transient}"
+            f"{schematic.kick_figure('kick_test', difference, KICK)}.endc\n.end\n")
+    return spice.run(deck, folder)
+
+
+def kick_limits():
+    config = tomllib.loads((ROOT / "signoff" / "lowpass.toml").read_text())
+    limits = {row["name"]: row["max"] for row in config.get("spec", []) if row["name"].startswith("kick_")}
+    assert len(limits) == 6, f"expected six kick rows, found {sorted(limits)}"
+    return limits
+
+
+# Figure against the two-pole loop worked by hand
+
+@pytest.mark.parametrize("margin, expected", [(60, 0.0877), (45, 0.233)])
+def test_two_pole_loop_matches_hand(tmp_path, margin, expected):
+    hand = hand_ratio(margin)
+    assert hand == pytest.approx(expected, abs=5e-4)
+    figure = kicked(two_pole(margin), tmp_path)["kick_test"]
+    print(f"{margin} degrees: {figure:.5f} from the bench's figure, {hand:.5f} by hand", flush=True)
+    assert figure == pytest.approx(hand, rel=0.02)
+
+
+def test_rows_stand_for_60_degrees():
+    hand = hand_ratio(60)
+    for name, limit in kick_limits().items():
+        print(f"{name}: at most {limit} against {hand:.5f} at 60 degrees", flush=True)
+        assert 0.999 * hand <= limit <= hand
+
+
+@pytest.mark.parametrize("margin, fails", [(59, True), (61, False)])
+def test_loop_just_past_the_limit(tmp_path, margin, fails):
+    limit = kick_limits()["kick_s_quiescent"]
+    figure = kicked(two_pole(margin), tmp_path)["kick_test"]
+    print(f"{margin} degrees: {figure:.5f} against at most {limit}", flush=True)
+    assert (figure > limit) == fails
+
+
+@pytest.mark.parametrize("first, second", [("100n", "-100n"), ("-100n", "100n")])
+def test_kick_of_either_sign_reads_alike(tmp_path, first, second):
+    one = kicked(two_pole(45), tmp_path / "one", amplitude=first)["kick_test"]
+    other = kicked(two_pole(45), tmp_path / "other", amplitude=second)["kick_test"]
+    print(f"kicks of {first} and {second}: {one:.5f} and {other:.5f}", flush=True)
+    assert one == pytest.approx(other, rel=1e-3)
+
+
+# Responses without a second lobe, and oscillations
+
+def test_overdamped_loop_reads_what_is_left(tmp_path):
+    # At 80 degrees the pair is real, so the figure is what is left at the end of the window
+    figure = kicked(two_pole(80), tmp_path)["kick_test"]
+    print(f"80 degrees: {figure:.3g}", flush=True)
+    assert 0 <= figure < 1e-3
+
+
+def test_slow_response_is_not_read_as_settled(tmp_path):
+    # A single pole of 8 us never changes sign and leaves exp(-15 / 8) of its push at the window's end
+    values = kicked("R1 x1 0 8meg\nC1 x1 0 1p\n", tmp_path)
+    expected = math.exp(-(schematic.KICK_WINDOW - 2 * schematic.KICK_EDGE - schematic.KICK_WIDTH) / 8e-6)
+    print(f"8 us pole: {values['kick_test']:.4f}, expected {expected:.4f}", flush=True)
+    assert values["kick_test"] == pytest.approx(expected, rel=0.02)
+    assert values["kick_test"] > kick_limits()["kick_s_quiescent"]
+
+
+def test_sustained_oscillation_reads_one(tmp_path):
+    # Two lossless integrators in a loop ring at 1 MHz for ever
+    elements = "G1 x1 0 x2 0 6.283185u\nC1 x1 0 1p\nG2 0 x2 x1 0 6.283185u\nC2 x2 0 1p\n"
+    figure = kicked(elements, tmp_path)["kick_test"]
+    print(f"lossless loop: {figure:.4f}", flush=True)
+    assert figure == pytest.approx(1.0, abs=0.02)
+
+
+def test_growing_oscillation_reads_over_one(tmp_path):
+    # A negative 1 Mohm across C1 makes the ring grow by exp(0.25) in each half period of 0.5 us
+    elements = ("G1 x1 0 x2 0 6.283185u\nC1 x1 0 1p\nR1 x1 0 -1meg\n"
+                "G2 0 x2 x1 0 6.283185u\nC2 x2 0 1p\n")
+    figure = kicked(elements, tmp_path)["kick_test"]
+    print(f"growing loop: {figure:.4f}, expected {math.exp(0.25):.4f}", flush=True)
+    assert figure == pytest.approx(math.exp(0.25), rel=0.02)
+
+
+# Runs that cannot be judged
+
+def test_missing_kick_fails(tmp_path):
+    with pytest.raises(BuildError, match="moves the node by less than"):
+        kicked(two_pole(60), tmp_path, amplitude="0")
+
+
+def test_short_transient_fails(tmp_path):
+    with pytest.raises(BuildError, match="ends before the window"):
+        kicked(two_pole(60), tmp_path, transient="tran 20n 30u 19u 20n\n")
+
+
+def test_growing_response_fails(tmp_path):
+    with pytest.raises(BuildError, match="still grows"):
+        kicked("R1 x1 0 -8meg\nC1 x1 0 1p\n", tmp_path)
+
+
+def test_missing_node_fails(tmp_path):
+    with pytest.raises(BuildError):
+        kicked(two_pole(60), tmp_path, difference="v(x9)")
+
+
+# Planted faults
+
+def test_fault_patches_apply():
+    patches = sorted(FAULTS.glob("kick_*.patch"))
+    assert [path.name for path in patches] == ["kick_ce_small.patch", "kick_cs_small.patch"]
+    for path in patches:
+        assert path.read_text().startswith("# Deliberate test bug:"), path.name
+        result = subprocess.run(["patch", "-p1", "--dry-run", "-i", str(path)], cwd=ROOT,
+                                capture_output=True, text=True)
+        print(f"{path.name}: {result.stdout.strip()}", flush=True)
+        assert result.returncode == 0, result.stdout + result.stderr
+
+
+def test_small_cs_fails_the_s_rows(tmp_path):
+    # Main misses some kick_s rows at other corners, so signoff's own fault check cannot take this
+    # patch. Run the patched schematic at tt, where main meets kick_s_quiescent.
+    for tool in ("patch", "xschem", "signoff"):
+        assert shutil.which(tool), f"{tool} is not on PATH"
+    copy = tmp_path / "project"
+    shutil.copytree(ROOT, copy, symlinks=True, ignore=shutil.ignore_patterns(".git", ".venv", "build"))
+    print(f"copied the project to {copy}", flush=True)
+
+    # Plant the fault and rebuild the schematics, netlists and decks
+    commands = [["patch", "-p1", "-i", str(FAULTS / "kick_cs_small.patch")],
+                [sys.executable, "designs/lowpass/schematic.py"],
+                [sys.executable, "-m", "bowlog.netlist", "--out", "build"],
+                ["signoff", "sim", "signoff/lowpass.toml", "kick", "--schematic", "--corner", "tt"]]
+    for command in commands:
+        print("running " + " ".join(Path(word).name for word in command[:2]) + " ...", flush=True)
+        result = subprocess.run(command, cwd=copy, capture_output=True, text=True, timeout=1200)
+        output = result.stdout[-2000:] + result.stderr[-2000:]
+        assert result.returncode == 0 or command[0] == "signoff", output
+    netlist = (copy / "build" / "netlist" / "lowpass.spice").read_text()
+    assert "W=5 L=5" in netlist, "the patch did not reach CS"
+
+    # Read the printed figures, each of which must be over its row's limit
+    match = re.search(r"^kick tt: (.*)$", result.stdout, re.MULTILINE)
+    assert match, "signoff sim printed no kick figures:\n" + result.stdout[-2000:] + result.stderr[-2000:]
+    figures = dict((name, float(value)) for name, value in re.findall(r"(\w+)=(\S+?)(?:,|$)", match[1]))
+    for name, limit in kick_limits().items():
+        if name.startswith("kick_s_"):
+            print(f"{name} at tt with CS of 5 um: {figures.get(name)} against at most {limit}", flush=True)
+            assert figures.get(name, 0.0) > limit, f"{name} passes with CS of 5 um"

@@ -17,7 +17,7 @@ You need these tools on your PATH:
 - the sky130A PDK under `$PDK_ROOT` (the default is `/opt/pdk`)
 - the sign-off command `signoff`, which the project needs and does not contain
 
-xschem exits without writing a netlist when your home folder has no `.xschem` folder, so create `~/.xschem` before you build.
+xschem exits without writing a netlist when your home folder has no `.xschem` folder, so `make netlists` creates `~/.xschem` before it runs xschem. Where `HOME` is empty, the Makefile uses `build/home` as the home folder.
 
 ## Building and testing
 
@@ -97,7 +97,7 @@ Regenerate the tables with `make gmid` (or `python -m bowlog.gmid --out bowlog`)
 
 ## The lowpass
 
-The block's topology is listed in `designs/lowpass/topology.py`, and every device size is in `designs/lowpass/sizes.toml`, which `make sizing` writes from `designs/lowpass/sizing.py`. The sizing prints its tables (operating point, trough of the noise signal, drains of the matched pairs, poles, loop gains of both followers, impedance at s, injection margin and noise shares, expected gain spread) and refuses a sizing that breaks one of its rules. It takes about 20 seconds on four cores. `make netlists` writes the xschem schematic, its symbol and the testbenches from these two files and netlists them, so a change of `sizes.toml` reaches the schematic and every bench. A test fails when the schematic netlist and `sizes.toml` disagree.
+The block's topology is listed in `designs/lowpass/topology.py`, and every device size is in `designs/lowpass/sizes.toml`, which `make sizing` writes from `designs/lowpass/sizing.py`. The sizing prints its tables (operating point, trough of the noise signal, drains of the matched pairs, poles, loop gains of both followers, impedance at s, injection margin and noise shares, expected gain spread) and refuses a sizing that breaks one of its rules at any corner or held case. It also measures the block's own I_B, I_R and cascode diode current at tt and writes them into `sizes.toml`, so that the next-section load of every bench draws the same currents. It takes about 30 seconds on four cores. `make netlists` writes the xschem schematic, its symbol and the testbenches from these two files and netlists them, so a change of `sizes.toml` reaches the schematic and every bench. Commit the regenerated schematics with the sizes. Tests fail when the schematic netlist and `sizes.toml` disagree, when a committed schematic differs from what the generator writes, and when `sizes.toml` differs from a fresh run of the sizing. CI also fails when the build changes a committed file.
 
 The lowpass configuration has no layout yet, so its run ends in SIGNOFF OPEN, with the rows met on the schematic listed as open. The user guide `doc/lowpass.rst` describes the circuit, the sizing rules, the testbenches and the figures, and `doc/design_review.rst` holds the review findings with their fixes and covering runs.
 
