@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-This table holds the findings R1 to R9 of the design review of the first plan, with the fix taken for each and the test or run that shows the fix holds. A row whose test is not built yet says so and names the step that will build it. The sizing runs named below are those of ``python designs/lowpass/sizing.py`` (``make sizing``), and the bench figures are from ``signoff run signoff/lowpass.toml`` on the schematic, both of 22 December 2026.
+This table holds the findings R1 to R9 of the design review of the first plan, with the fix taken for each and the test or run that shows the fix holds. A row whose test is not built yet says so. Unless a row names another run, a sizing figure below is from ``make sizing`` and a bench figure from ``signoff run signoff/lowpass.toml`` on the schematic, both at commit 6b77d41. The figures of the block at every corner are given once, in the sections Sizing and Results on the schematic of the user guide of the lowpass, and the rows below point there.
 
 .. list-table::
    :header-rows: 1
@@ -16,7 +16,7 @@ This table holds the findings R1 to R9 of the design review of the first plan, w
      - At the trough of the noise signal (m = 0.95 at 1 kHz, output at 0.054 I0) node e would have to fall below VSS with N = 8 and K = 1. M5 then cannot hold I3, and the loop opens for part of each period.
      - high
      - V(e) must stay at 1.5 U_T or more at the trough at every corner, which needs N K of about 55. The sizing code prints V(e) and V(d3) at the trough and refuses a sizing under 1.5 U_T.
-     - The sizing refuses a trough V(e) under 1.5 U_T, and ``tests/test_sizing.py`` gives it 1.499 U_T, which must fail. The thd bench prints the lowest v(e) and the highest v(d3) at m = 0.95 at every corner (e_min_m95_ut of 2.52, 2.96 and 2.30 U_T at tt, ss_cold and ff_hot). The noise bench will print them too.
+     - The sizing refuses a trough V(e) under 1.5 U_T, and ``tests/test_sizing.py`` gives it 1.499 U_T, which must fail. The thd bench prints the lowest v(e) and the highest v(d3) at m = 0.95 at every corner (e_min_m95_ut in Results on the schematic). The noise bench will print them too.
    * - R2
      - N reached through W/L gives the four loop devices different slope factors. A schematic run with N = 64 made that way gave 0.57 of the calculated no-signal noise gain.
      - high
@@ -31,12 +31,12 @@ This table holds the findings R1 to R9 of the design review of the first plan, w
      - The gallery configuration is of kind analog and has no spec row, so signoff fails it on the first landing.
      - high
      - The gallery carries the project's own binding rows, measured by its own testbenches. These are the output ratio of each mirror at 10 nA at every corner and its spread over 40 mismatch samples.
-     - ``signoff run signoff/cells.toml`` carries four binding rows (the ratio of pmos_mirror and of nmos_pair at every corner, and the sigma of each over 40 samples), measured by the gallery's own testbenches. The run of 22 December 2026 ended in SIGNOFF PASS with five spec items passed.
+     - ``signoff run signoff/cells.toml`` carries four binding rows (the ratio of pmos_mirror and of nmos_pair at every corner, and the sigma of each over 40 samples), measured by the gallery's own testbenches. Its run at commit 6b77d41 ended in SIGNOFF PASS.
    * - R5
      - The single-pole formula leaves out the follower's lag, which raised fc by 16 % in the first run. With the MiM corners added, fc would reach 13.0 to 14.1 kHz at ff_hot.
      - high
-     - The sizing code fits C on a schematic .ac run at tt to 10.0 kHz ±0.3 kHz and again on the extracted netlist. It takes the MiM swing of the chosen unit from the PDK and keeps CC no larger than the phase margin needs.
-     - The sizing fits 16 units of C to 9.94 kHz at tt on the schematic, and ``tests/test_lowpass_benches.py`` holds that prediction within 3 % of the ac bench at tt. The ac bench meets the locked f3db row on the schematic at every corner (9.94, 8.24 and 11.68 kHz). Not built yet: the fit on the extracted netlist comes with the layout, and the crossings with make characterise.
+     - The sizing code fits C on a schematic .ac run at tt to 10.0 kHz within 0.1 kHz, and will fit it again on the extracted netlist. It takes the MiM swing of the chosen unit from the PDK and keeps CC no larger than the phase margin needs.
+     - The sizing fits 16 units of C to 9.94 kHz at tt on the schematic, and ``tests/test_lowpass_benches.py`` holds its predicted f3db within 3 % and its gain within 0.05 dB of the ac bench at every corner. The ac bench meets the f3db row on the schematic at every corner. Not built yet: the fit on the extracted netlist comes with the layout, and the crossings with make characterise.
    * - R6
      - One sigma of the noise ratio is about 0.16 dB for a 40 ms run, and three sigma exceeds the room between the ideal 1.60 dB and the lower limit.
      - medium
@@ -46,7 +46,7 @@ This table holds the findings R1 to R9 of the design review of the first plan, w
      - Poles that move with the signal tilt the noise ratio and use up the THD budget. The pole at d4 moves from 72 kHz at the peak to 2 kHz at the trough.
      - medium
      - Every internal pole sits at 150 kHz or more at the quiescent point. The sizing code prints each pole, and the gain-spread budget is moved onto the other devices.
-     - The sizing prints each node's pole and refuses one under 150 kHz (the lowest is 175 kHz, at d2 at ff_hot), and ``tests/test_sizing.py`` compares the estimate at d4 with an ac impedance run. The thd bench gives -54.0, -53.1 and -53.1 dB at m = 0.5. Not built yet: the noise bench's sub-bands, and the ten seeds of make characterise.
+     - The sizing prints each node's pole and refuses one under 150 kHz at any corner (the lowest is 175 kHz, at d2 at ff_hot), and ``tests/test_sizing.py`` compares the estimate at d4 with an ac impedance run. The thd bench meets -40 dB at m = 0.5 at every corner. Not built yet: the noise bench's sub-bands, and the ten seeds of make characterise.
    * - R8
      - The planned tolerance check compared two identical noiseless copies, which agree to rounding at any tolerance and so prove nothing.
      - medium
@@ -76,12 +76,12 @@ A second reading of the plan and the specification raised S1 and S2. A review of
      - The trough rule, the 150 kHz internal poles and the 90 % gain yield cannot all be met with N K near 55. With N = 8 and K = 7 the pole at d2 is near 4 kHz, and holding both internal poles at 150 kHz leaves about 5 um2 for M1 and M4, so the gain sigma grows to about 1.4 dB.
      - high
      - M1 and M4 share a node s held by a flipped-voltage follower (M6, M7, M8), so N = K = 1 meets the trough rule. M7 over M8 runs at a density ratio of 300 with I_B over I_R of 2.5, which puts V(s) at 5.3 to 6.1 U_T.
-     - The sizing run gives a trough V(e) of 2.52, 2.96 and 2.30 U_T, every pole at 175 kHz or more and an expected gain sigma of 0.79 dB. On the schematic the thd bench gives e_min_m95_ut of 2.52, 2.96 and 2.30, and dc_gain_yield is 1.0 over 40 samples, with a sigma of 0.53 dB.
+     - The sizing run gives a trough V(e) of 2.30 U_T or more, every pole at 175 kHz or more and an expected gain sigma of 0.79 dB. On the schematic dc_gain_yield is 1.0 over 40 samples.
    * - S2
      - A follower loop that oscillates at a few hundred kHz can pass every row, because charge balance at d3 keeps the mean current into vc right.
      - high
-     - Both followers are Miller-compensated and sized for 60 degrees or more at every corner, at the quiescent input, at inputs held at 0.05 and 1.95 I0, and (e loop) with I2 from 0.66 to 1.34 I0. The lowpass configuration carries six kick rows of its own at every corner (at most 0.2 of the first peak left 20 us after a kick into d3 or s).
-     - The sizing run gives the e loop 60.6 to 89.1 degrees and the s loop 60.5 to 85.0 degrees (Tian's method, which ``tests/test_sizing.py`` checks against a two-pole loop worked by hand). The kick rows pass on the schematic at every corner (at most 0.042 for d3 kicks and 1.3e-6 for s kicks). They fail their extracted items until the layout exists, under a 'tool:' row of signoff/pending.
+     - Both followers are Miller-compensated and sized for 60 degrees or more at every corner, at the quiescent input, at inputs held at 0.05 and 1.95 I0, and (e loop) with I2 from 0.66 to 1.34 I0. The lowpass configuration carries six kick rows of its own at every corner, which read the ringing after a short kick into d3 or s (U4).
+     - The sizing run gives the e loop 60.6 to 89.1 degrees and the s loop 60.5 to 85.0 degrees (Tian's method, which ``tests/test_sizing.py`` checks against a two-pole loop worked by hand), and refuses any held case under 60 degrees (U3). The kick rows are missed on the schematic in 12 of 18 cases, which U4 records. They stay open in signoff/pending.
    * - T1
      - The injected noise reaches the output through \|H\|^2 while M4, the output mirror and the devices that set V(s) reach it flat or through a highpass, so the injection margin is about 20 dB at ss_cold, not 23 dB.
      - high
@@ -96,12 +96,12 @@ A second reading of the plan and the specification raised S1 and S2. A review of
      - A grounded diode as the ac bench's load puts OUT 0.14 to 0.19 V lower than a next section would, so the systematic error would be trimmed at the wrong point.
      - medium
      - The ac, thd, kick and start-up benches load OUT through VOUT with a next section's input, a cascoded loop unit on its own copy of the s follower.
-     - The ac bench prints v_out of 0.457, 0.513 and 0.408 V beside gain_db at every corner.
+     - The ac bench prints v_out beside gain_db at every corner (Results on the schematic). The load's I_B, I_R and cascode diode current are the block's own at tt, which the sizing measures and writes into sizes.toml.
    * - T4
      - A held input always gives I2 = I0, so a kick with the input held cannot reach the e follower's worst case in the running m = 0.95 signal.
      - medium
-     - The sizing computes the e loop's margin with I2 held from 0.66 to 1.34 I0 by a current into VC, and the kick bench kicks d3 where u/y is least in the running signal (2.713 ms).
-     - The kick_d3_running row (0.029 to 0.030 on the schematic) and the sizing's loop table.
+     - The sizing computes the e loop's margin with I2 held at 0.66 and 1.34 I0 by a current drawn from or into VC, and the kick bench kicks d3 where u/y is least in the running signal (0.713 ms).
+     - The kick_d3_running row and the sizing's loop table, whose tightest e case is I2 at 0.66 I0. That row is missed on the schematic (U4).
 
 Review of the cascoded lowpass
 ------------------------------
@@ -121,7 +121,7 @@ The sizing found that drain-induced barrier lowering moves the current of nfet_0
      - The bias had a zero-current state. pb was pulled down only through MB01, whose cascode gate vbn came from MBN, fed by MSN from pb. At ss_cold with VDD ramped from 0 V the block stayed dead after 20 ms (vbn 0.014 V, pb 1.078 V).
      - high
      - MSN takes its gate from vbp and the geometry of MBP, so it copies MBP's current, which MSP takes from IBIAS. vbn no longer depends on pb.
-     - The start-up bench ramps VDD in 1 us and in 1 ms with every node at 0 V and the pin currents scaled with VDD, and the startup_fast and startup_slow rows require the output current within 1 % of its operating point 1 ms after the ramp. On the schematic they read at most 0.0014. With MSN fed from pb again (a run outside the tests) they read 1.20 and 1.04 at tt.
+     - The start-up bench ramps VDD in 1 us and in 1 ms with every node at 0 V and the pin currents scaled with VDD, and the startup_fast and startup_slow rows require the output current within 1 % of its operating point 1 ms after the ramp. They are met on the schematic at every corner. With MSN fed from pb again (a run outside the tests) they read 1.20 and 1.04 at tt.
    * - V2
      - The e follower's crossover was 112 to 126 kHz, under the 150 kHz of the pole rule, and a smaller capacitor to VSS cost the 60 degrees.
      - medium
@@ -153,7 +153,7 @@ A second review, again with only the requirements and the revised plan (Miller c
      - On an input step from 0.05 to 1.95 I0 the loop asks for I2 of up to 39 I0, but the 8/8 cascode of the MP1 diode capped it near 10 I0. d2 collapsed to 0.25 V, and its slow recovery overcharged C, so the output overshot by 77 % at ff_hot and 10 % at tt.
      - medium
      - The cascodes of the pfet mirrors are 16/2 instead of 8/8, so their gate-source voltage at large currents stays well inside VDD - vbp.
-     - The step bench and its two rows (overshoot and undershoot at most 5 % of the step). On the schematic both read at most 0.0007 at every corner, and d2 stays at 0.31 V or more. A step run outside the tests with the 8/8 cascodes overshot by 0.44 of the final current at ff_hot.
+     - The step bench and its two rows (overshoot and undershoot at most 5 % of the step), met on the schematic at every corner. A step run outside the tests with the 8/8 cascodes overshot by 0.44 of the final current at ff_hot.
    * - W2
      - The s loop has about 60.5 degrees at the ff_hot trough, and 50 fF of wiring at d6 and s would take it to 52.5 degrees.
      - low
@@ -167,5 +167,45 @@ A second review, again with only the requirements and the revised plan (Miller c
    * - W4
      - The start-up bench's 1 % bound can be missed through the simulator's tolerance alone: at reltol 1e-4 a start with d6 at VDD read +2.08 % at ss_cold.
      - low
-     - The start-up bench already runs at reltol 1e-5 and abstol 1e-15, as every lowpass bench does. It starts from every node at 0 V only.
-     - The startup rows (at most 0.0009 on the schematic). Starts from d3 or d6 at VDD are not run.
+     - The start-up bench already runs at reltol 1e-5 and abstol 1e-15, as every lowpass bench does, and integrates with Gear (U6). It starts from every node at 0 V only.
+     - The start-up rows. Starts from d3 or d6 at VDD are not run.
+
+Review of the sized schematic
+-----------------------------
+
+A review of the sized schematic planted faults in a copy of the project and ran the tests, ``make sizing`` and the benches on them. A run of the short benches at 24 crossings of the operating range (process ss, ff, tt, sf and fs, -40 and 85 C, 1.14 and 1.26 V, MiM low and high) found no row missed by the circuit itself, and one start-up figure misread by the bench. U3 to U7 hold the cases that nothing caught, with the test or run that now fails on each planted change and passes on commit 6b77d41.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - U3
+     - The phase-margin refusal was keyed by corner and loop only, so the held cases of a corner overwrote each other and only 1.95 I0 was judged. With CS forced to 5 um the sizing printed 43.7 degrees for the s loop at ff_hot and 0.05 I0, and still wrote sizes.toml. The loop table's I2 column was mirrored, because the shift current is drawn out of VC. A patch that made the compensation search take the largest margin, dropped the upper bound of I_B and I_R, halved the bias-area bound, widened the f3db fit tenfold and read the injection margin from 6 to 20 kHz passed all 26 sizing tests.
+     - high
+     - Every phase margin and crossover is keyed by corner, loop, held input and the real I2, which the shift current now sets directly. Every rule and worst pick of the sizing is a function of plain numbers that the sizing calls. The f3db fit aims at and accepts one window, 10.0 kHz within 0.1 kHz.
+     - ``tests/test_sizing.py`` tests each rule just past its limit, with unequal values in both orders and with a missing or NaN input, and a test runs an operating point to hold MP2 at the requested I2 within 1 %. With CS forced to 5 um the sizing stops with "the phase margin is 43.6576 deg at ff_hot, s loop, input 0.05 I0, I2 1 I0, under 60 deg". Each of the six planted changes fails at least one test.
+   * - U4
+     - The kick rows read the ripple 20 to 30 us after a 1 us kick, about 20 ring time constants late. With CS at 5 um (43.7 to 46.0 degrees) every kick_s row read 1e-6 to 2.2e-6, as the committed design did, and CE at 7 um lowered kick_d3.
+     - high
+     - A kick of 11 ns (40 nA into d3, 60 nA into s) goes into a copy whose VC is driven from the unkicked reference copy, so the filter's own response stays out. The figure is the peak of the second lobe of the kicked copy's difference from the reference over the peak of the first. Its limit, 0.0877, is what a two-pole loop gives at 60 degrees (0.233 at 45 degrees), so no row is looser than the 60-degree rule.
+     - ``tests/test_kick.py`` holds the figure within 2 % of the hand value on two-pole loops (0.0882 against 0.0877 at 60 degrees, 0.2345 against 0.2332 at 45 degrees), fails a loop at 59 degrees and passes one at 61. The planted fault kick_ce_small (CE 9 um, 51.9 degrees) fails kick_d3_trough on the schematic (0.113 to 0.132), and a test with CS at 5 um reads 0.151 to 0.286 on every kick_s row at tt. Not met: the committed design misses the kick rows in 12 of 18 cases (worst 0.179, kick_d3_running at ss_cold) with 60.5 degrees or more by Tian's method, because these loops are not two-pole loops. In a probe of the kick bench alone, CE 16 um with CS 14 um met every kick row at every corner (worst 0.044), with C, f3db and the other rules not checked. The rows stay open in signoff/pending until CE and CS are sized against them.
+   * - U5
+     - MC3's gate on vb1 instead of vb2 raised the gain by 0.12 dB at tt and the THD at ff_hot from -53.1 to -48.3 dB, and passed every test and row. A flat IBIAS in the benches narrowed the f3db spread from 8.24 to 11.68 kHz to 9.76 to 10.52 kHz and passed too.
+     - medium
+     - A check of the topology requires every cascode's gate to be the line of its own bottom device's source (vb1 on s, vb2 on e, vbn on VSS, vbp on VDD), drawn by a diode on that source. The ac bench is compared with the sizing's predictions at every corner, and every behavioural current source of the benches and the load is simulated at -40, 27 and 85 C.
+     - ``tests/test_lowpass_topology.py`` fails on MC3's gate at vb1 ("MC3 takes its gate from vb1, not vb2, the line of M3's source e"). ``tests/test_lowpass_benches.py`` holds gain_db within 0.05 dB and f3db within 3 % of the predictions at every corner, and with a flat IBIAS it fails at ss_cold (10.52 kHz against 8.24 kHz) and ff_hot, while the test of the PTAT sources lists 16 sources whose current does not scale as T/300.15 K.
+   * - U6
+     - At sf, 85 C and 1.14 V the output current alternated by 1.31 % on every 1 us step after the start-up while every node had settled, so startup_fast read 0.0119 against its 0.01. The ringing passed 1 % at four crossings.
+     - medium
+     - The start-up bench integrates with Gear. The option is set after each reset, because a reset restores the deck's options.
+     - ``tests/test_lowpass_benches.py`` runs the start-up bench at sf, 85 C and 1.14 V and reads 5.8e-8 (0.0131 without Gear). ``signoff sim`` of the start-up bench at the four crossings read at most 1.2e-7 (sf, -40 C, 1.14 V: 6.3e-9; sf, -40 C, 1.26 V: 2.4e-8; sf, 85 C, 1.14 V: 5.8e-8; fs, 85 C, 1.26 V: 1.2e-7). The step bench also reads the output at single instants, and at sf, 85 C and 1.14 V its 0.1 us steps alternate by 1.3e-8 of the current, so it keeps trapezoidal integration. The kick bench keeps it too, because Gear would damp the ringing it measures.
+   * - U7
+     - sizes.toml was not tied to the sizing (the mirror cascodes set back to 8/8 passed every test). The comparison of generated schematics left out two benches, and under ``make test`` it ran after ``make netlists`` had rewritten the committed files.
+     - medium
+     - A test runs the whole sizing into a temporary folder and compares its sizes.toml with the committed one. The schematic test generates into a temporary folder and compares every file with the committed set, and .ci/run fails where ``git status`` shows a change after the build.
+     - ``test_committed_sizes_are_the_sizings`` fails on the 8/8 cascodes ("sizes.toml is not what the sizing writes for ['MPC1', 'MPC2', 'MPOC1', 'MPOC2'], so run make sizing"). ``test_committed_files_are_generated`` fails on a step bench changed in the generator only ("tb_lowpass_step.sch differs from the generator's"), and the same change leaves ``designs/lowpass/xschem/tb_lowpass_step.sch`` modified after the generator runs, which .ci/run refuses.
