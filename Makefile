@@ -27,9 +27,8 @@ $(PYTHON_ENV)/.done: pyproject.toml
 layouts: env
 	$(PYTHON) designs/cells/layout.py --out build
 
-# Create ~/.xschem first, because xschem exits 1 with no netlist where it is missing
+# bowlog.netlist creates ~/.xschem before it runs xschem
 netlists: env
-	mkdir -p "$(HOME)/.xschem"
 	$(PYTHON) designs/lowpass/schematic.py
 	$(PYTHON) -m bowlog.netlist --out build
 

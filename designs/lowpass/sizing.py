@@ -138,12 +138,7 @@ def check_trough(troughs):
     """troughs: {corner: V(e) at the trough in U_T}; every corner must reach TROUGH_LEAST."""
     if not troughs:
         raise BuildError("no trough value to check")
-    low = {name: value for name, value in troughs.items() if not (is_number(value) and value >= TROUGH_LEAST)}
-    if low:
-        worst = min(low, key=lambda name: low[name] if is_number(low[name]) and low[name] == low[name]
-                    else -math.inf)
-        raise BuildError(f"V(e) at the trough is {shown(low[worst], ' U_T')} at {worst}, "
-                         f"under {TROUGH_LEAST} U_T")
+    check_least("V(e) at the trough", troughs, TROUGH_LEAST, " U_T")
 
 
 def trough_point(e, s, d3):
