@@ -1,7 +1,7 @@
 # Kick bench figure
 
+import csv
 import math
-import re
 import shutil
 import subprocess
 import sys
@@ -146,6 +146,53 @@ def test_missing_node_fails(tmp_path):
         kicked(two_pole(60), tmp_path, difference="v(x9)")
 
 
+# Worst of the running signal's phases
+
+def phases_deck(values, count=None):
+    """Control lines that set name_1 to name_n and print the worst through the bench's lines."""
+    lines = "".join(f"let kick_test_{index} = {value}\n" for index, value in enumerate(values, 1))
+    return (f"* phases\nR1 x1 0 1k\nV1 x1 0 1\n.control\nop\n{lines}"
+            f"{schematic.worst_of_phases('kick_test', count or len(values))}.endc\n.end\n")
+
+
+@pytest.mark.parametrize("values", [(0.03, 0.07, 0.05), (0.07, 0.05, 0.03), (0.05, 0.03, 0.07)])
+def test_worst_phase_is_taken_in_any_order(tmp_path, values):
+    figure = spice.run(phases_deck(values), tmp_path)["kick_test"]
+    print(f"phases {values}: worst {figure}", flush=True)
+    assert figure == pytest.approx(0.07)
+
+
+def test_phase_without_a_figure_fails(tmp_path):
+    with pytest.raises(BuildError, match="gave no figure"):
+        spice.run(phases_deck((0.03, -1, 0.05)), tmp_path)
+    print("a phase left at -1 gives no figure and an error", flush=True)
+
+
+def test_phase_never_set_fails(tmp_path):
+    with pytest.raises(BuildError):
+        spice.run(phases_deck((0.03, 0.05), count=3), tmp_path)
+    print("a phase that was never set gives no figure", flush=True)
+
+
+def test_train_of_kicks_reads_each_like_one(tmp_path):
+    times = [20e-6 + index * schematic.KICK_SPACING for index in range(3)]
+    labels = [f"{time:g}" for time in times]
+    figures = "".join(f"let kick_test_{index} = -1\n" for index in range(1, 4))
+    figures += "".join(schematic.kick_figure(f"kick_test_{index}", "v(x1)", label)
+                       for index, label in enumerate(labels, 1))
+    deck = (f"* kicked loop\n{two_pole(60)}Ikick 0 x1 "
+            f"{schematic.kick_pulse('100n', labels[0], f'{schematic.KICK_SPACING:g}')}\n"
+            f"{schematic.OPTIONS}\n.control\n{schematic.kick_transient(labels[0], labels[-1])}"
+            f"{figures}{schematic.worst_of_phases('kick_test', 3)}.endc\n.end\n")
+    values = spice.run(deck, tmp_path)
+    each = [values[f"kick_test_{index}"] for index in range(1, 4)]
+    print(f"three kicks {schematic.KICK_SPACING * 1e6:g} us apart at 60 degrees: {each}, "
+          f"hand {hand_ratio(60):.5f}", flush=True)
+    for value in each:
+        assert value == pytest.approx(hand_ratio(60), rel=0.02)
+    assert values["kick_test"] == pytest.approx(max(each))
+
+
 # Planted faults
 
 def test_fault_patches_apply():
@@ -160,8 +207,7 @@ def test_fault_patches_apply():
 
 
 def test_small_cs_fails_the_s_rows(tmp_path):
-    # Main misses some kick_s rows at other corners, so signoff's own fault check cannot take this
-    # patch. Run the patched schematic at tt, where main meets kick_s_quiescent.
+    # Read every s row of the patched schematic at tt, where signoff's own fault entry judges one
     for tool in ("patch", "xschem", "signoff"):
         assert shutil.which(tool), f"{tool} is not on PATH"
     copy = tmp_path / "project"
@@ -172,7 +218,8 @@ def test_small_cs_fails_the_s_rows(tmp_path):
     commands = [["patch", "-p1", "-i", str(FAULTS / "kick_cs_small.patch")],
                 [sys.executable, "designs/lowpass/schematic.py"],
                 [sys.executable, "-m", "bowlog.netlist", "--out", "build"],
-                ["signoff", "sim", "signoff/lowpass.toml", "kick", "--schematic", "--corner", "tt"]]
+                ["signoff", "sim", "signoff/lowpass.toml", "kick", "--schematic", "--corner", "tt",
+                 "--out", "build/kick"]]
     for command in commands:
         print("running " + " ".join(Path(word).name for word in command[:2]) + " ...", flush=True)
         result = subprocess.run(command, cwd=copy, capture_output=True, text=True, timeout=1200)
@@ -181,10 +228,11 @@ def test_small_cs_fails_the_s_rows(tmp_path):
     netlist = (copy / "build" / "netlist" / "lowpass.spice").read_text()
     assert "W=5 L=5" in netlist, "the patch did not reach CS"
 
-    # Read the printed figures, each of which must be over its row's limit
-    match = re.search(r"^kick tt: (.*)$", result.stdout, re.MULTILINE)
-    assert match, "signoff sim printed no kick figures:\n" + result.stdout[-2000:] + result.stderr[-2000:]
-    figures = dict((name, float(value)) for name, value in re.findall(r"(\w+)=(\S+?)(?:,|$)", match[1]))
+    # Read the rows' figures, each of which must be over its row's limit
+    table = copy / "build" / "kick" / "spec" / "values.csv"
+    assert table.is_file(), "signoff sim wrote no values:\n" + result.stdout[-2000:] + result.stderr[-2000:]
+    with table.open() as handle:
+        figures = {row["row"]: float(row["value"]) for row in csv.DictReader(handle) if row["where"] == "tt"}
     for name, limit in kick_limits().items():
         if name.startswith("kick_s_"):
             print(f"{name} at tt with CS of 5 um: {figures.get(name)} against at most {limit}", flush=True)

@@ -1,9 +1,12 @@
 # Lowpass testbench arithmetic
 
+import ast
+import math
 import os
 import re
 import shutil
 import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -12,6 +15,9 @@ import pytest
 from bowlog import netlist
 
 COMMITTED = Path(__file__).resolve().parents[1] / "designs" / "lowpass" / "xschem"
+sys.path.insert(0, str(COMMITTED.parent))
+
+import running  # noqa: E402
 
 HEADER = """\
 .param mc_mm_switch=0
@@ -27,7 +33,7 @@ def test_thd_matches_numpy(tmp_path):
     text = netlist.run_xschem(COMMITTED / "tb_lowpass_thd.sch", tmp_path / "tb_lowpass_thd.sp", as_cell=False)
 
     # Keep the m = 0.5 run and write its output current
-    first, rest = text.split("* Modulation 0.95", 1)
+    first, rest = text.split(f"* Modulation {running.MODULATION}", 1)
     assert "print d3_max" in first and ".endc" in rest
     deck = first + "wrdata thd_wave.txt i(vout)\n.endc\n" + rest.split(".endc", 1)[1]
     lines = deck.splitlines()
@@ -57,6 +63,57 @@ def test_thd_matches_numpy(tmp_path):
     print(f"{len(current)} samples over {periods} periods: thd_db {printed:.3f} dB from the bench, "
           f"{expected:.3f} dB from numpy, strongest harmonic {strongest}", flush=True)
     assert printed == pytest.approx(expected, abs=0.05)
+
+
+def kick_expectations(modulation):
+    """Trough level and running kick time of the kick bench, worked from the steady state at 10 kHz.
+
+    The least of u/y sits where sin(wt - angle H) = -m |H| with the cosine negative.
+    """
+    ratio = 1e3 / 10e3
+    depth = modulation / math.sqrt(1 + ratio ** 2)
+    phase = math.pi + math.asin(depth) + math.atan(ratio)
+    return float(f"{1 - depth:.3g}"), f"{phase / (2 * math.pi * 1e3) * 1e3:.3f}m"
+
+
+def kicks_at(modulation):
+    """KICKS of the schematic writer with running.MODULATION set before it is read."""
+    code = (f"import sys; sys.path.insert(0, {str(COMMITTED.parent)!r}); import running; "
+            f"running.MODULATION = {modulation!r}; import schematic; print(repr(schematic.KICKS))")
+    result = subprocess.run([sys.executable, "-c", code], capture_output=True, text=True, timeout=120)
+    assert result.returncode == 0, result.stderr[-2000:]
+    return {name: (level, m, kick) for name, _, level, m, kick in ast.literal_eval(result.stdout.strip())}
+
+
+def test_kick_bench_follows_the_running_modulation():
+    level, kick = kick_expectations(running.MODULATION)
+    print(f"m = {running.MODULATION:g}: trough level {level:g}, running kick at {kick}", flush=True)
+
+    # Check the writer's rows and the committed bench
+    import schematic
+    rows = {name: (row_level, m, row_kick) for name, _, row_level, m, row_kick in schematic.KICKS}
+    assert rows["trough"] == (level, 0, "50u")
+    assert rows["running"] == (1, running.MODULATION, kick)
+    bench = (COMMITTED / "tb_lowpass_kick.sch").read_text()
+    trough = f"* Input held at the trough of the m = {running.MODULATION:g} signal\n"
+    assert f"{trough}alterparam level = {level:g}\n" in bench
+    least = schematic.seconds(kick)
+    times = [least + phase * schematic.KICK_SPACING for phase in schematic.RUNNING_PHASES]
+    print(f"running kicks at {[f'{time * 1e3:.3f}' for time in times]} ms", flush=True)
+    assert any(abs(time - least) < 1e-12 for time in times)
+    assert f"alterparam m = {running.MODULATION:g}\nalterparam kick = {times[0]:.6g}\n" \
+           f"alterparam kick_period = {schematic.KICK_SPACING:g}\n" in bench
+    for index, time in enumerate(times, 1):
+        assert f"* kick_d3_running_{index}: lobes of" in bench
+        assert f"if time[index + 1] gt {time:g}\n" in bench
+
+    # Change the modulation and read the rows again
+    other = 0.9
+    rows = kicks_at(other)
+    level, kick = kick_expectations(other)
+    print(f"m = {other:g}: rows {rows}, worked {level:g} and {kick}", flush=True)
+    assert rows["trough"] == (level, 0, "50u")
+    assert rows["running"] == (1, other, kick)
 
 
 @pytest.fixture(scope="module")

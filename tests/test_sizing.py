@@ -2,14 +2,17 @@
 
 import copy
 import math
+import re
 import sys
 from pathlib import Path
 
 import pytest
+from scipy import integrate
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "designs" / "lowpass"))
 
+import running  # noqa: E402
 import schematic  # noqa: E402
 import sizing  # noqa: E402
 import topology  # noqa: E402
@@ -170,13 +173,19 @@ def test_phase_margin_judges_every_held_case(order):
     print(f"held cases in order {order}: {refusal.value}", flush=True)
 
 
+# Ends of I2 that the e loop is held at
+I2_ENDS = sorted({current for _, current in sizing.loop_cases()["e"] if current != 1.0})
+
+
 @pytest.mark.parametrize("order", [1, -1])
 def test_phase_margin_names_the_real_i2(order):
-    cases = {("tt", 1.0, 1.0): 75.3, ("tt", 1.0, 0.66): 59.9, ("tt", 1.0, 1.34): 85.0}
+    least, most = I2_ENDS
+    cases = {("tt", 1.0, 1.0): 75.3, ("tt", 1.0, least): 59.9, ("tt", 1.0, most): 85.0}
     cases = dict(list(cases.items())[::order])
-    with pytest.raises(BuildError, match=r"59\.9 deg at tt, e loop, input 1 I0, I2 0\.66 I0"):
+    named = re.escape(f"59.9 deg at tt, e loop, input 1 I0, I2 {least:g} I0")
+    with pytest.raises(BuildError, match=named):
         sizing.check_phase_margins({"e": cases})
-    print(f"I2 cases in order {order}: the 0.66 I0 case is named", flush=True)
+    print(f"I2 cases in order {order}: the {least:g} I0 case is named", flush=True)
 
 
 def test_phase_margin_just_past_limit():
@@ -195,12 +204,91 @@ def test_phase_margin_missing_or_nan_fails():
 
 
 def test_loop_cases_cover_both_i2_shifts():
-    assert (1.0, 0.66) in sizing.LOOP_CASES["e"] and (1.0, 1.34) in sizing.LOOP_CASES["e"]
-    assert {share for share, _ in sizing.LOOP_CASES["s"]} == {0.05, 1.0, 1.95}
-    print(f"held cases: {sizing.LOOP_CASES}", flush=True)
+    cases = sizing.loop_cases()
+    print(f"held cases: {cases}", flush=True)
+    assert len(I2_ENDS) == 2 and I2_ENDS[0] < 1.0 < I2_ENDS[1]
+    assert (1.0, I2_ENDS[0]) in cases["e"] and (1.0, I2_ENDS[1]) in cases["e"]
+    assert {current for _, current in cases["s"]} == {1.0}
+    trough, peak = round(1 - running.MODULATION, 3), round(1 + running.MODULATION, 3)
+    for loop in ("e", "s"):
+        inputs = {share for share, current in cases[loop] if current == 1.0}
+        assert inputs == {trough, 0.05, 1.0, 1.95, peak}, loop
 
 
-@pytest.mark.parametrize("current_share", [0.66, 1.34])
+def test_loop_cases_hold_i2_at_the_input_the_signal_has_there():
+    (low_input, least), (high_input, most), _ = running.charging_states(running.MODULATION, 1e3, 8.0e3)
+    cases = sizing.loop_cases()["e"]
+    held = [(share, current) for share, current in cases if current != 1.0 and share != 1.0]
+    print(f"I2 {least:.4f} at input {low_input:.4f}, {most:.4f} at {high_input:.4f}; held {held}", flush=True)
+    assert held == [(round(low_input, 3), I2_ENDS[0]), (round(high_input, 3), I2_ENDS[1])]
+    assert 0 < low_input < 0.1 and 0 < high_input < 0.2
+
+
+def closed_form_range(modulation, corner_frequency, frequency=1e3):
+    """Least and most of u/y: 1 -+ (f/fc) a / sqrt(1 - a^2) with a = m |H|."""
+    ratio = frequency / corner_frequency
+    depth = modulation / math.sqrt(1 + ratio ** 2)
+    swing = ratio * depth / math.sqrt(1 - depth ** 2)
+    return 1 - swing, 1 + swing
+
+
+def test_loop_cases_default_to_the_running_signal_at_8_khz():
+    assert sizing.RUNNING_FC_LEAST == 8.0e3
+    assert sizing.loop_cases() == sizing.loop_cases(running.MODULATION, 8.0e3)
+    least, most = closed_form_range(running.MODULATION, 8.0e3)
+    print(f"m = {running.MODULATION:g} at 8 kHz: I2 from {least:.5f} to {most:.5f} I0, "
+          f"held at {I2_ENDS}", flush=True)
+    assert I2_ENDS == [math.floor(least * 100) / 100, math.ceil(most * 100) / 100]
+
+
+@pytest.mark.parametrize("modulation, corner_frequency", [(0.98, 8e3), (0.98, 10e3), (0.95, 8e3),
+                                                          (0.95, 10e3), (0.5, 8e3)])
+def test_loop_cases_round_the_i2_ends_outward(modulation, corner_frequency):
+    least, most = closed_form_range(modulation, corner_frequency)
+    ends = sorted({current for _, current in sizing.loop_cases(modulation, corner_frequency)["e"]
+                   if current != 1.0})
+    print(f"m = {modulation:g} at {corner_frequency / 1e3:g} kHz: I2 from {least:.5f} to {most:.5f}, "
+          f"held at {ends}", flush=True)
+    assert len(ends) == 2
+    assert least - 0.01 < ends[0] <= least and most <= ends[1] < most + 0.01
+    for end in ends:
+        assert end * 100 == pytest.approx(round(end * 100), abs=1e-9)
+
+
+@pytest.mark.parametrize("modulation", [running.MODULATION, 0.95])
+def test_loop_cases_hold_no_case_twice(modulation):
+    cases = sizing.loop_cases(modulation)
+    for loop, held in cases.items():
+        repeated = sorted({case for case in held if held.count(case) > 1})
+        print(f"m = {modulation:g}, {loop} loop: {len(held)} cases, repeated {repeated}", flush=True)
+        assert repeated == [], f"the {loop} loop holds {repeated} more than once at m = {modulation:g}"
+
+
+# Corners against the frequency of the I2 cases
+
+def test_running_cover_just_past_limit():
+    sizing.check_running_cover({"tt": 10.0e3, "ss_cold": 8000.0})
+    with pytest.raises(BuildError, match=r"7999\.9 Hz at ss_cold, under 8000 Hz"):
+        sizing.check_running_cover({"tt": 10.0e3, "ss_cold": 7999.9})
+    print("8000 Hz passes, 7999.9 Hz refused", flush=True)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_running_cover_names_the_lowest_in_either_order(order):
+    frequencies = dict(list({"ss_cold": 7.5e3, "ff_hot": 7.2e3, "tt": 10e3}.items())[::order])
+    with pytest.raises(BuildError, match="7200 Hz at ff_hot") as refusal:
+        sizing.check_running_cover(frequencies)
+    print(f"f3db in order {order}: {refusal.value}", flush=True)
+
+
+def test_running_cover_missing_or_nan_fails():
+    for frequencies in ({}, {"tt": NAN}, {"tt": 10e3, "ss_cold": None}, {"tt": "10e3"}):
+        with pytest.raises(BuildError):
+            sizing.check_running_cover(frequencies)
+    print("empty, NaN, None and text refused", flush=True)
+
+
+@pytest.mark.parametrize("current_share", I2_ENDS)
 def test_held_i2_is_what_the_mirror_carries(typical, tmp_path, current_share):
     sizes = topology.load()
     probe = sizing.vector("MP2", "pfet", "id")
@@ -261,21 +349,24 @@ def made_up_margins(offsets):
 @pytest.mark.parametrize("offsets", [{"tt": 45.0, "ff_hot": 30.0}, {"ff_hot": 30.0, "tt": 45.0}])
 def test_compensation_takes_the_smallest_side_of_the_worst_case(offsets):
     side = sizing.smallest_side(made_up_margins(offsets), "s", "CS")
-    print(f"curves {offsets}: side {side:g} um", flush=True)
-    assert side == 15.0
+    print(f"curves {offsets}: side {side:g} um against an aim of {sizing.PHASE_AIM['s']:g} degrees", flush=True)
+    assert sizing.PHASE_AIM["s"] == 67.0
+    assert side == 18.5
 
 
 def test_compensation_just_past_limit():
-    assert sizing.smallest_side(made_up_margins({"tt": 40.0}), "e", "CE") == 10.0
-    assert sizing.smallest_side(made_up_margins({"tt": 39.99}), "e", "CE") == 10.5
-    assert sizing.smallest_side(made_up_margins({"tt": 60.0}), "e", "CE") == 2.0
-    print("a margin of exactly 60 degrees takes that side, 59.99 the next one", flush=True)
+    assert sizing.PHASE_AIM["e"] == 75.0
+    assert sizing.smallest_side(made_up_margins({"tt": 40.0}), "e", "CE") == 17.5
+    assert sizing.smallest_side(made_up_margins({"tt": 39.99}), "e", "CE") == 18.0
+    assert sizing.smallest_side(made_up_margins({"tt": 75.0}), "e", "CE") == 2.0
+    print("a margin of exactly 75 degrees at e takes that side, 74.99 the next one", flush=True)
 
 
 def test_compensation_refuses_a_loop_that_never_reaches():
+    sizing.smallest_side(made_up_margins({"tt": 17.0}), "s", "CS")
     with pytest.raises(BuildError, match="even with CS at 25 um"):
-        sizing.smallest_side(made_up_margins({"tt": 9.99}), "s", "CS")
-    print("59.99 degrees at the largest side refused", flush=True)
+        sizing.smallest_side(made_up_margins({"tt": 16.99}), "s", "CS")
+    print("67 degrees at the largest side taken, 66.99 degrees refused", flush=True)
 
 
 def test_compensation_refuses_missing_or_nan_margins():
@@ -542,6 +633,183 @@ def test_sigma_just_past_limit():
     print("0.95 dB passes, 0.9501 dB, NaN and None refused", flush=True)
 
 
+# Static gain budget
+
+def test_static_gain_budget_just_past_both_signs():
+    assert sizing.static_gain_misses({("tt", 0.05): 1.0, ("ff_hot", 0.05): -1.0, ("tt", 1.0): 0.1}) == []
+    misses = sizing.static_gain_misses({("tt", 0.05): 1.0001, ("ff_hot", 0.05): -1.0001, ("tt", 1.0): 0.1})
+    print(f"1.0 dB of either sign is not listed, 1.0001 dB of either sign is: {misses}", flush=True)
+    assert len(misses) == 2
+    assert misses[0].startswith("tt, input 0.05 I0") and misses[1].startswith("ff_hot, input 0.05 I0")
+
+
+def test_static_gain_budget_missing_or_nan_fails():
+    for gains in ({}, {("tt", 0.05): NAN}, {("tt", 0.05): 0.2, ("tt", 1.95): None}, {("tt", 1.0): "0.1"}):
+        with pytest.raises(BuildError):
+            sizing.static_gain_misses(gains)
+    print("empty, NaN, None and text static gains refused", flush=True)
+
+
+# Noise ratio predicted from the held-input curve
+
+# A curve shaped like the sizing's at tt: {input / I0: (y / I0, gain over y / I0)}
+SLOPED = {0.05: (0.051, 1.0319), 0.35: (0.352, 1.02), 1.0: (1.003, 1.0), 1.6: (1.598, 0.985),
+          1.95: (1.946, 0.9772)}
+DEPTH = running.MODULATION * running.magnitude(running.FREQUENCY, 10e3)
+
+
+def interpolated(points, output):
+    """Gain at an output current, linear between the points and flat past the ends."""
+    points = sorted(points)
+    if output <= points[0][0]:
+        return points[0][1]
+    if output >= points[-1][0]:
+        return points[-1][1]
+    for (low, low_gain), (high, high_gain) in zip(points, points[1:]):
+        if low <= output <= high:
+            return low_gain + (high_gain - low_gain) * (output - low) / (high - low)
+
+
+def integrated_ratio(curve, depth, power=2):
+    """Mean of g(y)^power y^2 over one period against its quiescent value, in dB, by quad."""
+    quiescent, level = curve[1.0]
+    points = list(curve.values())
+
+    def noise(phase):
+        output = quiescent * (1 + depth * math.sin(phase))
+        return interpolated(points, output) ** power * output ** 2
+
+    # Break the integral where y crosses a point of the curve, since the gain has a kink there
+    breaks = []
+    for output, _ in points:
+        share = (output / quiescent - 1) / depth if depth else math.inf
+        if -1 < share < 1:
+            breaks += [math.asin(share) % (2 * math.pi), math.pi - math.asin(share)]
+    total, _ = integrate.quad(noise, 0, 2 * math.pi, points=sorted(breaks), limit=200)
+    return 10 * math.log10(total / (2 * math.pi) / (level ** power * quiescent ** 2))
+
+
+@pytest.mark.parametrize("gain, quiescent", [(1.0, 1.0), (1.3, 1.0), (1.0, 1.02)])
+def test_flat_curve_predicts_the_ideal(gain, quiescent):
+    curve = {0.05: (0.05, gain), 0.5: (0.5, gain), 1.0: (quiescent, gain), 1.95: (1.95, gain)}
+    circuit, ideal = sizing.predicted_ratio(curve, DEPTH)
+    print(f"flat gain {gain:g}, y_q {quiescent:g}: predicted {circuit:.12f} dB, ideal {ideal:.12f} dB",
+          flush=True)
+    assert ideal == pytest.approx(10 * math.log10(1 + DEPTH ** 2 / 2), abs=1e-12)
+    assert circuit == pytest.approx(ideal, abs=1e-9)
+
+
+@pytest.mark.parametrize("depth", [DEPTH, 0.5, 0.0])
+def test_sloped_curve_against_quad(depth):
+    circuit, ideal = sizing.predicted_ratio(SLOPED, depth)
+    expected = integrated_ratio(SLOPED, depth)
+    print(f"depth {depth:.4f}: predicted {circuit:.5f} dB, quad {expected:.5f} dB, ideal {ideal:.5f} dB",
+          flush=True)
+    assert circuit == pytest.approx(expected, abs=0.002)
+
+
+def test_gain_rather_than_its_square_would_be_caught():
+    circuit, _ = sizing.predicted_ratio(SLOPED, DEPTH)
+    squared, linear = integrated_ratio(SLOPED, DEPTH), integrated_ratio(SLOPED, DEPTH, power=1)
+    print(f"depth {DEPTH:.4f}: predicted {circuit:.5f} dB, quad with g^2 {squared:.5f} dB, "
+          f"with g {linear:.5f} dB", flush=True)
+    assert abs(squared - linear) > 0.002
+    assert abs(circuit - linear) > 0.002
+
+
+@pytest.mark.parametrize("curve, depth", [
+    ({0.05: (0.05, 1.0), 1.95: (1.95, 1.0)}, DEPTH),
+    ({1.0: (1.0, 1.0)}, DEPTH),
+    ({0.05: (NAN, 1.0), 1.0: (1.0, 1.0)}, DEPTH),
+    ({0.05: (0.05, NAN), 1.0: (1.0, 1.0)}, DEPTH),
+    ({0.05: (0.05, -1.0), 1.0: (1.0, 1.0)}, DEPTH),
+    ({0.05: (0.0, 1.0), 1.0: (1.0, 1.0)}, DEPTH),
+    ({0.05: (1.0, 1.0), 1.0: (1.0, 1.0)}, DEPTH),
+    ({0.5: (1.5, 1.0), 1.0: (1.0, 1.0), 1.5: (0.5, 1.0)}, DEPTH),
+    ({0.05: (None, 1.0), 1.0: (1.0, 1.0)}, DEPTH),
+    ({0.05: None, 1.0: (1.0, 1.0)}, DEPTH),
+    ([(0.05, 1.0), (1.0, 1.0)], DEPTH),
+    (SLOPED, 1.0),
+    (SLOPED, -0.1),
+    (SLOPED, NAN),
+    (SLOPED, None),
+], ids=["no quiescent", "one point", "nan output", "nan gain", "negative gain", "zero output",
+        "equal outputs", "falling outputs", "none output", "none row", "not a dict", "depth 1",
+        "negative depth", "nan depth", "none depth"])
+def test_predicted_ratio_refuses_bad_input(curve, depth):
+    with pytest.raises(BuildError) as refusal:
+        sizing.predicted_ratio(curve, depth)
+    print(f"refused: {refusal.value}", flush=True)
+
+
+# Shortfall of the predicted noise ratio
+
+def test_shortfall_just_past_both_signs():
+    sizing.check_shortfalls({"tt": 0.15, "ss_cold": -0.15, "ff_hot": 0.02})
+    for value in (0.1501, -0.1501):
+        with pytest.raises(BuildError, match=r"0\.1501 dB at ff_hot, over 0\.15 dB"):
+            sizing.check_shortfalls({"tt": 0.02, "ff_hot": value})
+    print("0.15 dB of either sign passes, 0.1501 dB of either sign refused", flush=True)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_shortfall_names_the_largest_in_either_order(order):
+    with pytest.raises(BuildError, match="at ss_cold") as refusal:
+        sizing.check_shortfalls(dict(list({"tt": 0.2, "ss_cold": -0.3}.items())[::order]))
+    print(f"shortfalls in order {order}: {refusal.value}", flush=True)
+
+
+def test_shortfall_missing_or_nan_fails():
+    for shortfalls in ({}, {"tt": NAN}, {"tt": 0.02, "ff_hot": None}):
+        with pytest.raises(BuildError):
+            sizing.check_shortfalls(shortfalls)
+    print("empty, NaN and None shortfalls refused", flush=True)
+
+
+# Noise gain by hand
+
+# M4 has gm/ID 30 and gds 2 % of its cascode's gm + gmbs, M2 has gm/ID 25 and gds 25 % of its
+# cascode's, so the ratio is (30 / 1.02) / (25 / 1.25) = 1.470588
+SMALL_SIGNAL = {"gm_m4": 300e-9, "id_m4": 10e-9, "gds_m4": 6e-9, "gm_mc4": 250e-9, "gmbs_mc4": 50e-9,
+                "gm_m2": 250e-9, "id_m2": 10e-9, "gds_m2": 50e-9, "gm_mc2": 150e-9, "gmbs_mc2": 50e-9}
+
+
+def test_slope_ratio_against_hand_calculation():
+    ratio = sizing.slope_ratio(SMALL_SIGNAL)
+    print(f"slope ratio of the made-up point: {ratio:.6f}, by hand {30 / 1.02 / 20:.6f}", flush=True)
+    assert ratio == pytest.approx(30 / 1.02 / 20, rel=1e-12)
+    assert sizing.slope_ratio(dict(SMALL_SIGNAL, gds_m4=0.0, gds_m2=0.0)) == pytest.approx(30 / 25, rel=1e-12)
+
+
+@pytest.mark.parametrize("change", [{"gmbs_mc2": None}, {"gm_m4": NAN}, {"id_m2": 0.0}, {"gmbs_mc4": "0"}],
+                         ids=["missing", "nan", "zero current", "text"])
+def test_slope_ratio_refuses_bad_values(change):
+    values = {key: value for key, value in dict(SMALL_SIGNAL, **change).items() if value is not None}
+    with pytest.raises(BuildError) as refusal:
+        sizing.slope_ratio(values)
+    print(f"refused: {refusal.value}", flush=True)
+
+
+@pytest.fixture(scope="module")
+def nfet_table():
+    return gmid.Table.load(topology.KINDS["nfet"])
+
+
+def test_kappa_ratio_is_one_at_the_first_current(nfet_table):
+    currents = [10e-9, 0.5e-9, 19.5e-9]
+    ratios = sizing.kappa_ratio(nfet_table, "tt", sizing.GROUPS["loop"], currents)
+    print(f"kappa ratio of the loop unit at 10, 0.5 and 19.5 nA: {ratios}", flush=True)
+    assert ratios[0] == 1.0
+    assert ratios[1] > 1.0 > ratios[2]
+
+
+def test_kappa_ratio_refuses_an_untabulated_length(nfet_table):
+    assert 3.0 not in gmid.LENGTHS
+    with pytest.raises(BuildError, match="not tabulated") as refusal:
+        sizing.kappa_ratio(nfet_table, "tt", (32.0, 3.0), [10e-9, 5e-9])
+    print(f"refused: {refusal.value}", flush=True)
+
+
 # Currents of the next section's sources
 
 POINT = {"id_m7": 28.64e-9, "id_m8": 11.41e-9, "id_mb1": 5.668e-9}
@@ -678,6 +946,24 @@ Iprobe 0 outer dc 0 ac 0
 @pytest.fixture(scope="module")
 def typical():
     return spice.corner("tt")
+
+
+def test_noise_gain_curve_matches_hand_calculation(typical, tmp_path):
+    sizes = topology.load()
+    print("running the held-input noise-gain curve and the hand curve at tt", flush=True)
+    curve = sizing.noise_gain_run(sizes, typical, tmp_path)
+    hand = sizing.hand_curve(sizes, typical, (0.05, 1.0, 1.95), tmp_path)
+    for level in (0.05, 1.0, 1.95):
+        output, gain = curve[level]
+        print(f"input {level:g} I0: y {output:.4f} I0, simulated gain over y/I0 {gain:.4f}, "
+              f"by hand {hand[level]:.4f}", flush=True)
+    for level in (0.05, 1.95):
+        assert curve[level][1] == pytest.approx(hand[level], abs=0.01), level
+
+    # Compare the deviations from 1 at the top, where a factor of 2 in either must fail
+    simulated, by_hand = curve[1.95][1] - 1, hand[1.95] - 1
+    print(f"deviation at 1.95 I0: simulated {simulated:+.4f}, by hand {by_hand:+.4f}", flush=True)
+    assert abs(simulated - by_hand) <= 0.25 * max(abs(simulated), abs(by_hand))
 
 
 def test_injected_noise_at_200_hz_matches_hand_calculation(typical, tmp_path):

@@ -12,6 +12,7 @@ sys.path[:0] = [str(ROOT), str(ROOT / "designs" / "cells"), str(FOLDER)]
 
 from schematics import HEADER, MOS_PINS, SYMBOL_KIND, TWO_PINS, Drawing  # noqa: E402
 
+import running  # noqa: E402
 import topology  # noqa: E402
 
 OUTPUT = FOLDER / "xschem"
@@ -292,6 +293,7 @@ KICK_RUN = """
 alterparam level = {level}
 alterparam m = {m}
 alterparam kick = {kick}
+alterparam kick_period = {period}
 reset
 {transient}{figures}"""
 
@@ -374,13 +376,23 @@ end
 """
 
 # Name, title, input level, modulation and kick time of each kick scenario. The running signal is
-# kicked in its first period, whose nodes repeat those of the third to seven digits at every corner.
+# kicked in its first period, around the time where u/y is least for a first-order response at
+# f3db = 10 kHz.
+TROUGH_LEVEL = running.trough(running.MODULATION)
+KICK_TIME = running.charging_range(running.MODULATION)[2]
 KICKS = (
     ("quiescent", "Quiescent input", 1, 0, "50u"),
-    ("trough", "Input held at the trough of the m = 0.95 signal", 0.054, 0, "50u"),
-    ("running", "Running m = 0.95 signal, kicked where u/y is least in the first period", 1, 0.95,
-     "0.713m"),
+    ("trough", f"Input held at the trough of the m = {running.MODULATION:g} signal",
+     float(f"{TROUGH_LEVEL:.3g}"), 0, "50u"),
+    ("running", f"Running m = {running.MODULATION:g} signal, kicked at nine phases around the least u/y",
+     1, running.MODULATION, f"{KICK_TIME * 1e3:.3f}m"),
 )
+
+# Kick the running signal at nine phases 20 us apart, six before the least u/y and two after it,
+# and take the worst, because the e follower rang most about 50 us before that point at ss_cold.
+# Each ring has died away well within the 15 us window, before the next kick.
+KICK_SPACING = 20e-6
+RUNNING_PHASES = tuple(range(-6, 3))
 
 # Kicks of 40 nA into d3 and 60 nA into s for 11 ns move e and s by 3 to 5 mV, far under U_T, in a
 # pulse far shorter than the rings of 0.2 to 1.5 MHz. The 20 ns step puts 30 points or more in each
@@ -449,17 +461,18 @@ def thd_control():
     period = 1e-3
     runs = [THD_RUN.format(m=m, suffix=suffix, step=THD_STEP, frequency="1e3",
                            start=f"{THD_SETTLE * period:g}", stop=f"{(THD_SETTLE + THD_PERIODS) * period:g}")
-            for m, suffix in ((0.5, ""), (0.95, "_m95"))]
+            for m, suffix in ((0.5, ""), (running.MODULATION, f"_m{round(running.MODULATION * 100)}"))]
     return "\n.control\nsave i(vout) v(xdut.e) v(xdut.s) v(xdut.d3) v(thermal)\n" + "".join(runs) + ".endc\n"
 
 
-def kick_pulse(amplitude, delay):
-    return f"pulse(0 {amplitude} {delay} {KICK_EDGE:g} {KICK_EDGE:g} {KICK_WIDTH:g} 1)"
+def kick_pulse(amplitude, delay, period="1"):
+    return f"pulse(0 {amplitude} {delay} {KICK_EDGE:g} {KICK_EDGE:g} {KICK_WIDTH:g} {period})"
 
 
-def kick_transient(kick):
-    """Transient from 1 us before a kick to 1 us past its window, at the kick bench's step."""
-    start, stop = seconds(kick) - 1e-6, seconds(kick) + KICK_WINDOW + 1e-6
+def kick_transient(kick, last=None):
+    """Transient from 1 us before a kick to 1 us past the window of the last, at the kick bench's step."""
+    start = seconds(kick) - 1e-6
+    stop = (seconds(last) if last is not None else seconds(kick)) + KICK_WINDOW + 1e-6
     return f"tran {KICK_STEP} {stop:g} {start:g} {KICK_STEP}\n"
 
 
@@ -472,13 +485,41 @@ def kick_figure(name, difference, kick):
                               floor=f"{KICK_FLOOR:g}")
 
 
+def worst_of_phases(name, count):
+    """Control lines that print name, the largest of name_1 to name_count, only where every phase gave one."""
+    phases = [f"{name}_{index}" for index in range(1, count + 1)]
+    lines = [f"let missing = {' + '.join(f'({phase} lt 0)' for phase in phases)}",
+             "if missing gt 0",
+             f"  echo Error: {name}: a phase of the running signal gave no figure",
+             "else",
+             f"  let {name} = {phases[0]}"]
+    lines += [f"  let {name} = max({name}, {phase})" for phase in phases[1:]]
+    lines += [f"  print {name}", "end"]
+    return "\n".join(lines) + "\n"
+
+
 def kick_control():
     runs = []
+    differences = {"d3": "v(xd.e) - v(xr.e)", "s": "v(xs.s) - v(xr.s)"}
     for name, title, level, m, kick in KICKS:
-        figures = (kick_figure(f"kick_d3_{name}", "v(xd.e) - v(xr.e)", kick)
-                   + kick_figure(f"kick_s_{name}", "v(xs.s) - v(xr.s)", kick))
-        runs.append(KICK_RUN.format(title=title, level=level, m=m, kick=kick,
-                                    transient=kick_transient(kick), figures=figures))
+        if name == "running":
+            times = [f"{seconds(kick) + phase * KICK_SPACING:.6g}" for phase in RUNNING_PHASES]
+            period = f"{KICK_SPACING:g}"
+        else:
+            times, period = [kick], "1"
+        figures = ""
+        for node, difference in differences.items():
+            if len(times) == 1:
+                figures += kick_figure(f"kick_{node}_{name}", difference, kick)
+                continue
+
+            # Mark every phase missing until its figure is read
+            phases = [f"kick_{node}_{name}_{index}" for index in range(1, len(times) + 1)]
+            figures += "".join(f"let {phase} = -1\n" for phase in phases)
+            figures += "".join(kick_figure(phase, difference, time) for phase, time in zip(phases, times))
+            figures += worst_of_phases(f"kick_{node}_{name}", len(times))
+        runs.append(KICK_RUN.format(title=title, level=level, m=m, kick=times[0], period=period,
+                                    transient=kick_transient(times[0], times[-1]), figures=figures))
     saved = "save v(xr.e) v(xd.e) v(xr.s) v(xs.s)\n"
     return "\n.control\n" + saved + "".join(runs) + ".endc\n"
 
@@ -550,19 +591,20 @@ def write_benches(folder):
                 AC, [("", "xdut")], ac=True)
     write_bench(folder / "tb_lowpass_supply.sch", "Lowpass supply current at the quiescent input",
                 SUPPLY, [("", "xdut")], meter="Vidd")
-    write_bench(folder / "tb_lowpass_thd.sch", "Lowpass THD at 1 kHz, m = 0.5 and m = 0.95",
+    write_bench(folder / "tb_lowpass_thd.sch", f"Lowpass THD at 1 kHz, m = 0.5 and m = {running.MODULATION:g}",
                 thd_control(), [("", "xdut")], params=".param level=1 m=0.5\n", signal=True,
                 thermal=True)
     # Drive VC of the kicked copies from the reference copy, so that the kicks cannot move the
     # filter's state and its own response (fc near 10 kHz) stays out of the differences
     delay = "\\{kick\\}"
-    kicks = (f"Ikd 0 xd.d3 {kick_pulse(KICK_D3, delay)}\n"
-             f"Iks 0 xs.s {kick_pulse(KICK_S, delay)}\n"
+    period = "\\{kick_period\\}"
+    kicks = (f"Ikd 0 xd.d3 {kick_pulse(KICK_D3, delay, period)}\n"
+             f"Iks 0 xs.s {kick_pulse(KICK_S, delay, period)}\n"
              "Evcd VC_d 0 VC_r 0 1\n"
              "Evcs VC_s 0 VC_r 0 1\n")
     write_bench(folder / "tb_lowpass_kick.sch",
                 "Lowpass follower kicks at d3 and s, against an unkicked reference copy", kick_control(),
-                [("r", "xr"), ("d", "xd"), ("s", "xs")], params=".param level=1 m=0 kick=50u\n",
+                [("r", "xr"), ("d", "xd"), ("s", "xs")], params=".param level=1 m=0 kick=50u kick_period=1\n",
                 signal=True, raw=kicks)
     write_bench(folder / "tb_lowpass_step.sch",
                 "Lowpass input steps from 0.05 to 1.95 times the quiescent current and back", STEP,

@@ -17,6 +17,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from bowlog import gmid, spice  # noqa: E402
 from bowlog.errors import BuildError  # noqa: E402
+import running  # noqa: E402
 import topology  # noqa: E402
 
 I0 = 10e-9
@@ -25,11 +26,19 @@ WORK = ROOT / "build" / "sizing"
 WORKERS = min(4, len(os.sched_getaffinity(0)))
 
 # Rules of the block
-TROUGH_MODULATION = 0.95
 TROUGH_LEAST = 1.5
+STATIC_GAIN_MOST = 1.0
+SHORTFALL_MOST = 0.15
 IMPEDANCE_SHARE = 0.02
 POLE_LEAST = 150e3
 PHASE_LEAST = 60.0
+
+# Tian's margin that the compensation search aims at in each loop. The followers are not
+# two-pole loops, so their kick rows need more than 60 degrees: CE of 12 um (71 degrees) rang
+# 0.098 of the first lobe and 13 um (77 degrees) 0.060, against 0.0877. At s, CS of 9 um
+# (65 degrees) rang 0.098 and 9.5 um (67.5 degrees) 0.082, while 10.5 um took the impedance at s
+# past rule 4 at ss_cold.
+PHASE_AIM = {"e": 75.0, "s": 67.0}
 MARGIN_LEAST = 20.5
 GAIN_ERROR_MOST = 0.2
 FOLLOWER_CURRENT = (10e-9, 30e-9)
@@ -37,15 +46,15 @@ SIGMA_MOST = 0.95
 BIAS_AREA_LEAST = 128.0
 FC_TARGET = 10.0e3
 FC_TOLERANCE = 0.1e3
-NOISE_AMPLITUDE = 2.3e-9
+NOISE_AMPLITUDE = 2.35e-9
 NOISE_STEP = 1e-6
 BANDS = {"band": (200.0, 20e3), "200 Hz-2 kHz": (200.0, 2e3), "2-6 kHz": (2e3, 6e3),
          "6-20 kHz": (6e3, 20e3)}
 
 # Fixed geometries (W, L in um) and counts of each size group
 GROUPS = {
-    "loop": (8.0, 4.0),
-    "loop_cascode": (4.0, 4.0),
+    "loop": (32.0, 1.0),
+    "loop_cascode": (8.0, 2.0),
     "loop_cascode_diode": (0.42, 16.0),
     "follower_e": (0.42, 8.0),
     "follower_s": (2.0, 2.0),
@@ -61,7 +70,7 @@ GROUPS = {
     "source_n": (4.0, 16.0),
     "bias_p_cascode_diode": (0.42, 20.0),
 }
-COUNTS = {"MSB": 5, "MSR": 2}
+COUNTS = {"MSB": 5, "MSR": 3}
 
 # V(s) that M7 over M8 aims at, before body effect raises it
 SOURCE_TARGET = 4.8
@@ -74,7 +83,7 @@ COMPENSATION_RANGE = (2.0, 25.0)
 FIT_ATTEMPTS = 6
 
 # First guess of the next section's currents (nA at 27 C), and the passes allowed to settle them
-LOAD_GUESS = {"IB": 28.0, "IR": 11.4, "IB1": 5.7}
+LOAD_GUESS = {"IB": 28.6, "IR": 17.1, "IB1": 5.7}
 LOAD_PASSES = 3
 
 
@@ -204,7 +213,7 @@ def worst_margin(margins, where):
 
 
 def smallest_side(margins_at, loop, name):
-    """Smallest side on the compensation grid whose worst phase margin reaches PHASE_LEAST.
+    """Smallest side on the compensation grid whose worst phase margin reaches the loop's PHASE_AIM.
 
     margins_at(side) gives the phase margin of every held case with that side. The search halves
     the grid, so the worst margin must rise with the side.
@@ -215,12 +224,12 @@ def smallest_side(margins_at, loop, name):
     def passes(step):
         side = low + step * COMPENSATION_GRID
         case, margin = worst_margin(margins_at(side), f"of the {loop} loop with {name} at {side:g} um")
-        return margin >= PHASE_LEAST, case, margin
+        return margin >= PHASE_AIM[loop], case, margin
 
     reached, case, margin = passes(steps)
     if not reached:
         raise BuildError(f"the {loop} loop has {margin:.4g} degrees at {case} even with {name} at "
-                         f"{high:g} um, under {PHASE_LEAST:g}")
+                         f"{high:g} um, under {PHASE_AIM[loop]:g}")
     lower, upper = -1, steps
     while upper - lower > 1:
         middle = (lower + upper) // 2
@@ -230,7 +239,7 @@ def smallest_side(margins_at, loop, name):
             lower = middle
     side = low + upper * COMPENSATION_GRID
     print(f"sizing: {name} side {side:g} um is the smallest that gives the {loop} loop "
-          f"{PHASE_LEAST:g} degrees at every corner", flush=True)
+          f"{PHASE_AIM[loop]:g} degrees at every corner", flush=True)
     return side
 
 
@@ -282,6 +291,68 @@ def check_gain_error(gains):
 
 def check_sigma(sigma):
     check_most("the expected gain sigma", {"tt": sigma}, SIGMA_MOST, " dB")
+
+
+def static_gain_misses(gains):
+    """gains: {(corner, input / I0): dB} of IOUT over IIN; the cases whose size passes STATIC_GAIN_MOST.
+
+    This budget is printed, not refused, because none of the loop units tried that meet rule 5
+    (16/1, 24/1 and 32/1) holds it at ff_hot and 0.05 I0, where the input diode's cascode leaves
+    saturation. A missing value refuses.
+    """
+    if not gains:
+        raise BuildError("no static gain to judge")
+    misses = []
+    for (corner, level), value in gains.items():
+        if not is_finite(value):
+            raise BuildError(f"the static gain at {corner}, input {level:g} I0 is {shown(value, ' dB')}")
+        if abs(value) > STATIC_GAIN_MOST:
+            misses.append(f"{corner}, input {level:g} I0: {value:+.6g} dB")
+    return misses
+
+
+def predicted_ratio(curve, depth, points=2000):
+    """Noise ratio that a held-input curve predicts for a running output y = y_q (1 + depth sin),
+    and the ideal 1 + depth^2/2, both in dB.
+
+    curve is {input / I0: (y / I0, gain over y / I0)} and must hold the quiescent input 1.0. The
+    noise power follows the square of the gain, so the circuit's ratio is the mean of
+    (g(y) y)^2 over a period against (g(y_q) y_q)^2. The curve is interpolated linearly in y and
+    held flat past its ends, where y^2 leaves little weight.
+    """
+    if not (is_finite(depth) and 0 <= depth < 1):
+        raise BuildError(f"the running output's depth must lie in 0 to 1, not {depth!r}")
+    if not isinstance(curve, dict) or 1.0 not in curve or len(curve) < 2:
+        raise BuildError(f"the noise-gain curve needs the quiescent input and one more point: {curve!r}")
+    for level, row in curve.items():
+        if not (is_finite(level) and isinstance(row, tuple) and len(row) == 2
+                and all(is_finite(value) and value > 0 for value in row)):
+            raise BuildError(f"the noise-gain curve at input {level!r} is not a pair of positive "
+                             f"numbers: {row!r}")
+    rows = [curve[level] for level in sorted(curve)]
+    outputs = numpy.array([row[0] for row in rows], dtype=float)
+    gains = numpy.array([row[1] for row in rows], dtype=float)
+    if numpy.any(numpy.diff(outputs) <= 0):
+        raise BuildError("the noise-gain curve's output currents do not rise with its input")
+    quiescent, level = curve[1.0]
+    phases = 2 * math.pi * numpy.arange(points) / points
+    output = quiescent * (1 + depth * numpy.sin(phases))
+    noise = (numpy.interp(output, outputs, gains) * output) ** 2
+    circuit = float(numpy.mean(noise)) / (level * quiescent) ** 2
+    return 10 * math.log10(circuit), 10 * math.log10(1 + depth ** 2 / 2)
+
+
+def check_shortfalls(shortfalls):
+    """shortfalls: {corner: ideal less predicted ratio in dB}; neither sign may pass SHORTFALL_MOST."""
+    check_most("the predicted noise-ratio shortfall", scaled(shortfalls, abs), SHORTFALL_MOST, " dB")
+
+
+def kappa_ratio(table, corner, unit, currents):
+    """gm U_T n / I of the loop unit at each current, over its value at the first, from a gm/ID table."""
+    width, length = unit
+    points = [gmid.inversion_point(table, corner, length, current, width) for current in currents]
+    values = [point.gm_id * point.n for point in points]
+    return [value / values[0] for value in values]
 
 
 def load_currents(values, temperature):
@@ -572,7 +643,8 @@ print crossover phase_margin dc_gain
 
 def static_gain(sizes, corner, work=WORK):
     """Large-signal gain IOUT over IIN at held inputs from the trough to the peak of the noise signal."""
-    levels = (0.05, 0.1, 0.25, 0.5, 1.0, 1.5, 1.95)
+    levels = (round(1 - running.MODULATION, 3), 0.05, 0.1, 0.25, 0.5, 1.0, 1.5, 1.95,
+              round(1 + running.MODULATION, 3))
     body = "BINPUT VDD IIN I={level}*10n*(temper+273.15)/300.15\n.param level=1\n.control\n"
     for index, level in enumerate(levels):
         body += (f"alterparam level = {level:g}\nreset\nop\n"
@@ -581,6 +653,71 @@ def static_gain(sizes, corner, work=WORK):
     body += ".endc\n.end\n"
     values = run(deck(sizes, corner, body), f"static_{corner.name}", work)
     return {level: values[f"gain_{index}"] for index, level in enumerate(levels)}
+
+
+# Held inputs of the noise-gain curve of rule 5, over I0
+CURVE_LEVELS = (0.05, 0.1, 0.2, 0.35, 0.5, 0.7, 1.0, 1.3, 1.6, 1.95)
+
+
+def noise_gain_run(sizes, corner, work=WORK):
+    """Output current and the gain from a current into VC to the output current, at 10 Hz and held inputs."""
+    body = ("BINPUT VDD IIN I={level}*10n*(temper+273.15)/300.15\nIAC 0 VC dc 0 ac 1\n"
+            ".param level=1\n.control\n")
+    for index, level in enumerate(CURVE_LEVELS):
+        body += (f"alterparam level = {level:g}\nreset\nop\nlet output_{index} = i(vout)\n"
+                 f"print output_{index}\nac lin 1 10 10\nlet gain_{index} = mag(i(vout))\n"
+                 f"print gain_{index}\n")
+    body += ".endc\n.end\n"
+    values = run(deck(sizes, corner, body), f"curve_{corner.name}", work)
+    quiescent = I0 * ptat(corner)
+    return {level: (values[f"output_{index}"] / quiescent,
+                    values[f"gain_{index}"] * quiescent / values[f"output_{index}"])
+            for index, level in enumerate(CURVE_LEVELS)}
+
+
+def slope_ratio(values):
+    """Noise gain over y/I0 by hand from the small-signal values of M4 and M2 and their cascodes.
+
+    values holds gm, id, gds and gmbs of M2, M4, MC2 and MC4 (keys such as "gm_m4"). The output
+    device's gm/ID over the charging device's is kappa(y) / kappa(I2), and each bottom device's
+    gds over its cascode's gm + gmbs lowers its own share, since its drain follows its current.
+    """
+    shares = {}
+    for bottom, cascode in (("m4", "mc4"), ("m2", "mc2")):
+        needed = [f"{quantity}_{device}" for device, quantities in ((bottom, ("gm", "id", "gds")),
+                                                                    (cascode, ("gm", "gmbs")))
+                  for quantity in quantities]
+        for key in needed:
+            if not is_finite(values.get(key)):
+                raise BuildError(f"the operating point gives no usable {key}: {values.get(key)!r}")
+        current = abs(values[f"id_{bottom}"])
+        cascode_gm = values[f"gm_{cascode}"] + values[f"gmbs_{cascode}"]
+        if current <= 0 or cascode_gm <= 0 or values[f"gm_{bottom}"] <= 0:
+            raise BuildError(f"the operating point of {bottom.upper()} and {cascode.upper()} is not "
+                             f"in conduction")
+        shares[bottom] = values[f"gm_{bottom}"] / current / (1 + values[f"gds_{bottom}"] / cascode_gm)
+    return shares["m4"] / shares["m2"]
+
+
+def hand_curve(sizes, corner, levels, work=WORK):
+    """slope_ratio at each held input, over its value at the quiescent input 1.0."""
+    if 1.0 not in levels:
+        raise BuildError("the hand curve needs the quiescent input")
+    body = "BINPUT VDD IIN I={level}*10n*(temper+273.15)/300.15\n.param level=1\n.control\n"
+    for index, level in enumerate(levels):
+        body += f"alterparam level = {level:g}\nreset\nop\n"
+        for device in ("m2", "m4", "mc2", "mc4"):
+            for quantity in ("gm", "id", "gds", "gmbs"):
+                body += (f"let {quantity}_{device}_{index} = {vector(device.upper(), 'nfet', quantity)}\n"
+                         f"print {quantity}_{device}_{index}\n")
+    body += ".endc\n.end\n"
+    values = run(deck(sizes, corner, body), f"hand_{corner.name}", work)
+    ratios = {}
+    for index, level in enumerate(levels):
+        suffix = f"_{index}"
+        ratios[level] = slope_ratio({key[:-len(suffix)]: value for key, value in values.items()
+                                     if key.endswith(suffix)})
+    return {level: ratio / ratios[1.0] for level, ratio in ratios.items()}
 
 
 def held_sources(input_share, current_share):
@@ -603,14 +740,39 @@ def loop_gain(sizes, corner, loop, input_share=1.0, current_share=1.0, work=WORK
     return run(deck(sizes, corner, body, breaks=(loop,)), tag, work)
 
 
-# Held cases of each loop: input and I2, both over I0
-LOOP_CASES = {"e": [(1.0, 1.0), (1.0, 0.66), (1.0, 1.34), (0.05, 1.0), (1.95, 1.0)],
-              "s": [(1.0, 1.0), (0.05, 1.0), (1.95, 1.0)]}
+# Held inputs of the impedance rule, and the ends of the step bench's input
 INPUT_LEVELS = (0.05, 1.0, 1.95)
+
+# The running signal's range of I2 is widest where f3db is lowest, so it is worked at a
+# frequency under every corner's f3db, and check_running_cover holds the corners to it
+RUNNING_FC_LEAST = 8.0e3
+
+
+def loop_cases(modulation=running.MODULATION, corner_frequency=RUNNING_FC_LEAST):
+    """Held cases of each loop, as (input / I0, I2 / I0).
+
+    Both loops see the quiescent input, the step bench's ends and the trough and peak of the
+    running signal's input. Only the e loop carries I2, so only it sees the ends of I2 in the
+    running signal, rounded outward to 0.01 I0, both at the quiescent input and at the input
+    that the running signal has there.
+    """
+    (low_input, least), (high_input, most), _ = running.charging_states(
+        modulation, running.FREQUENCY, corner_frequency)
+    inputs = [(1.0, 1.0), (round(1 - modulation, 3), 1.0), (0.05, 1.0), (1.95, 1.0),
+              (round(1 + modulation, 3), 1.0)]
+    least, most = math.floor(least * 100) / 100, math.ceil(most * 100) / 100
+    currents = [(1.0, least), (1.0, most), (round(low_input, 3), least), (round(high_input, 3), most)]
+    return {"e": list(dict.fromkeys(inputs[:1] + currents + inputs[1:])), "s": list(dict.fromkeys(inputs))}
+
+
+def check_running_cover(frequencies):
+    """frequencies: {corner: f3db in Hz}; each must reach RUNNING_FC_LEAST, where I2's range was worked."""
+    check_least("f3db, against the frequency that the loop cases of I2 were worked at", frequencies,
+                RUNNING_FC_LEAST, " Hz")
 
 
 def phase_margins(sizes, corners, loop, work=WORK):
-    cases = [(corner, share, current) for corner in corners for share, current in LOOP_CASES[loop]]
+    cases = [(corner, share, current) for corner in corners for share, current in loop_cases()[loop]]
     results = parallel(lambda case: loop_gain(sizes, case[0], loop, case[1], case[2], work), cases)
     return {(corner.name, share, current): result for (corner, share, current), result
             in zip(cases, results)}
@@ -665,7 +827,7 @@ print margin_{index}
     return margins, branches
 
 
-def trough_run(sizes, corner, modulation=TROUGH_MODULATION, work=WORK):
+def trough_run(sizes, corner, modulation=running.MODULATION, work=WORK):
     """Settled transient at 1 kHz: V(s), V(e) and V(d3) at the lowest V(e), and the ripple of V(s)."""
     body = f"""BINPUT VDD IIN I=10n*(temper+273.15)/300.15*(1+{modulation:g}*sin(2*pi*1e3*time))
 .options reltol=1e-5 abstol=1e-15
@@ -810,6 +972,8 @@ def size(out, table_folder=gmid.HERE, work=WORK):
     troughs = dict(zip(by_name, parallel(lambda corner: trough_run(sizes, corner, work=work), corners)))
     quiet = dict(zip(by_name, parallel(lambda corner: trough_run(sizes, corner, 0.0, work), corners)))
     noises = dict(zip(by_name, parallel(lambda corner: noise_run(sizes, corner, work), corners)))
+    curves = dict(zip(by_name, parallel(lambda corner: noise_gain_run(sizes, corner, work), corners)))
+    by_hand = hand_curve(sizes, typical, CURVE_LEVELS, work)
     loops = {loop: phase_margins(sizes, corners, loop, work) for loop in ("e", "s")}
 
     # Print the quiescent point and the trough
@@ -823,7 +987,7 @@ def size(out, table_folder=gmid.HERE, work=WORK):
                      f"{trough['e_least'] * 1e3:.1f} ({trough['e_least'] / thermal:.2f})",
                      f"{trough['d3_trough']:.3f}", f"{trough['s_ripple'] * 1e3:.2f}",
                      f"{still['s_ripple'] * 1e3:.3f}"))
-    table("Quiescent point and trough of m = 0.95 at 1 kHz (mV, U_T in brackets)",
+    table(f"Quiescent point and trough of m = {running.MODULATION:g} at 1 kHz (mV, U_T in brackets)",
           ("corner", "V(s)", "V(e)", "V(d3) V", "V(s) trough", "V(e) trough", "V(d3) trough V",
            "s ripple mV", "s ripple still mV"), rows)
 
@@ -870,6 +1034,33 @@ def size(out, table_folder=gmid.HERE, work=WORK):
     table("Static gain IOUT over IIN at held inputs (dB)", ("input / I0", *by_name),
           [(f"{level:g}", *(f"{statics[name][level]:+.3f}" for name in by_name)) for level in first])
 
+    # Print the held-input noise-gain curve beside two hand calculations at tt
+    loop_unit = GROUPS["loop"]
+    levels = list(curves["tt"])
+    hand = kappa_ratio(tables["nfet"], "tt", loop_unit, [I0] + [curves["tt"][level][0] * I0 for level in levels])
+    table(f"Gain from a current into VC to the output current over y/I0 at held inputs, at 10 Hz "
+          f"(loop unit {loop_unit[0]:g}/{loop_unit[1]:g}). By hand at tt: kappa(y)/kappa(I0) of the unit "
+          f"from the gm/ID table, and from the operating point with the cascodes' loading",
+          ("input / I0", *by_name, "tt, table", "tt, operating point"),
+          [(f"{level:g}", *(f"{curves[name][level][1]:.4f}" for name in by_name), f"{ratio:.4f}",
+            f"{by_hand[level]:.4f}") for level, ratio in zip(levels, hand[1:])])
+    shortfalls = {}
+    rows = []
+    for name in by_name:
+        depth = running.MODULATION * running.magnitude(running.FREQUENCY, acs[name]["f3db_khz"] * 1e3)
+        circuit, ideal = predicted_ratio(curves[name], depth)
+        shortfalls[name] = ideal - circuit
+        rows.append((name, f"{depth:.4f}", f"{ideal:.3f}", f"{circuit:.3f}", f"{ideal - circuit:+.3f}"))
+    depth = running.MODULATION * running.magnitude(running.FREQUENCY, acs["tt"]["f3db_khz"] * 1e3)
+    circuit, ideal = predicted_ratio({level: (curves["tt"][level][0], ratio)
+                                      for level, ratio in zip(levels, hand[1:])}, depth)
+    rows.append(("tt, table", f"{depth:.4f}", f"{ideal:.3f}", f"{circuit:.3f}", f"{ideal - circuit:+.3f}"))
+    circuit, ideal = predicted_ratio({level: (curves["tt"][level][0], by_hand[level]) for level in levels}, depth)
+    rows.append(("tt, operating point", f"{depth:.4f}", f"{ideal:.3f}", f"{circuit:.3f}",
+                 f"{ideal - circuit:+.3f}"))
+    table(f"Noise ratio at m = {running.MODULATION:g} and 1 kHz that the held-input curve predicts (dB)",
+          ("corner", "m |H|", "ideal", "predicted", "shortfall"), rows)
+
     # Print the poles
     poles = {name: node_poles(sizes, points[name]) for name in by_name}
     table("Internal poles at the quiescent point (kHz)", ("node", *by_name),
@@ -914,6 +1105,12 @@ def size(out, table_folder=gmid.HERE, work=WORK):
     check_injection({name: margins for name, (margins, _) in noises.items()})
     check_gain_error({name: acs[name].get("gain_db") for name in by_name})
     check_sigma(sigma)
+    misses = static_gain_misses({(name, level): value for name, gains in statics.items()
+                                 for level, value in gains.items() if 0.05 <= level <= 1.95})
+    for miss in misses:
+        print(f"sizing: budget unmet, static gain over {STATIC_GAIN_MOST:g} dB at {miss}", flush=True)
+    check_running_cover({name: acs[name].get("f3db_khz", math.nan) * 1e3 for name in by_name})
+    check_shortfalls(shortfalls)
 
     # Write the sizes
     predictions = {f"f3db_khz_{name}": acs[name]["f3db_khz"] for name in by_name}
