@@ -174,12 +174,26 @@ def test_phase_margin_judges_every_held_case(order):
 
 
 # Ends of I2 that the e loop is held at
-I2_ENDS = sorted({current for _, current in sizing.loop_cases()["e"] if current != 1.0})
+
+# Ends of I2 in the running signal as the last sizing measured them, {"least"/"most": (input, I2)} over I0
+MEASURED = {"tt": {"least": (0.027, 0.604), "most": (0.116, 1.672)},
+            "ss_cold": {"least": (0.024, 0.508), "most": (0.093, 1.851)},
+            "ff_hot": {"least": (0.034, 0.667), "most": (0.120, 1.494)}}
+TT = MEASURED["tt"]
+
+
+def states(least, most, low_input=0.027, high_input=0.116):
+    return {"least": (low_input, least), "most": (high_input, most)}
+
+
+def held_ends(measured):
+    """Least and most I2 that loop_cases holds the e loop at, besides I0."""
+    return sorted({current for _, current in sizing.loop_cases(measured)["e"] if current != 1.0})
 
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_phase_margin_names_the_real_i2(order):
-    least, most = I2_ENDS
+    least, most = held_ends(TT)
     cases = {("tt", 1.0, 1.0): 75.3, ("tt", 1.0, least): 59.9, ("tt", 1.0, most): 85.0}
     cases = dict(list(cases.items())[::order])
     named = re.escape(f"59.9 deg at tt, e loop, input 1 I0, I2 {least:g} I0")
@@ -204,10 +218,11 @@ def test_phase_margin_missing_or_nan_fails():
 
 
 def test_loop_cases_cover_both_i2_shifts():
-    cases = sizing.loop_cases()
+    cases = sizing.loop_cases(TT)
+    ends = held_ends(TT)
     print(f"held cases: {cases}", flush=True)
-    assert len(I2_ENDS) == 2 and I2_ENDS[0] < 1.0 < I2_ENDS[1]
-    assert (1.0, I2_ENDS[0]) in cases["e"] and (1.0, I2_ENDS[1]) in cases["e"]
+    assert len(ends) == 2 and ends[0] < 1.0 < ends[1]
+    assert (1.0, ends[0]) in cases["e"] and (1.0, ends[1]) in cases["e"]
     assert {current for _, current in cases["s"]} == {1.0}
     trough, peak = round(1 - running.MODULATION, 3), round(1 + running.MODULATION, 3)
     for loop in ("e", "s"):
@@ -215,82 +230,237 @@ def test_loop_cases_cover_both_i2_shifts():
         assert inputs == {trough, 0.05, 1.0, 1.95, peak}, loop
 
 
+def test_loop_cases_of_the_tt_states():
+    cases = sizing.loop_cases(TT)
+    trough, peak = round(1 - running.MODULATION, 3), round(1 + running.MODULATION, 3)
+    print(f"tt states {TT}: e loop {cases['e']}", flush=True)
+    assert cases["e"] == [(1.0, 1.0), (1.0, 0.6), (1.0, 1.7), (0.027, 0.6), (0.116, 1.7),
+                          (trough, 1.0), (0.05, 1.0), (1.95, 1.0), (peak, 1.0)]
+    assert cases["s"] == [(1.0, 1.0), (trough, 1.0), (0.05, 1.0), (1.95, 1.0), (peak, 1.0)]
+
+
 def test_loop_cases_hold_i2_at_the_input_the_signal_has_there():
-    (low_input, least), (high_input, most), _ = running.charging_states(running.MODULATION, 1e3, 8.0e3)
-    cases = sizing.loop_cases()["e"]
+    measured = states(0.604, 1.672, 0.02741, 0.11562)
+    cases = sizing.loop_cases(measured)["e"]
     held = [(share, current) for share, current in cases if current != 1.0 and share != 1.0]
-    print(f"I2 {least:.4f} at input {low_input:.4f}, {most:.4f} at {high_input:.4f}; held {held}", flush=True)
-    assert held == [(round(low_input, 3), I2_ENDS[0]), (round(high_input, 3), I2_ENDS[1])]
-    assert 0 < low_input < 0.1 and 0 < high_input < 0.2
+    print(f"I2 0.604 at input 0.02741, 1.672 at 0.11562; held {held}", flush=True)
+    assert held == [(0.027, 0.6), (0.116, 1.7)]
 
 
-def closed_form_range(modulation, corner_frequency, frequency=1e3):
-    """Least and most of u/y: 1 -+ (f/fc) a / sqrt(1 - a^2) with a = m |H|."""
-    ratio = frequency / corner_frequency
-    depth = modulation / math.sqrt(1 + ratio ** 2)
-    swing = ratio * depth / math.sqrt(1 - depth ** 2)
-    return 1 - swing, 1 + swing
+def test_loop_cases_default_to_the_running_signal():
+    assert sizing.CHARGING_STEP == 0.05
+    assert sizing.loop_cases(TT) == sizing.loop_cases(TT, running.MODULATION)
+    print(f"m = {running.MODULATION:g} by default, I2 held at {held_ends(TT)} for {TT}", flush=True)
+
+    # Check that only the e loop follows the states
+    for name, measured in MEASURED.items():
+        assert sizing.loop_cases(measured)["s"] == sizing.loop_cases(TT)["s"], name
 
 
-def test_loop_cases_default_to_the_running_signal_at_8_khz():
-    assert sizing.RUNNING_FC_LEAST == 8.0e3
-    assert sizing.loop_cases() == sizing.loop_cases(running.MODULATION, 8.0e3)
-    least, most = closed_form_range(running.MODULATION, 8.0e3)
-    print(f"m = {running.MODULATION:g} at 8 kHz: I2 from {least:.5f} to {most:.5f} I0, "
-          f"held at {I2_ENDS}", flush=True)
-    assert I2_ENDS == [math.floor(least * 100) / 100, math.ceil(most * 100) / 100]
+@pytest.mark.parametrize("least, most, ends", [
+    (0.604, 1.672, [0.6, 1.7]),
+    (0.508, 1.851, [0.5, 1.9]),
+    (0.667, 1.494, [0.65, 1.5]),
+    (0.6, 1.7, [0.6, 1.7]),
+    (0.65, 1.15, [0.65, 1.15]),
+    (0.6001, 1.6999, [0.6, 1.7]),
+    (0.5999, 1.7001, [0.55, 1.75]),
+], ids=["tt", "ss_cold", "ff_hot", "on the step", "on the step, inexact", "just inside", "just past"])
+def test_loop_cases_round_the_i2_ends_outward(least, most, ends):
+    held = held_ends(states(least, most))
+    print(f"I2 from {least:g} to {most:g} I0: held at {held}", flush=True)
+    assert held == ends
+    assert least - sizing.CHARGING_STEP < held[0] <= least and most <= held[1] < most + sizing.CHARGING_STEP
+    for end in held:
+        assert end / sizing.CHARGING_STEP == pytest.approx(round(end / sizing.CHARGING_STEP), abs=1e-9)
 
 
-@pytest.mark.parametrize("modulation, corner_frequency", [(0.98, 8e3), (0.98, 10e3), (0.95, 8e3),
-                                                          (0.95, 10e3), (0.5, 8e3)])
-def test_loop_cases_round_the_i2_ends_outward(modulation, corner_frequency):
-    least, most = closed_form_range(modulation, corner_frequency)
-    ends = sorted({current for _, current in sizing.loop_cases(modulation, corner_frequency)["e"]
-                   if current != 1.0})
-    print(f"m = {modulation:g} at {corner_frequency / 1e3:g} kHz: I2 from {least:.5f} to {most:.5f}, "
-          f"held at {ends}", flush=True)
-    assert len(ends) == 2
-    assert least - 0.01 < ends[0] <= least and most <= ends[1] < most + 0.01
-    for end in ends:
-        assert end * 100 == pytest.approx(round(end * 100), abs=1e-9)
-
-
-@pytest.mark.parametrize("modulation", [running.MODULATION, 0.95])
-def test_loop_cases_hold_no_case_twice(modulation):
-    cases = sizing.loop_cases(modulation)
+@pytest.mark.parametrize("modulation, measured", [
+    (running.MODULATION, TT),
+    (0.95, TT),
+    (running.MODULATION, states(1.0, 1.0, 1.0, 1.95)),
+], ids=["running signal", "trough on the step bench's end", "states on the quiescent cases"])
+def test_loop_cases_hold_no_case_twice(modulation, measured):
+    cases = sizing.loop_cases(measured, modulation)
     for loop, held in cases.items():
         repeated = sorted({case for case in held if held.count(case) > 1})
         print(f"m = {modulation:g}, {loop} loop: {len(held)} cases, repeated {repeated}", flush=True)
         assert repeated == [], f"the {loop} loop holds {repeated} more than once at m = {modulation:g}"
+    assert (1.0, 1.0) in cases["e"] and (0.05, 1.0) in cases["s"]
 
 
-# Corners against the frequency of the I2 cases
+@pytest.mark.parametrize("measured", [
+    None,
+    "tt",
+    {"least": (0.027, 0.604)},
+    {"most": (0.116, 1.672)},
+    {"least": (0.604,), "most": (0.116, 1.672)},
+    {"least": 0.604, "most": 1.672},
+    states(NAN, 1.672),
+    states(0.604, NAN),
+    states(0.604, 1.672, NAN),
+    states(-0.604, 1.672),
+    states(0.604, 1.672, 0.027, -0.116),
+    states(0.0, 1.672),
+    states(0.604, None),
+    states(0.604, "1.672"),
+], ids=["none", "text", "no most", "no least", "one value", "no pair", "nan least", "nan most",
+        "nan input", "negative least", "negative input", "zero", "none value", "text value"])
+def test_loop_cases_refuse_unreadable_states(measured):
+    with pytest.raises(BuildError, match="states of I2") as refusal:
+        sizing.loop_cases(measured)
+    print(f"refused: {refusal.value}", flush=True)
 
-def test_running_cover_just_past_limit():
-    sizing.check_running_cover({"tt": 10.0e3, "ss_cold": 8000.0})
-    with pytest.raises(BuildError, match=r"7999\.9 Hz at ss_cold, under 8000 Hz"):
-        sizing.check_running_cover({"tt": 10.0e3, "ss_cold": 7999.9})
-    print("8000 Hz passes, 7999.9 Hz refused", flush=True)
 
+# Held range of I2 and its cover of the final running signal
 
 @pytest.mark.parametrize("order", [1, -1])
-def test_running_cover_names_the_lowest_in_either_order(order):
-    frequencies = dict(list({"ss_cold": 7.5e3, "ff_hot": 7.2e3, "tt": 10e3}.items())[::order])
-    with pytest.raises(BuildError, match="7200 Hz at ff_hot") as refusal:
-        sizing.check_running_cover(frequencies)
-    print(f"f3db in order {order}: {refusal.value}", flush=True)
+def test_held_range_in_either_order(order):
+    cases = sizing.loop_cases(TT)["e"][::order]
+    assert sizing.held_range(cases) == (0.6, 1.7)
+    assert sizing.held_range([(1.0, 1.2), (0.1, 0.9)][::order]) == (0.9, 1.2)
+    print(f"cases in order {order}: held from 0.6 to 1.7 I0", flush=True)
 
 
-def test_running_cover_missing_or_nan_fails():
-    for frequencies in ({}, {"tt": NAN}, {"tt": 10e3, "ss_cold": None}, {"tt": "10e3"}):
-        with pytest.raises(BuildError):
-            sizing.check_running_cover(frequencies)
-    print("empty, NaN, None and text refused", flush=True)
+def test_held_range_of_no_case_fails():
+    with pytest.raises(BuildError, match="no held case"):
+        sizing.held_range([])
+    print("no case refused", flush=True)
 
 
-@pytest.mark.parametrize("current_share", I2_ENDS)
-def test_held_i2_is_what_the_mirror_carries(typical, tmp_path, current_share):
+def held_of(measured):
+    return {name: sizing.held_range(sizing.loop_cases(point)["e"]) for name, point in measured.items()}
+
+
+def test_charging_cover_just_past_both_ends():
+    held = held_of(MEASURED)
+    assert held == {"tt": (0.6, 1.7), "ss_cold": (0.5, 1.9), "ff_hot": (0.65, 1.5)}
+    sizing.check_charging_cover(held, MEASURED)
+    for least, most in ((0.6, 1.7), (0.6001, 1.6999)):
+        sizing.check_charging_cover(held, dict(MEASURED, tt=states(least, most)))
+    print("the last sizing's ends, the held ends and 0.0001 I0 inside pass", flush=True)
+    for least, most in ((0.5999, 1.672), (0.604, 1.7001)):
+        with pytest.raises(BuildError, match=re.escape(f"{least:.4g} to {most:.4g} I0 at tt,")) as refusal:
+            sizing.check_charging_cover(held, dict(MEASURED, tt=states(least, most)))
+        print(f"refused: {refusal.value}", flush=True)
+
+
+# The worst corner runs 0.1 I0 past its held end, the other 0.01 I0
+@pytest.mark.parametrize("order", [1, -1])
+@pytest.mark.parametrize("measured, worst", [
+    ({"ss_cold": states(0.49, 1.851), "ff_hot": states(0.55, 1.494), "tt": TT}, "ff_hot"),
+    ({"tt": states(0.604, 1.8), "ss_cold": states(0.49, 1.851), "ff_hot": MEASURED["ff_hot"]}, "tt"),
+], ids=["both least", "most and least"])
+def test_charging_cover_names_the_worst_in_either_order(measured, worst, order):
+    measured = dict(list(measured.items())[::order])
+    with pytest.raises(BuildError) as refusal:
+        sizing.check_charging_cover(held_of(MEASURED), measured)
+    print(f"corners in order {list(measured)}: {refusal.value}", flush=True)
+    assert f"at {worst}," in str(refusal.value)
+
+
+def test_charging_cover_missing_corner_fails():
+    held = held_of(MEASURED)
+    with pytest.raises(BuildError, match="no held I2 cases at ss_cold"):
+        sizing.check_charging_cover({"tt": held["tt"], "ff_hot": held["ff_hot"]}, MEASURED)
+    with pytest.raises(BuildError, match="no running signal"):
+        sizing.check_charging_cover(held, {})
+    print("a corner without held cases and no measured corner refused", flush=True)
+
+
+def test_charging_cover_held_corner_without_a_signal_fails():
+    with pytest.raises(BuildError, match="ss_cold") as refusal:
+        sizing.check_charging_cover(held_of(MEASURED), {"tt": TT, "ff_hot": MEASURED["ff_hot"]})
+    print(f"refused: {refusal.value}", flush=True)
+
+
+@pytest.mark.parametrize("point", [
+    None,
+    "tt",
+    {"least": (0.027, 0.604)},
+    {"least": (0.604,), "most": (0.116, 1.672)},
+    {"least": 0.604, "most": 1.672},
+    states(NAN, 1.672),
+    states(0.604, NAN),
+    states(0.604, None),
+    states("0.604", 1.672),
+], ids=["none", "text", "no most", "one value", "no pair", "nan least", "nan most", "none value",
+        "text value"])
+def test_charging_cover_refuses_unreadable_states(point):
+    with pytest.raises(BuildError, match="at tt") as refusal:
+        sizing.check_charging_cover(held_of(MEASURED), dict(MEASURED, tt=point))
+    print(f"refused: {refusal.value}", flush=True)
+
+
+@pytest.mark.parametrize("ends", [(NAN, 1.7), (0.6, NAN)], ids=["nan least", "nan most"])
+def test_charging_cover_refuses_a_nan_held_end(ends):
+    with pytest.raises(BuildError, match="tt") as refusal:
+        sizing.check_charging_cover(dict(held_of(MEASURED), tt=ends), MEASURED)
+    print(f"refused: {refusal.value}", flush=True)
+
+
+# States of I2 in the waveform
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_charging_states_pick_the_least_and_most_i2(order):
+    # The input's own ends lie elsewhere, so a pick by the input would be caught
+    drive = [0.02, 0.03, 1.0, 1.9, 1.95][::order]
+    charging = [0.7, 0.6, 1.0, 1.67, 1.5][::order]
+    found = sizing.charging_states(drive, charging)
+    print(f"waveform order {order}: {found}", flush=True)
+    assert found == {"least": (0.03, 0.6), "most": (1.9, 1.67)}
+
+
+@pytest.mark.parametrize("drive, charging", [
+    ([1.0, 1.5], [1.0]),
+    ([1.0], [1.0, 1.5]),
+    ([[1.0, 1.5]], [[1.0, 1.5]]),
+    ([], []),
+    ([1.0, NAN], [1.0, 1.5]),
+    ([1.0, 1.5], [NAN, 1.5]),
+    ([1.0, 1.5], [1.0, None]),
+    ([1.0, 1.5], [0.0, 1.5]),
+    ([1.0, 1.5], [1.0, -0.6]),
+], ids=["longer input", "longer I2", "two rows", "empty", "nan input", "nan I2", "none I2", "zero I2",
+        "negative I2"])
+def test_charging_states_refuse_bad_waveforms(drive, charging):
+    with pytest.raises(BuildError) as refusal:
+        sizing.charging_states(drive, charging)
+    print(f"refused: {refusal.value}", flush=True)
+
+
+# Phase margins at each corner's own held cases
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_phase_margins_hold_each_corner_at_its_own_cases(monkeypatch, order):
+    held = []
+
+    def loop_gain(sizes, corner, loop, input_share, current_share, work):
+        held.append((corner.name, loop, input_share, current_share))
+        return {"phase_margin": 70.0}
+
+    monkeypatch.setattr(sizing, "loop_gain", loop_gain)
+    corners = [spice.corner(name) for name in ("tt", "ff_hot")][::order]
+    cases_at = {"tt": sizing.loop_cases(TT), "ff_hot": sizing.loop_cases(MEASURED["ff_hot"])}
+    margins = sizing.phase_margins(None, corners, "e", cases_at, "unused")
+    print(f"corners in order {order}: {len(margins)} cases", flush=True)
+    expected = {(name, share, current) for name in cases_at for share, current in cases_at[name]["e"]}
+    assert set(margins) == expected and len(held) == len(expected)
+    assert ("tt", 1.0, 1.7) in margins and ("ff_hot", 1.0, 1.5) in margins
+    assert ("tt", 1.0, 1.5) not in margins and ("ff_hot", 1.0, 1.7) not in margins
+
+
+def test_phase_margins_without_a_corners_cases_fail(monkeypatch):
+    monkeypatch.setattr(sizing, "loop_gain", lambda *arguments: {"phase_margin": 70.0})
+    with pytest.raises((BuildError, KeyError)) as refusal:
+        sizing.phase_margins(None, [spice.corner("ss_cold")], "e", {"tt": sizing.loop_cases(TT)}, "unused")
+    print(f"a corner without held cases stops the search: {refusal.value!r}", flush=True)
+
+
+@pytest.mark.parametrize("end", [0, 1], ids=["least", "most"])
+def test_held_i2_is_what_the_mirror_carries(typical, tmp_path, end):
     sizes = topology.load()
+    current_share = held_ends(TT)[end]
     probe = sizing.vector("MP2", "pfet", "id")
     body = sizing.held_sources(1.0, current_share) + f""".control
 save all {probe}

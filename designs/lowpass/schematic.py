@@ -384,15 +384,16 @@ KICKS = (
     ("quiescent", "Quiescent input", 1, 0, "50u"),
     ("trough", f"Input held at the trough of the m = {running.MODULATION:g} signal",
      float(f"{TROUGH_LEVEL:.3g}"), 0, "50u"),
-    ("running", f"Running m = {running.MODULATION:g} signal, kicked at nine phases around the least u/y",
+    ("running", f"Running m = {running.MODULATION:g} signal, kicked at thirteen phases around the least u/y",
      1, running.MODULATION, f"{KICK_TIME * 1e3:.3f}m"),
 )
 
-# Kick the running signal at nine phases 20 us apart, six before the least u/y and two after it,
-# and take the worst, because the e follower rang most about 50 us before that point at ss_cold.
-# Each ring has died away well within the 15 us window, before the next kick.
+# Kick the running signal at thirteen phases 20 us apart, from 120 us before the least u/y to
+# 120 us after it, and take the worst. The e follower rang most about 50 us before that point at
+# ss_cold and the s follower about 75 us after it, near the most I2, at ff_hot. Each ring has died
+# away well within the 15 us window, before the next kick.
 KICK_SPACING = 20e-6
-RUNNING_PHASES = tuple(range(-6, 3))
+RUNNING_PHASES = tuple(range(-6, 7))
 
 # Kicks of 40 nA into d3 and 60 nA into s for 11 ns move e and s by 3 to 5 mV, far under U_T, in a
 # pulse far shorter than the rings of 0.2 to 1.5 MHz. The 20 ns step puts 30 points or more in each
@@ -488,13 +489,14 @@ def kick_figure(name, difference, kick):
 def worst_of_phases(name, count):
     """Control lines that print name, the largest of name_1 to name_count, only where every phase gave one."""
     phases = [f"{name}_{index}" for index in range(1, count + 1)]
-    lines = [f"let missing = {' + '.join(f'({phase} lt 0)' for phase in phases)}",
-             "if missing gt 0",
-             f"  echo Error: {name}: a phase of the running signal gave no figure",
-             "else",
+    # Print only where the count of phases with a figure is read as complete, because a condition
+    # that ngspice cannot evaluate takes the else branch
+    lines = [f"let found = {' + '.join(f'({phase} ge 0)' for phase in phases)}",
+             f"if found eq {count}",
              f"  let {name} = {phases[0]}"]
     lines += [f"  let {name} = max({name}, {phase})" for phase in phases[1:]]
-    lines += [f"  print {name}", "end"]
+    lines += [f"  print {name}", "else",
+              f"  echo Error: {name}: a phase of the running signal gave no figure", "end"]
     return "\n".join(lines) + "\n"
 
 

@@ -34,9 +34,9 @@ POLE_LEAST = 150e3
 PHASE_LEAST = 60.0
 
 # Tian's margin that the compensation search aims at in each loop. The followers are not
-# two-pole loops, so their kick rows need more than 60 degrees: CE of 12 um (71 degrees) rang
-# 0.098 of the first lobe and 13 um (77 degrees) 0.060, against 0.0877. At s, CS of 9 um
-# (65 degrees) rang 0.098 and 9.5 um (67.5 degrees) 0.082, while 10.5 um took the impedance at s
+# two-pole loops, so their kick rows need more than 60 degrees: CE of 12 um (74 degrees) rang
+# 0.098 of the first lobe and 12.5 um (77 degrees) 0.078, against 0.0877. At s, CS of 9 um
+# (65 degrees) rang 0.099 and 9.5 um (67.5 degrees) 0.082, while 10.5 um took the impedance at s
 # past rule 4 at ss_cold.
 PHASE_AIM = {"e": 75.0, "s": 67.0}
 MARGIN_LEAST = 20.5
@@ -743,36 +743,79 @@ def loop_gain(sizes, corner, loop, input_share=1.0, current_share=1.0, work=WORK
 # Held inputs of the impedance rule, and the ends of the step bench's input
 INPUT_LEVELS = (0.05, 1.0, 1.95)
 
-# The running signal's range of I2 is widest where f3db is lowest, so it is worked at a
-# frequency under every corner's f3db, and check_running_cover holds the corners to it
-RUNNING_FC_LEAST = 8.0e3
+# Outward rounding of the held ends of I2, in I0. It must cover the change of the ends between
+# the first guess of the compensation, where they are measured, and the final sizes.
+CHARGING_STEP = 0.05
 
 
-def loop_cases(modulation=running.MODULATION, corner_frequency=RUNNING_FC_LEAST):
+def loop_cases(states, modulation=running.MODULATION):
     """Held cases of each loop, as (input / I0, I2 / I0).
 
+    states is {"least": (input, I2), "most": (input, I2)} of the running signal, both over I0.
     Both loops see the quiescent input, the step bench's ends and the trough and peak of the
-    running signal's input. Only the e loop carries I2, so only it sees the ends of I2 in the
-    running signal, rounded outward to 0.01 I0, both at the quiescent input and at the input
-    that the running signal has there.
+    running signal's input. Only the e loop carries I2, so only it sees the ends of I2, rounded
+    outward to CHARGING_STEP, both at the quiescent input and at the input that the running signal
+    has there.
     """
-    (low_input, least), (high_input, most), _ = running.charging_states(
-        modulation, running.FREQUENCY, corner_frequency)
+    try:
+        (low_input, least), (high_input, most) = states["least"], states["most"]
+    except (KeyError, TypeError, ValueError):
+        raise BuildError(f"the running signal's states of I2 cannot be read: {states!r}") from None
+    if not all(is_finite(value) and value > 0 for value in (low_input, least, high_input, most)):
+        raise BuildError(f"the running signal's states of I2 hold a value that is not a positive "
+                         f"number: {states!r}")
     inputs = [(1.0, 1.0), (round(1 - modulation, 3), 1.0), (0.05, 1.0), (1.95, 1.0),
               (round(1 + modulation, 3), 1.0)]
-    least, most = math.floor(least * 100) / 100, math.ceil(most * 100) / 100
+    least = math.floor(least / CHARGING_STEP + 1e-9) * CHARGING_STEP
+    most = math.ceil(most / CHARGING_STEP - 1e-9) * CHARGING_STEP
+    least, most = round(least, 3), round(most, 3)
     currents = [(1.0, least), (1.0, most), (round(low_input, 3), least), (round(high_input, 3), most)]
     return {"e": list(dict.fromkeys(inputs[:1] + currents + inputs[1:])), "s": list(dict.fromkeys(inputs))}
 
 
-def check_running_cover(frequencies):
-    """frequencies: {corner: f3db in Hz}; each must reach RUNNING_FC_LEAST, where I2's range was worked."""
-    check_least("f3db, against the frequency that the loop cases of I2 were worked at", frequencies,
-                RUNNING_FC_LEAST, " Hz")
+def held_range(cases):
+    """Least and most I2 / I0 of the held cases of one corner's e loop."""
+    currents = [current for _, current in cases]
+    if not currents:
+        raise BuildError("no held case of the e loop")
+    return min(currents), max(currents)
 
 
-def phase_margins(sizes, corners, loop, work=WORK):
-    cases = [(corner, share, current) for corner in corners for share, current in loop_cases()[loop]]
+def check_charging_cover(held, measured):
+    """held: {corner: (least, most) I2 / I0 of the e loop's cases}; measured: {corner: states} of
+    the final running signal. Every measured end must lie within the held ones, and the corner
+    whose end lies furthest outside is named."""
+    if not measured:
+        raise BuildError("no running signal's I2 to compare with the held cases")
+    for corner in measured:
+        if corner not in held:
+            raise BuildError(f"no held I2 cases at {corner}")
+    for corner in held:
+        if corner not in measured:
+            raise BuildError(f"no running signal's I2 at {corner}, where I2 cases are held")
+    outside = {}
+    for corner, states in measured.items():
+        try:
+            low, high = states["least"][1], states["most"][1]
+            least, most = held[corner]
+        except (KeyError, TypeError, IndexError, ValueError):
+            raise BuildError(f"the I2 ends at {corner} cannot be read: {states!r}, held "
+                             f"{held[corner]!r}") from None
+        if not all(is_finite(value) for value in (low, high, least, most)):
+            raise BuildError(f"the I2 ends at {corner} are not numbers: {states!r}, held {held[corner]!r}")
+        excess = max(least - low, high - most)
+        if excess > 0:
+            outside[corner] = (excess, low, high, least, most)
+    if outside:
+        corner = max(outside, key=lambda key: outside[key][0])
+        _, low, high, least, most = outside[corner]
+        raise BuildError(f"the running signal's I2 runs from {low:.4g} to {high:.4g} I0 at {corner}, "
+                         f"outside the held {least:g} to {most:g} I0")
+
+
+def phase_margins(sizes, corners, loop, cases_at, work=WORK):
+    """cases_at: {corner name: loop_cases(...)}; the phase margin of every held case of the loop."""
+    cases = [(corner, share, current) for corner in corners for share, current in cases_at[corner.name][loop]]
     results = parallel(lambda case: loop_gain(sizes, case[0], loop, case[1], case[2], work), cases)
     return {(corner.name, share, current): result for (corner, share, current), result
             in zip(cases, results)}
@@ -828,13 +871,17 @@ print margin_{index}
 
 
 def trough_run(sizes, corner, modulation=running.MODULATION, work=WORK):
-    """Settled transient at 1 kHz: V(s), V(e) and V(d3) at the lowest V(e), and the ripple of V(s)."""
+    """Settled transient at 1 kHz: V(s), V(e) and V(d3) at the lowest V(e), the ripple of V(s), and
+    the input and I2 (both over I0) where I2 is least and most."""
+    current = vector("M2", "nfet", "id")
     body = f"""BINPUT VDD IIN I=10n*(temper+273.15)/300.15*(1+{modulation:g}*sin(2*pi*1e3*time))
 .options reltol=1e-5 abstol=1e-15
 .control
+save v(xdut.e) v(xdut.s) v(xdut.d3) {current}
 tran 0.5u 4m 2m 0.5u
 linearize
-wrdata trough.txt v(xdut.e) v(xdut.s) v(xdut.d3)
+let charging = {current}
+wrdata trough.txt v(xdut.e) v(xdut.s) v(xdut.d3) charging
 echo written = 1
 .endc
 .end
@@ -846,9 +893,25 @@ echo written = 1
         data = numpy.loadtxt(path)
     except (OSError, ValueError) as error:
         raise BuildError(f"the trough run at {corner.name} wrote no readable waveform: {error}") from None
-    if data.ndim != 2 or data.shape[1] != 6 or len(data) < 100:
+    if data.ndim != 2 or data.shape[1] != 8 or len(data) < 100:
         raise BuildError(f"the trough run at {corner.name} wrote a waveform of shape {data.shape}")
-    return trough_point(data[:, 1], data[:, 3], data[:, 5])
+    point = trough_point(data[:, 1], data[:, 3], data[:, 5])
+    drive = 1 + modulation * numpy.sin(2 * math.pi * running.FREQUENCY * data[:, 0])
+    point.update(charging_states(drive, data[:, 7] / (I0 * ptat(corner))))
+    return point
+
+
+def charging_states(drive, charging):
+    """Input and I2 (both over I0) where I2 is least and where it is most, from one waveform each."""
+    waves = [numpy.asarray(wave, dtype=float) for wave in (drive, charging)]
+    if waves[0].ndim != 1 or waves[0].size == 0 or waves[0].shape != waves[1].shape:
+        raise BuildError(f"the input and I2 waveforms have shapes {[wave.shape for wave in waves]}")
+    if not all(numpy.all(numpy.isfinite(wave)) for wave in waves) or numpy.any(waves[1] <= 0):
+        raise BuildError("the I2 waveform holds a value that is not a positive number")
+    drive, charging = waves
+    least, most = int(numpy.argmin(charging)), int(numpy.argmax(charging))
+    return {"least": (float(drive[least]), float(charging[least])),
+            "most": (float(drive[most]), float(charging[most]))}
 
 
 # Searches
@@ -938,24 +1001,41 @@ def size(out, table_folder=gmid.HERE, work=WORK):
     table("gm/ID at 10 nA and tt from the tables (W/L scaled to the table's width at the nearest length)",
           ("group", "type", "W/L um", "area um2", "table L", "VGS V", "gm/ID 1/V", "n", "IC"), rows)
 
+    # Fit C with the first guesses of the compensation, since the ends of I2 follow f3db
+    def fit_integrator():
+        side, _ = fit_capacitor(
+            lambda side: ac_run(with_capacitor(sizes, "C", side), typical, work=work)["f3db_khz"] * 1e3,
+            sizes["capacitor"]["C"]["w"], parameters)
+        sizes["capacitor"]["C"].update(w=side, l=side)
+
+    print("\nsizing: fit C on the schematic at tt with the first guesses", flush=True)
+    fit_integrator()
+
+    # Measure the running signal's ends of I2 with the first guesses
+    print(f"\nsizing: measure I2 of the m = {running.MODULATION:g} signal at every corner", flush=True)
+    first = dict(zip(by_name, parallel(lambda corner: trough_run(sizes, corner, work=work), corners)))
+    cases_at = {name: loop_cases(point) for name, point in first.items()}
+    table("Ends of I2 in the running signal with the first guesses, and the held ends (over I0)",
+          ("corner", "least I2", "input there", "most I2", "input there", "held"),
+          [(name, f"{point['least'][1]:.3f}", f"{point['least'][0]:.3f}", f"{point['most'][1]:.3f}",
+            f"{point['most'][0]:.3f}", "{:g} to {:g}".format(*held_range(cases_at[name]["e"])))
+           for name, point in first.items()])
+
     # Size the compensation of both followers
     print("\nsizing: search the compensation of the e and s followers", flush=True)
     for loop, name in (("e", "CE"), ("s", "CS")):
         def margins_at(side):
             trial = with_capacitor(sizes, name, side)
-            results = phase_margins(trial, corners, loop, work)
+            results = phase_margins(trial, corners, loop, cases_at, work)
             return {key: result.get("phase_margin") for key, result in results.items()}
 
         side = smallest_side(margins_at, loop, name)
         sizes["capacitor"][name].update(w=side, l=side)
 
-    # Fit the integrating capacitor at tt
+    # Fit the integrating capacitor at tt again with the compensation found
     print("\nsizing: fit C on the schematic at tt", flush=True)
-    side, frequency = fit_capacitor(
-        lambda side: ac_run(with_capacitor(sizes, "C", side), typical, work=work)["f3db_khz"] * 1e3,
-        sizes["capacitor"]["C"]["w"], parameters)
-    sizes["capacitor"]["C"].update(w=side, l=side)
-    unit = {corner: mim_capacitance(side, parameters, corner) for corner in parameters}
+    fit_integrator()
+    unit = {corner: mim_capacitance(sizes["capacitor"]["C"]["w"], parameters, corner) for corner in parameters}
     table("MiM unit of C from the PDK's values",
           ("corner", "unit fF", "C pF", "swing"),
           [(corner, f"{value * 1e3:.2f}", f"{value * CAPACITOR_UNITS:.3f}",
@@ -974,7 +1054,7 @@ def size(out, table_folder=gmid.HERE, work=WORK):
     noises = dict(zip(by_name, parallel(lambda corner: noise_run(sizes, corner, work), corners)))
     curves = dict(zip(by_name, parallel(lambda corner: noise_gain_run(sizes, corner, work), corners)))
     by_hand = hand_curve(sizes, typical, CURVE_LEVELS, work)
-    loops = {loop: phase_margins(sizes, corners, loop, work) for loop in ("e", "s")}
+    loops = {loop: phase_margins(sizes, corners, loop, cases_at, work) for loop in ("e", "s")}
 
     # Print the quiescent point and the trough
     rows = []
@@ -990,6 +1070,11 @@ def size(out, table_folder=gmid.HERE, work=WORK):
     table(f"Quiescent point and trough of m = {running.MODULATION:g} at 1 kHz (mV, U_T in brackets)",
           ("corner", "V(s)", "V(e)", "V(d3) V", "V(s) trough", "V(e) trough", "V(d3) trough V",
            "s ripple mV", "s ripple still mV"), rows)
+
+    table("Ends of I2 in the running signal with the final sizes (over I0)",
+          ("corner", "least I2", "input there", "most I2", "input there"),
+          [(name, f"{point['least'][1]:.3f}", f"{point['least'][0]:.3f}", f"{point['most'][1]:.3f}",
+            f"{point['most'][0]:.3f}") for name, point in troughs.items()])
 
     # Print the branch currents
     branches = (("I (MNI)", "mni"), ("I0 (MP0)", "mp0"), ("I2 (MP1)", "mp1"), ("y (MPO1)", "mpo1"),
@@ -1109,7 +1194,7 @@ def size(out, table_folder=gmid.HERE, work=WORK):
                                  for level, value in gains.items() if 0.05 <= level <= 1.95})
     for miss in misses:
         print(f"sizing: budget unmet, static gain over {STATIC_GAIN_MOST:g} dB at {miss}", flush=True)
-    check_running_cover({name: acs[name].get("f3db_khz", math.nan) * 1e3 for name in by_name})
+    check_charging_cover({name: held_range(cases["e"]) for name, cases in cases_at.items()}, troughs)
     check_shortfalls(shortfalls)
 
     # Write the sizes
