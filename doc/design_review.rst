@@ -16,7 +16,7 @@ This table holds the findings R1 to R9 of the design review of the first plan, w
      - At the trough of the noise signal (m = 0.95 at 1 kHz, output at 0.054 I0) node e would have to fall below VSS with N = 8 and K = 1. M5 then cannot hold I3, and the loop opens for part of each period.
      - high
      - V(e) must stay at 1.5 U_T or more at the trough at every corner, which needs N K of about 55. The sizing code prints V(e) and V(d3) at the trough and refuses a sizing under 1.5 U_T.
-     - The sizing refuses a trough V(e) under 1.5 U_T, and ``tests/test_sizing.py`` gives it 1.499 U_T, which must fail. The thd bench prints the lowest v(e) and the highest v(d3) at m = 0.95 at every corner (e_min_m95_ut in Results on the schematic). The noise bench will print them too.
+     - The sizing refuses a trough V(e) under 1.5 U_T, and ``tests/test_sizing.py`` gives it 1.499 U_T, which must fail. The thd bench prints the lowest v(e) and the highest v(d3) of the running signal (m = 0.98 since step 4) at every corner (e_min_m98_ut in Results on the schematic). The noise bench will print them too.
    * - R2
      - N reached through W/L gives the four loop devices different slope factors. A schematic run with N = 64 made that way gave 0.57 of the calculated no-signal noise gain.
      - high
@@ -193,7 +193,7 @@ A review of the sized schematic planted faults in a copy of the project and ran 
      - The kick rows read the ripple 20 to 30 us after a 1 us kick, about 20 ring time constants late. With CS at 5 um (43.7 to 46.0 degrees) every kick_s row read 1e-6 to 2.2e-6, as the committed design did, and CE at 7 um lowered kick_d3.
      - high
      - A kick of 11 ns (40 nA into d3, 60 nA into s) goes into a copy whose VC is driven from the unkicked reference copy, so the filter's own response stays out. The figure is the peak of the second lobe of the kicked copy's difference from the reference over the peak of the first. Its limit, 0.0877, is what a two-pole loop gives at 60 degrees (0.233 at 45 degrees), so no row is looser than the 60-degree rule.
-     - ``tests/test_kick.py`` holds the figure within 2 % of the hand value on two-pole loops (0.0882 against 0.0877 at 60 degrees, 0.2345 against 0.2332 at 45 degrees), fails a loop at 59 degrees and passes one at 61. The planted fault kick_ce_small (CE 9 um, 51.9 degrees) fails kick_d3_trough on the schematic (0.113 to 0.132), and a test with CS at 5 um reads 0.151 to 0.286 on every kick_s row at tt. Not met: the committed design misses the kick rows in 12 of 18 cases (worst 0.179, kick_d3_running at ss_cold) with 60.5 degrees or more by Tian's method, because these loops are not two-pole loops. In a probe of the kick bench alone, CE 16 um with CS 14 um met every kick row at every corner (worst 0.044), with C, f3db and the other rules not checked. The rows stay open in signoff/pending until CE and CS are sized against them.
+     - ``tests/test_kick.py`` holds the figure within 2 % of the hand value on two-pole loops (0.0882 against 0.0877 at 60 degrees, 0.2345 against 0.2332 at 45 degrees), fails a loop at 59 degrees and passes one at 61. At commit 6b77d41 the planted fault kick_ce_small (CE 9 um, 51.9 degrees) failed kick_d3_trough on the schematic (0.113 to 0.132), a test with CS at 5 um read 0.151 to 0.286 on every kick_s row at tt, and the committed design missed the kick rows in 12 of 18 cases (worst 0.179) with 60.5 degrees or more by Tian's method, because these loops are not two-pole loops. Step 4 sized CE and CS against the kick rows (Z2 below), and every kick row is met on the schematic.
    * - U5
      - MC3's gate on vb1 instead of vb2 raised the gain by 0.12 dB at tt and the THD at ff_hot from -53.1 to -48.3 dB, and passed every test and row. A flat IBIAS in the benches narrowed the f3db spread from 8.24 to 11.68 kHz to 9.76 to 10.52 kHz and passed too.
      - medium
@@ -209,3 +209,78 @@ A review of the sized schematic planted faults in a copy of the project and ran 
      - medium
      - A test runs the whole sizing into a temporary folder and compares its sizes.toml with the committed one. The schematic test generates into a temporary folder and compares every file with the committed set, and .ci/run fails where ``git status`` shows a change after the build.
      - ``test_committed_sizes_are_the_sizings`` fails on the 8/8 cascodes ("sizes.toml is not what the sizing writes for ['MPC1', 'MPC2', 'MPOC1', 'MPOC2'], so run make sizing"). ``test_committed_files_are_generated`` fails on a step bench changed in the generator only ("tb_lowpass_step.sch differs from the generator's"), and the same change leaves ``designs/lowpass/xschem/tb_lowpass_step.sch`` modified after the generator runs, which .ci/run refuses.
+
+Review of the sizing for rule 5 (step 4)
+----------------------------------------
+
+Step 4 answers U1 and Z2 of the earlier reviews. Two reviews of its sizing, each by one reviewer with only the requirements and the changed plan, worked cases on the schematic at the worst corner with the next-section load. The first raised Y1 to Y5 on a sizing with 4/4 loop cascodes, one running kick at the least u/y and I2 cases from a first-order model. The second raised Y6 to Y10 on the revised sizing. Unless a row names another run, a figure below is from ``make sizing`` and ``signoff run signoff/lowpass.toml`` on the schematic at commit c6d6c8c.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - U1
+     - With the input held, the gain from a current into VC to the output current, over y/I0, fell from 1.090 at 0.06 I0 to 0.956 at 1.95 I0 at tt with 8/4 loop units, and the noise ratio came out 0.21 to 0.34 dB under an ideal filter driven by the same record.
+     - high
+     - Rule 5 in the sizing: the held-input curve from 0.05 to 1.95 I0 at every corner, the ratio it predicts for the running signal, and a refusal of a predicted shortfall over 0.15 dB. Loop units of 32/1 with 8/2 cascodes, three MSR units, and a next-section load of the block's own currents.
+     - The sizing predicts 0.082, 0.104 and 0.054 dB at tt, ss_cold and ff_hot. At tt a hand calculation from the operating point (gm/ID of M4 over that of M2, each divided by 1 + gds over gm + gmbs of its cascode) predicts 0.085 dB, and kappa from the gm/ID table alone 0.065 dB. ``tests/test_sizing.py`` refuses 0.1501 dB of either sign, checks the prediction against an integration by scipy within 0.002 dB, and holds the simulated curve within 0.01 of the hand calculation at 0.05 and 1.95 I0. Not built yet: the noise bench's measured ratio (step 5).
+   * - Z2
+     - At m = 0.98 I2 runs wider than the 0.66 to 1.34 I0 that the sizing held, and the e loop's margin extrapolated to 57 to 59 degrees.
+     - high
+     - One modulation index, m = 0.98, shared by the trough rule, the loop cases, the kick bench and the thd bench's second run. CE and CS are sized at that m, aiming at 75 and 67 degrees (Y6 and the sizing's own comment give the kick figures behind the aims).
+     - The worst held case gives the e loop 77.4 degrees (ss_cold, I2 of 0.5 I0) and the s loop 67.5 degrees (ff_hot, 0.05 I0). Every kick row is met on the schematic (worst kick_d3_running 0.078 at ss_cold, kick_s_running 0.082 and kick_s_trough 0.081 at ff_hot). The faults kick_ce_small (CE 11 um, 68.0 degrees) and kick_cs_small (CS 5 um, 43.3 degrees) fail kick_d3_running and kick_s_trough. ``tests/test_lowpass_benches.py`` checks that the kick and thd benches follow the shared m.
+   * - Y1
+     - The running kick at the least u/y (0.730 ms) was not the worst phase of the e follower. At ss_cold a sweep read 0.065 at 0.69 ms against 0.047 at 0.730 ms.
+     - medium
+     - The running signal is kicked at several phases 20 us apart and the row takes the worst (thirteen phases from 0.610 to 0.850 ms after Y7).
+     - kick_d3_running reads 0.078 at ss_cold, at 0.690 ms. ``tests/test_kick.py`` reads each of three kicks 20 us apart on a two-pole loop within 2 % of the hand value and takes the worst in any order.
+   * - Y2
+     - The injection margin is judged over the whole band. At ss_cold it is 20.59 dB over 200 Hz to 20 kHz but 19.26 dB from 6 to 20 kHz, and a spot .noise run of the reviewer read 16.1 dB at 20 kHz, under the row's 20 dB if the row were read per frequency.
+     - medium
+     - None in this step. The injection_margin row is the injected output noise over the device output noise in the band, which is what the sizing holds, and the sub-bands are printed. NA was raised from 2.3 to 2.35 nA at 27 C to hold 20.5 dB over the band at ss_cold, within the small-signal bound (no-signal output noise 4.4 % of I0 at ff_hot in the reviewer's run).
+     - The sizing's table of injection margins per band. Not built yet: the noise bench's injection_margin_db and its sub-bands (step 5).
+   * - Y3
+     - The predicted shortfall was 0.147 dB at ss_cold against the 0.15 dB refusal with 4/4 loop cascodes. A 32 ms transient of the reviewer with one noise sequence in both runs and no device noise measured 0.108, 0.130 and 0.094 dB against the predicted 0.132, 0.147 and 0.118 dB.
+     - medium
+     - Loop cascodes of 8/2, because each bottom device's gds over its cascode's gm lowers the noise gain at the peak of the output.
+     - The sizing predicts 0.104 dB at ss_cold. The reviewer's transient shows the prediction about 0.02 dB on the safe side.
+   * - Y4
+     - At ff_hot the input diode's cascode MC1 has about 1 U_T of drain voltage even at the quiescent input, and at 0.02 I0 the static gain is +4.87 dB. THD at m = 0.98 is -34.5 dB at ff_hot (printed only, the thd row is at m = 0.5).
+     - medium
+     - None. In a cascoded diode whose gate is its cascode's drain, the drain voltages of M1 and MC1 add up to the VGS of M1, 54 mV at 0.6 nA at ff_hot for the 32/1 unit. A lower vb1 (MB1 of 0.42/4) took the static gain at 0.05 I0 from +2.07 to +1.93 dB and raised the shortfall at ss_cold to 0.15 dB, and units with more VGS miss rule 5. The budget of 1 dB for the static gain from 0.05 to 1.95 I0 stays unmet and is printed by the sizing.
+     - The sizing's static-gain table and its "budget unmet" lines (+2.07 dB at 0.05 I0 and +1.18 dB at 0.1 I0 at ff_hot).
+   * - Y5
+     - The ends of I2 were held at the quiescent input, while the running signal reaches them at inputs of about 0.03 and 0.1 I0.
+     - low
+     - The e loop is also held at the input that the running signal has at each end of I2.
+     - The sizing's loop table, and ``tests/test_sizing.py`` on the cases of loop_cases.
+   * - Y6
+     - The s loop has little room for layout parasitics. With 10 fF more at s on the kicked copy, kick_s_trough read 0.094 at ff_hot against 0.0877, and by interpolation the limit is crossed at about 5.5 fF. The device capacitance on s is 86 fF.
+     - high
+     - None in this step. CS is bounded by rule 4 (10.5 um takes the impedance at s at 20 kHz to 1.03 of its limit at ss_cold and 0.05 I0), and I_B by its 30 nA bound (six MSB units give 34.4 nA). The kick rows are judged on the extracted netlist in the layout step, where CS and the s net must be settled against them. The reason of the kick rows in signoff/pending says so.
+     - Not built yet: the kick rows after extraction.
+   * - Y7
+     - The worst phase of the s kick lay past the nine phases swept then (0.0823 at about 0.807 ms at ff_hot, near the most I2, against 0.0819 read by the bench).
+     - low
+     - Thirteen phases, from 120 us before the least u/y to 120 us after it.
+     - kick_s_running reads 0.082 at ff_hot.
+   * - Y8
+     - The held ends of I2 did not bound those of the transistor-level circuit, which reached 1.867 I0 at ss_cold and 1.683 I0 at tt against 1.53 I0 held. At ff_hot the held case at the least I2 gave an output of 0.083 I0 instead of 0.055 I0.
+     - medium
+     - The sizing measures the least and most I2 and the input there on its own transient of the running signal at every corner, with the first guesses of the compensation after a first fit of C, and holds them rounded outward to 0.05 I0. It refuses where the final sizes' ends fall outside.
+     - Held 0.6 to 1.7, 0.5 to 1.9 and 0.65 to 1.5 I0 against final ends of 0.604 to 1.675, 0.507 to 1.857 and 0.667 to 1.495 I0 (tt, ss_cold, ff_hot). ``tests/test_sizing.py`` refuses an end 0.0001 I0 outside and names the corner furthest outside in either order.
+   * - Y9
+     - The plan's account of M1 leaving saturation gave a stale figure (M4's drain 214 mV, 252 mV in the reviewer's run) and no mechanism. An ff, 85 C and 1.14 V crossing gave the same +4.85 dB at 0.02 I0.
+     - low
+     - The user guide states the mechanism (Y4).
+     - The section Sizing of the user guide of the lowpass.
+   * - Y10
+     - The kick bench's line that takes the worst phase printed a figure where one phase vector was never set, because a condition that ngspice cannot evaluate takes the else branch.
+     - low
+     - The worst is printed only where the count of phases with a figure equals the number of phases.
+     - ``tests/test_kick.py`` fails a phase left at -1 and a phase never set.

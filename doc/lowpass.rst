@@ -6,13 +6,13 @@ The lowpass realises H(s) = k/(s + a) with k = I0/(C n U_T) and a = I/(C n U_T),
 Circuit
 -------
 
-The translinear loop is closed in the alternating form. M1 and M4 share the source node s, and M2 and M3 share the source node e, so the body effect of the common substrate cancels in I1 I3 = I2 I4. All four are one unit device (W 8 um, L 4 um) and N = K = 1. The follower at e (M5, Miller-compensated by CE across it) holds I3 at I0, and the mirror MP1 and MP2 copies I2 into the capacitor node vc, where MNI draws I. The output mirror MPO1 and MPO2 copies y, the current of M4, to OUT.
+The translinear loop is closed in the alternating form. M1 and M4 share the source node s, and M2 and M3 share the source node e, so the body effect of the common substrate cancels in I1 I3 = I2 I4. All four are one unit device (W 32 um, L 1 um) and N = K = 1. The follower at e (M5, Miller-compensated by CE across it) holds I3 at I0, and the mirror MP1 and MP2 copies I2 into the capacitor node vc, where MNI draws I. The output mirror MPO1 and MPO2 copies y, the current of M4, to OUT.
 
-Node s is held about 5.5 U_T above VSS by a flipped-voltage follower. M7 senses s and carries I_B, M6 sinks u + y + I_B, and the reference diode M8 carries I_R. V(s) = U_T ln((W7/L7) I_R / ((W8/L8) I_B)), which is PTAT like the bias. CS, a Miller capacitor from d6 to s across M6, compensates this loop. With s lifted, V(e) stays above 1.5 U_T at the trough of the noise signal (output 0.054 I0) at every corner.
+Node s is held about 5.5 U_T above VSS by a flipped-voltage follower. M7 senses s and carries I_B, M6 sinks u + y + I_B, and the reference diode M8 carries I_R. V(s) = U_T ln((W7/L7) I_R / ((W8/L8) I_B)), which is PTAT like the bias. CS, a Miller capacitor from d6 to s across M6, compensates this loop. With s lifted, V(e) stays above 1.5 U_T at the trough of the noise signal (output 0.025 I0) at every corner.
 
-Every matched pair has its drains held equal by cascodes, because drain-induced barrier lowering of nfet_01v8_lvt in weak inversion moves the current by 0.75 to 1.2 dB for each 0.5 V of drain voltage at lengths from 4 to 16 um. The cascodes of M1 and M4 take their gate from vb1, a low-density diode MB1 on s, and those of M2 and M3 from vb2, a diode MB2 on e. The pfet mirrors and the bias mirrors use cascode gates vbp and vbn from low-density diodes at the rails. Each bottom device then sits about 4 U_T from its source. The cascodes of MP1, MP2, MPO1 and MPO2 are wide and short (16/2), so that a large input step can draw I2 of many times I0 through them without collapsing d2.
+Every matched pair has its drains held equal by cascodes, because drain-induced barrier lowering of nfet_01v8_lvt in weak inversion moves the current by 0.75 to 1.2 dB for each 0.5 V of drain voltage at lengths from 4 to 16 um. The cascodes of M1 to M4 are 8/2, and those of M1 and M4 take their gate from vb1, a low-density diode MB1 on s, and those of M2 and M3 from vb2, a diode MB2 on e. The pfet mirrors and the bias mirrors use cascode gates vbp and vbn from low-density diodes at the rails. Each bottom device then sits about 4 U_T from its source, except in the input diode at ff_hot, where the cascode MC1 runs out of drain voltage (see Sizing). The cascodes of MP1, MP2, MPO1 and MPO2 are wide and short (16/2), so that a large input step can draw I2 of many times I0 through them without collapsing d2.
 
-The bias takes IBIAS into a cascoded diode MB0. MNI copies it as I, and MB01 turns it into the pfet gate line pb, from which MP0 gives I0 and the 2/16 units MSB (five), MSR (two), MS1 and MS2 give I_B, I_R and the diode currents of MB1 and MB2. MSP takes the current of the vbp diode from IBIAS, and MSN copies that current into the vbn diode, so that the bias has no zero-current state.
+The bias takes IBIAS into a cascoded diode MB0. MNI copies it as I, and MB01 turns it into the pfet gate line pb, from which MP0 gives I0 and the 2/16 units MSB (five), MSR (three), MS1 and MS2 give I_B, I_R and the diode currents of MB1 and MB2. MSP takes the current of the vbp diode from IBIAS, and MSN copies that current into the vbn diode, so that the bias has no zero-current state.
 
 The file ``designs/lowpass/topology.py`` lists every device with its nets and size group, and ``designs/lowpass/sizes.toml`` holds every size. The schematic, its symbol and the testbenches in ``designs/lowpass/xschem`` are written from these two files by ``designs/lowpass/schematic.py``, so a change of ``sizes.toml`` reaches the schematic at the next ``make netlists``. Commit the regenerated files with the sizes, because a test and CI fail where a committed schematic differs from what the generator writes.
 
@@ -39,17 +39,21 @@ Ports
      - 10 nA at 27 C, PTAT, plus signal
    * - OUT
      - current out of the pin
-     - equal to the input current at DC, into a next section's input near 0.46 V at tt
+     - equal to the input current at DC, into a next section's input near 0.41 V at tt
    * - VC
      - capacitor node
-     - 0.456 V at tt, where the noise current is injected
+     - 0.405 V at tt, where the noise current is injected
 
 Sizing
 ------
 
-``make sizing`` runs ``designs/lowpass/sizing.py``. It prints gm/ID, the slope factor and the inversion coefficient of every size group from the gm/ID tables, searches the smallest compensation units that give both followers 60 degrees of phase margin in every held case, fits the unit side of C so that f3db is 10.0 kHz within 0.1 kHz at tt, and then runs every corner. It writes ``sizes.toml`` only where every rule below holds, and otherwise stops with the rule, the corner and the held case that broke it.
+``make sizing`` runs ``designs/lowpass/sizing.py``. It prints gm/ID, the slope factor and the inversion coefficient of every size group from the gm/ID tables, searches the smallest compensation units that give the e follower 75 degrees and the s follower 67 degrees of phase margin in every held case, fits the unit side of C so that f3db is 10.0 kHz within 0.1 kHz at tt, and then runs every corner. It writes ``sizes.toml`` only where every rule below holds, and otherwise stops with the rule, the corner and the held case that broke it.
 
-The benches load OUT with the input of a next section, whose I_B, I_R and cascode diode current come from that section's own sources. The sizing therefore measures the block's own currents of M7, M8 and MB1 at tt, runs again with a load of those currents until two passes agree, and writes them into the ``[load]`` section of ``sizes.toml`` (28.64, 11.41 and 5.668 nA at 27 C). The sizing's own runs and the schematic of the load read them from there.
+The running signal of the benches and of the sizing's rules has one modulation index, m = 0.98, at 1 kHz (``designs/lowpass/running.py``). The output falls to 1 - m|H| = 0.025 I0. The sizing measures the least and the most I2 of that signal, and the input there, on its own transient at every corner, after a first fit of C and with the first guesses of the compensation. The e loop is held at both ends of I2, rounded outward to 0.05 I0, at the quiescent input and at the input that the signal has there, and the sizing refuses a final sizing whose ends fall outside. Both loops are held at inputs of 1 - m, 0.05, 1, 1.95 and 1 + m times I0.
+
+The compensation aims above the 60 degrees that the rule asks for, because these followers ring more than a two-pole loop of the same margin. On the kick bench a CE of 12 um (74 degrees) left a second lobe of 0.098 of the first, and a CS of 9 um (65 degrees) 0.099, against 0.0877. At s the aim cannot go much higher, because a CS of 10.5 um took the impedance at s past its bound at ss_cold.
+
+The benches load OUT with the input of a next section, whose I_B, I_R and cascode diode current come from that section's own sources. The sizing therefore measures the block's own currents of M7, M8 and MB1 at tt, runs again with a load of those currents until two passes agree, and writes them into the ``[load]`` section of ``sizes.toml`` (28.64, 17.09 and 5.667 nA at 27 C). The sizing's own runs and the schematic of the load read them from there.
 
 .. list-table::
    :header-rows: 1
@@ -57,9 +61,12 @@ The benches load OUT with the input of a next section, whose I_B, I_R and cascod
    * - Rule
      - Bound
      - How it is measured
-   * - lowest V(e) at m = 0.95, 1 kHz
+   * - lowest V(e) at m = 0.98, 1 kHz
      - 1.5 U_T or more
      - settled transient
+   * - noise gain (rule 5)
+     - predicted ratio within 0.15 dB of 1 + (m|H|)^2/2
+     - .ac at 10 Hz from a current into VC to the output current, at held inputs of 0.05 to 1.95 I0, over y/I0, squared and weighted over one period of the running output
    * - impedance at s at 20 kHz
      - under 2 % of U_T/I0, at inputs held at 0.05, 1 and 1.95 I0
      - .ac with a current into s
@@ -68,8 +75,11 @@ The benches load OUT with the input of a next section, whose I_B, I_R and cascod
      - conductance and device capacitances at the operating point
    * - follower loops
      - 60 degrees or more in every held case, and a crossover of 150 kHz or more at the quiescent input
-     - Tian's method at held inputs of 0.05, 1 and 1.95 I0, and (e loop) with I2 held at 0.66 and 1.34 I0 by a current drawn from or into VC
-   * - injection margin for NA = 2.3 nA at 27 C
+     - Tian's method at the held cases above, with I2 held by a current drawn from or into VC
+   * - ends of I2 in the running signal
+     - within the held ends at every corner
+     - settled transient, current of M2
+   * - injection margin for NA = 2.35 nA at 27 C
      - 20.5 dB or more over 200 Hz to 20 kHz
      - .noise with the injected noise as one more generator
    * - systematic gain error
@@ -88,7 +98,9 @@ The benches load OUT with the input of a next section, whose I_B, I_R and cascod
      - 128 um2 or more
      - sizes
 
-``make sizing`` at commit 6b77d41 gave the figures below.
+The static gain from 0.05 to 1.95 I0 has a budget of 1 dB, which the sizing prints as unmet instead of refusing (see below).
+
+``make sizing`` at commit c6d6c8c gave the figures below.
 
 .. list-table::
    :header-rows: 1
@@ -98,37 +110,55 @@ The benches load OUT with the input of a next section, whose I_B, I_R and cascod
      - ss_cold
      - ff_hot
    * - V(s), quiescent
-     - 143.6 mV (5.55 U_T)
-     - 121.8 mV (6.06 U_T)
-     - 162.7 mV (5.27 U_T)
-   * - V(d3) at the trough of m = 0.95 (lowest V(e) in Results on the schematic)
-     - 0.498 V
-     - 0.557 V
-     - 0.447 V
+     - 149.4 mV (5.77 U_T)
+     - 125.8 mV (6.26 U_T)
+     - 169.7 mV (5.50 U_T)
+   * - lowest V(e) of m = 0.98, and V(d3) there
+     - 1.97 U_T, 0.507 V
+     - 2.30 U_T, 0.563 V
+     - 1.94 U_T, 0.454 V
+   * - ends of I2 of m = 0.98, and the held ends
+     - 0.604 to 1.675 I0, 0.6 to 1.7 I0
+     - 0.507 to 1.857 I0, 0.5 to 1.9 I0
+     - 0.667 to 1.495 I0, 0.65 to 1.5 I0
+   * - noise gain over y/I0 at 0.05 and 1.95 I0
+     - 1.025, 0.986
+     - 1.034, 0.982
+     - 0.963, 0.991
+   * - predicted noise ratio, and the ideal
+     - 1.607 dB, 1.689 dB
+     - 1.581 dB, 1.685 dB
+     - 1.638 dB, 1.693 dB
    * - lowest internal pole
      - 191 kHz (d2)
-     - 192 kHz (in)
+     - 214 kHz (d2)
      - 175 kHz (d2)
    * - e loop, worst phase margin and crossover at the quiescent input
-     - 63.4 degrees, 256 kHz
-     - 66.8 degrees, 220 kHz
-     - 60.6 degrees, 285 kHz
+     - 80.5 degrees, 214 kHz
+     - 77.4 degrees, 178 kHz
+     - 81.4 degrees, 241 kHz
    * - s loop, worst phase margin and crossover at the quiescent input
-     - 62.6 degrees, 991 kHz
-     - 63.3 degrees, 822 kHz
-     - 60.5 degrees, 1121 kHz
+     - 68.2 degrees, 1017 kHz
+     - 68.7 degrees, 817 kHz
+     - 67.5 degrees, 1175 kHz
    * - impedance at s at 20 kHz over its limit, worst held input
-     - 0.54
-     - 0.69
-     - 0.53
+     - 0.68
+     - 0.88
+     - 0.64
    * - injection margin over the band, and from 6 to 20 kHz
-     - 21.67 dB, 20.58 dB
-     - 20.65 dB, 19.19 dB
-     - 22.56 dB, 21.73 dB
+     - 21.72 dB, 20.67 dB
+     - 20.59 dB, 19.26 dB
+     - 22.68 dB, 21.87 dB
+   * - static gain at 0.05 and 0.1 I0
+     - +0.37 dB, +0.20 dB
+     - +0.02 dB, +0.01 dB
+     - +2.07 dB, +1.18 dB
 
-C is 16 units of 12.75 um (5.33 pF at the typical corner, +13.1 % at cap high and -12.3 % at cap low from the PDK's values). CE is one unit of 10 um and CS one of 8 um. The expected gain sigma is 0.79 dB, of which the pfet mirrors of 24 um2 take the largest part. ``tests/test_sizing.py`` holds it within 0.5 to 1.5 times the sigma of 40 mismatch samples of the sizing's own ac run.
+The loop unit is 32/1 and its cascodes are 8/2, because the noise gain must follow the output (rule 5). The gain from a current into VC to the output current is (y/I0) kappa(y)/kappa(I2), with kappa = gm n U_T/I, and each bottom device's gds over its cascode's gm + gmbs lowers it further. Both fall with current, so the noise gain sags at the peak of the output, where the noise power is weighted by y^2. With 8/4 units and 4/4 cascodes the sizing predicted 0.26, 0.35 and 0.22 dB under the ideal at m = 0.98, and with 32/1 units and 4/4 cascodes 0.13, 0.15 and 0.12 dB. At tt the curve was also worked by hand from the operating point (gm/ID of M4 over that of M2, each divided by 1 + gds over gm + gmbs of its cascode), which predicts 0.085 dB against the sizing's 0.082 dB. kappa(y)/kappa(I0) from the gm/ID table alone gives 0.065 dB, because the table is drawn at another width, drain voltage and source voltage and leaves out the cascodes.
 
-The static gain rises near the bottom of the signal range at ff_hot, by +0.38 dB at 0.1 I0 and +0.68 dB at 0.05 I0, because the fixed-gate cascodes of the input diode and the output diode leave saturation there. It stays within 0.08 dB at tt and ss_cold. The noise modulation row compares with the simulated y(t), which carries this error.
+C is 16 units of 12.94 um (5.48 pF at the typical corner, +13.1 % at cap high and -12.3 % at cap low from the PDK's values). CE is one unit of 12.5 um and CS one of 9.5 um. The expected gain sigma is 0.79 dB, of which the pfet mirrors of 24 um2 take the largest part. ``tests/test_sizing.py`` holds it within 0.5 to 1.5 times the sigma of 40 mismatch samples of the sizing's own ac run.
+
+The static gain rises near the bottom of the signal range at ff_hot, to +1.18 dB at 0.1 I0 and +2.07 dB at 0.05 I0, over its budget of 1 dB. There the 32/1 unit needs only 54 mV of VGS at 0.6 nA. A cascoded diode whose gate is its cascode's drain shares that VGS between the two devices, so at 0.05 I0 the input diode's cascode MC1 is left under 1 mV of drain voltage, M1 sits at 1.8 U_T against 8.2 U_T at M4, and the output diode's cascode MPOC1 fares the same. Even at the quiescent input MC1 has only 26 mV (0.85 U_T) at ff_hot. No fixed or tracking cascode gate can hold such a diode, and a source follower at the gate of M1 would need, by a first estimate, about 10 nA to keep its pole above 150 kHz, more than the 5.7 nA that the supply budget leaves at ff_hot. A lower vb1 (MB1 of 0.42/4) took the static gain only to +1.93 dB and raised the predicted shortfall at ss_cold to 0.15 dB. Units with more VGS hold the budget but not rule 5 (16/2 with 16/2 cascodes: +1.12 dB and 0.18 dB, 8/4: +0.68 dB and 0.35 dB). The error stays within 0.37 dB at tt and 0.02 dB at ss_cold, and the noise modulation row will compare with the simulated y(t), which carries it. These what-if figures come from the sizing's own functions, run on trial sizes while this sizing was chosen, and not on the committed sizes.
 
 Testbenches
 -----------
@@ -148,8 +178,8 @@ Each testbench drives IBIAS and IIN from behavioural PTAT sources and loads OUT 
      - idd_na
      - operating point, the block's own VDD current
    * - thd
-     - thd_db, e_min_ut, s_ripple_mv, d3_max, and the same with _m95
-     - transient at 1 kHz, 8 ms settled, 4 periods analysed, m = 0.5 and m = 0.95
+     - thd_db, e_min_ut, s_ripple_mv, d3_max, and the same with _m98
+     - transient at 1 kHz, 8 ms settled, 4 periods analysed, m = 0.5 and m = 0.98
    * - kick
      - kick_d3_quiescent, kick_d3_trough, kick_d3_running, kick_s_quiescent, kick_s_trough, kick_s_running, and the push of each in mV
      - three copies (reference, kicked at d3 by 40 nA for 11 ns, kicked at s by 60 nA for 11 ns), VC of the kicked copies driven from the reference's, 20 ns steps over 15 us from the kick, the peak of the second lobe of the difference from the reference over that of the first
@@ -160,14 +190,14 @@ Each testbench drives IBIAS and IIN from behavioural PTAT sources and loads OUT 
      - startup_fast, startup_slow
      - transient from 0 V on every node with VDD ramped in 1 us and 1 ms, integrated with Gear, output current 1 ms after the ramp against its operating point
 
-The kick, step and start-up rows are the project's own and bind at every corner. The kick rows allow 0.0877, which is what a two-pole loop gives at 60 degrees of phase margin (0.233 at 45 degrees), the step rows 5 % of the step, and the start-up rows 1 %. A sustained oscillation reads 1 or more on a kick row, and a kick that moves the node by less than 10 uV, or a difference still growing at the end of the window, gives no figure, so the row fails. The running scenario is kicked at 0.713 ms, where u/y is least in the first period.
+The kick, step and start-up rows are the project's own and bind at every corner. The kick rows allow 0.0877, which is what a two-pole loop gives at 60 degrees of phase margin (0.233 at 45 degrees), the step rows 5 % of the step, and the start-up rows 1 %. A sustained oscillation reads 1 or more on a kick row, and a kick that moves the node by less than 10 uV, or a difference still growing at the end of the window, gives no figure, so the row fails. The running scenario is kicked at thirteen phases 20 us apart, from 0.610 to 0.850 ms around 0.730 ms, where u/y is least in the first period, and its rows take the worst phase. A phase without a figure fails the row. The e follower rang most about 40 us before the least u/y, and the s follower near the most I2, after it.
 
 The start-up bench integrates with Gear because trapezoidal integration left the output current alternating by 1.3 % on every 1 us step at some crossings (sf at 85 C and 1.14 V, for one) while every node had settled. The step bench reads the output at single instants too, but at its 0.1 us steps the alternation is about 1e-8 of the current.
 
 Results on the schematic
 ------------------------
 
-``signoff run signoff/lowpass.toml`` at commit 6b77d41 ended in SIGNOFF OPEN. Every row below stays open until the extracted netlist exists. The kick rows are missed on the schematic in 12 of 18 cases, although Tian's method gives both loops 60.5 degrees or more in every held case, because these loops ring more than a two-pole loop of the same margin. CE and CS must be sized again against the kick rows, and until then the rows stand in ``signoff/pending``.
+``signoff run signoff/lowpass.toml`` at commit c6d6c8c ended in SIGNOFF OPEN, with both planted kick faults caught. Every row below is met on the schematic and stays open until the extracted netlist exists. The figures at each corner are from ``signoff sim`` of the same benches at that commit.
 
 .. list-table::
    :header-rows: 1
@@ -179,58 +209,60 @@ Results on the schematic
      - ff_hot
    * - dc_gain
      - -2 to 2 dB
+     - +0.047 dB
+     - -0.015 dB
      - +0.035 dB
-     - -0.014 dB
-     - +0.084 dB
    * - dc_gain_yield
      - 0.9 or more over 40 samples
-     - 1.0
+     - 1.0 (sigma 0.54 dB)
      -
      -
    * - f3db
      - 7.5 to 12.5 kHz
-     - 9.94 kHz
-     - 8.24 kHz
-     - 11.68 kHz
+     - 10.04 kHz
+     - 8.74 kHz
+     - 11.53 kHz
    * - supply_current
      - 200 nA or less
-     - 120.6 nA
-     - 91.3 nA
-     - 147.0 nA
+     - 126.3 nA
+     - 95.5 nA
+     - 154.3 nA
    * - thd
      - -34 dB or less
-     - -54.0 dB
      - -53.1 dB
-     - -53.1 dB
+     - -52.6 dB
+     - -50.3 dB
    * - v_out (ac bench)
      - none
-     - 0.456 V
-     - 0.512 V
-     - 0.407 V
-   * - e_min_m95_ut (thd bench)
+     - 0.405 V
+     - 0.482 V
+     - 0.337 V
+   * - thd_m98_db and e_min_m98_ut (thd bench)
      - none
-     - 2.52
-     - 2.96
-     - 2.30
+     - -35.3 dB, 1.97
+     - -36.6 dB, 2.30
+     - -34.5 dB, 1.94
    * - kick_d3_quiescent, kick_d3_trough, kick_d3_running
      - 0.0877 or less
-     - 0.101, 0.059, 0.174
-     - 0.072, 0.074, 0.179
-     - 0.134, 0.055, 0.173
+     - 3e-5, 0.0012, 0.055
+     - 7e-5, 0.0004, 0.078
+     - 3e-5, 0.0005, 0.054
    * - kick_s_quiescent, kick_s_trough, kick_s_running
      - 0.0877 or less
-     - 0.081, 0.141, 0.143
-     - 0.077, 0.136, 0.139
-     - 0.088, 0.154, 0.159
+     - 0.023, 0.078, 0.078
+     - 0.024, 0.073, 0.073
+     - 0.027, 0.081, 0.082
    * - step rows (overshoot, undershoot)
      - 0.05 or less
      - 0, 0.0005
-     - 0, 0.0002
-     - 4e-7, 0.0007
+     - 0, 0.0001
+     - 4e-7, 0.0005
    * - startup rows (1 us and 1 ms ramps)
      - 0.01 or less
-     - 2.9e-7, 2.9e-7
-     - 2.8e-8, 2.8e-8
-     - 1.8e-7, 1.8e-7
+     - 1.1e-7, 1.1e-7
+     - 3.8e-8, 3.8e-8
+     - 2.8e-7, 2.8e-7
+
+The thd row is judged at m = 0.5. At the running signal's m = 0.98 the bench prints -34.5 dB at ff_hot, which no row judges. The s loop's kick rows leave little room for the capacitance that the layout adds at s (about 5.5 fF takes kick_s_trough to its limit at ff_hot), so CS and the s net are settled again on the extracted netlist.
 
 The area, noise_modulation and injection_margin rows are open, because the block has no layout and no noise bench yet.
