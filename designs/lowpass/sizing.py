@@ -641,17 +641,26 @@ print crossover phase_margin dc_gain
 """
 
 
+def held_inputs_run(sizes, corner, levels, lines, name, sources="", work=WORK):
+    """Printed values of lines(index, level), control lines run after an operating point at each
+    held input level (over I0)."""
+    body = f"BINPUT VDD IIN I={{level}}*10n*(temper+273.15)/300.15\n{sources}.param level=1\n.control\n"
+    for index, level in enumerate(levels):
+        body += f"alterparam level = {level:g}\nreset\nop\n" + lines(index, level)
+    body += ".endc\n.end\n"
+    return run(deck(sizes, corner, body), name, work)
+
+
 def static_gain(sizes, corner, work=WORK):
     """Large-signal gain IOUT over IIN at held inputs from the trough to the peak of the noise signal."""
     levels = (round(1 - running.MODULATION, 3), 0.05, 0.1, 0.25, 0.5, 1.0, 1.5, 1.95,
               round(1 + running.MODULATION, 3))
-    body = "BINPUT VDD IIN I={level}*10n*(temper+273.15)/300.15\n.param level=1\n.control\n"
-    for index, level in enumerate(levels):
-        body += (f"alterparam level = {level:g}\nreset\nop\n"
-                 f"let gain_{index} = 20*log10(i(vout) / ({level:g}*10n*{ptat(corner):.8g}))\n"
-                 f"print gain_{index}\n")
-    body += ".endc\n.end\n"
-    values = run(deck(sizes, corner, body), f"static_{corner.name}", work)
+
+    def lines(index, level):
+        return (f"let gain_{index} = 20*log10(i(vout) / ({level:g}*10n*{ptat(corner):.8g}))\n"
+                f"print gain_{index}\n")
+
+    values = held_inputs_run(sizes, corner, levels, lines, f"static_{corner.name}", work=work)
     return {level: values[f"gain_{index}"] for index, level in enumerate(levels)}
 
 
@@ -661,14 +670,12 @@ CURVE_LEVELS = (0.05, 0.1, 0.2, 0.35, 0.5, 0.7, 1.0, 1.3, 1.6, 1.95)
 
 def noise_gain_run(sizes, corner, work=WORK):
     """Output current and the gain from a current into VC to the output current, at 10 Hz and held inputs."""
-    body = ("BINPUT VDD IIN I={level}*10n*(temper+273.15)/300.15\nIAC 0 VC dc 0 ac 1\n"
-            ".param level=1\n.control\n")
-    for index, level in enumerate(CURVE_LEVELS):
-        body += (f"alterparam level = {level:g}\nreset\nop\nlet output_{index} = i(vout)\n"
-                 f"print output_{index}\nac lin 1 10 10\nlet gain_{index} = mag(i(vout))\n"
-                 f"print gain_{index}\n")
-    body += ".endc\n.end\n"
-    values = run(deck(sizes, corner, body), f"curve_{corner.name}", work)
+    def lines(index, level):
+        return (f"let output_{index} = i(vout)\nprint output_{index}\nac lin 1 10 10\n"
+                f"let gain_{index} = mag(i(vout))\nprint gain_{index}\n")
+
+    values = held_inputs_run(sizes, corner, CURVE_LEVELS, lines, f"curve_{corner.name}",
+                             "IAC 0 VC dc 0 ac 1\n", work)
     quiescent = I0 * ptat(corner)
     return {level: (values[f"output_{index}"] / quiescent,
                     values[f"gain_{index}"] * quiescent / values[f"output_{index}"])
@@ -699,24 +706,23 @@ def slope_ratio(values):
     return shares["m4"] / shares["m2"]
 
 
+SLOPE_VALUES = [(device, quantity) for device in ("m2", "m4", "mc2", "mc4")
+                for quantity in ("gm", "id", "gds", "gmbs")]
+
+
 def hand_curve(sizes, corner, levels, work=WORK):
     """slope_ratio at each held input, over its value at the quiescent input 1.0."""
     if 1.0 not in levels:
         raise BuildError("the hand curve needs the quiescent input")
-    body = "BINPUT VDD IIN I={level}*10n*(temper+273.15)/300.15\n.param level=1\n.control\n"
-    for index, level in enumerate(levels):
-        body += f"alterparam level = {level:g}\nreset\nop\n"
-        for device in ("m2", "m4", "mc2", "mc4"):
-            for quantity in ("gm", "id", "gds", "gmbs"):
-                body += (f"let {quantity}_{device}_{index} = {vector(device.upper(), 'nfet', quantity)}\n"
-                         f"print {quantity}_{device}_{index}\n")
-    body += ".endc\n.end\n"
-    values = run(deck(sizes, corner, body), f"hand_{corner.name}", work)
-    ratios = {}
-    for index, level in enumerate(levels):
-        suffix = f"_{index}"
-        ratios[level] = slope_ratio({key[:-len(suffix)]: value for key, value in values.items()
-                                     if key.endswith(suffix)})
+
+    def lines(index, level):
+        return "".join(f"let {quantity}_{device}_{index} = {vector(device.upper(), 'nfet', quantity)}\n"
+                       f"print {quantity}_{device}_{index}\n" for device, quantity in SLOPE_VALUES)
+
+    values = held_inputs_run(sizes, corner, levels, lines, f"hand_{corner.name}", work=work)
+    ratios = {level: slope_ratio({f"{quantity}_{device}": values.get(f"{quantity}_{device}_{index}")
+                                  for device, quantity in SLOPE_VALUES})
+              for index, level in enumerate(levels)}
     return {level: ratio / ratios[1.0] for level, ratio in ratios.items()}
 
 
