@@ -158,7 +158,7 @@ The loop unit is 32/1 and its cascodes are 8/2, because the noise gain must foll
 
 C is 16 units of 12.94 um (5.48 pF at the typical corner, +13.1 % at cap high and -12.3 % at cap low from the PDK's values). CE is one unit of 12.5 um and CS one of 9.5 um. The expected gain sigma is 0.79 dB, of which the pfet mirrors of 24 um2 take the largest part. ``tests/test_sizing.py`` holds it within 0.5 to 1.5 times the sigma of 40 mismatch samples of the sizing's own ac run.
 
-The static gain rises near the bottom of the signal range at ff_hot, to +1.18 dB at 0.1 I0 and +2.07 dB at 0.05 I0, over its budget of 1 dB. There the 32/1 unit needs only 54 mV of VGS at 0.6 nA. A cascoded diode whose gate is its cascode's drain shares that VGS between the two devices, so at 0.05 I0 the input diode's cascode MC1 is left under 1 mV of drain voltage, M1 sits at 1.8 U_T against 8.2 U_T at M4, and the output diode's cascode MPOC1 fares the same. Even at the quiescent input MC1 has only 26 mV (0.85 U_T) at ff_hot. No fixed or tracking cascode gate can hold such a diode, and a source follower at the gate of M1 would need, by a first estimate, about 10 nA to keep its pole above 150 kHz, more than the 5.7 nA that the supply budget leaves at ff_hot. A lower vb1 (MB1 of 0.42/4) took the static gain only to +1.93 dB and raised the predicted shortfall at ss_cold to 0.15 dB. Units with more VGS hold the budget but not rule 5 (16/2 with 16/2 cascodes: +1.12 dB and 0.18 dB, 8/4: +0.68 dB and 0.35 dB). The error stays within 0.37 dB at tt and 0.02 dB at ss_cold, and the noise modulation row will compare with the simulated y(t), which carries it. These what-if figures come from the sizing's own functions, run on trial sizes while this sizing was chosen, and not on the committed sizes.
+The static gain rises near the bottom of the signal range at ff_hot, to +1.18 dB at 0.1 I0 and +2.07 dB at 0.05 I0, over its budget of 1 dB. There the 32/1 unit needs only 54 mV of VGS at 0.6 nA. A cascoded diode whose gate is its cascode's drain shares that VGS between the two devices, so at 0.05 I0 the input diode's cascode MC1 is left under 1 mV of drain voltage, M1 sits at 1.8 U_T against 8.2 U_T at M4, and the output diode's cascode MPOC1 fares the same. Even at the quiescent input MC1 has only 26 mV (0.85 U_T) at ff_hot. No fixed or tracking cascode gate can hold such a diode, and a source follower at the gate of M1 would need, by a first estimate, about 10 nA to keep its pole above 150 kHz, more than the 5.7 nA that the supply budget leaves at ff_hot. A lower vb1 (MB1 of 0.42/4) took the static gain only to +1.93 dB and raised the predicted shortfall at ss_cold to 0.15 dB. Units with more VGS hold the budget but not rule 5 (16/2 with 4/4 cascodes: +0.98 dB and a shortfall of 0.23 dB at ss_cold, 8/4: +0.68 dB and 0.35 dB). The error stays within 0.37 dB at tt and 0.02 dB at ss_cold, and the noise modulation row will compare with the simulated y(t), which carries it. These what-if figures come from the sizing's own functions, run on trial sizes while this sizing was chosen, and not on the committed sizes.
 
 Testbenches
 -----------

@@ -5,8 +5,8 @@ import math
 from bowlog.errors import BuildError
 
 # Modulation index of the running signal. The sizing's trough rule and loop cases, the kick and
-# thd benches and the noise bench all take this one value. It is the largest that every rule of
-# the sizing holds at every corner.
+# thd benches and the noise bench all take this one value. It is the top of the 0.95 to 0.98 that
+# the noise study considers, and every rule of the sizing holds there at every corner.
 MODULATION = 0.98
 FREQUENCY = 1e3
 

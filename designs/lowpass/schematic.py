@@ -389,7 +389,7 @@ KICKS = (
 )
 
 # Kick the running signal at thirteen phases 20 us apart, from 120 us before the least u/y to
-# 120 us after it, and take the worst. The e follower rang most about 50 us before that point at
+# 120 us after it, and take the worst. The e follower rang most about 40 us before that point at
 # ss_cold and the s follower about 75 us after it, near the most I2, at ff_hot. Each ring has died
 # away well within the 15 us window, before the next kick.
 KICK_SPACING = 20e-6
