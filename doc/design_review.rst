@@ -235,7 +235,7 @@ Step 4 answers U1 and Z2 of the earlier reviews. Two reviews of its sizing, each
      - One modulation index, m = 0.98, shared by the trough rule, the loop cases, the kick bench and the thd bench's second run. CE and CS are sized at that m, aiming at 75 and 67 degrees (Y6 and the sizing's own comment give the kick figures behind the aims).
      - The worst held case gives the e loop 77.4 degrees (ss_cold, I2 of 0.5 I0) and the s loop 67.5 degrees (ff_hot, 0.05 I0). Every kick row is met on the schematic (worst kick_d3_running 0.078 at ss_cold, kick_s_running 0.082 and kick_s_trough 0.081 at ff_hot). The faults kick_ce_small (CE 11 um, 68.0 degrees) and kick_cs_small (CS 5 um, 43.3 degrees) fail kick_d3_running and kick_s_trough. ``tests/test_lowpass_benches.py`` checks that the kick and thd benches follow the shared m.
    * - Y1
-     - The running kick at the least u/y (0.730 ms) was not the worst phase of the e follower. At ss_cold a sweep read 0.065 at 0.69 ms against 0.047 at 0.730 ms.
+     - The running kick at the least u/y (0.730 ms) was not the worst phase of the e follower. At ss_cold a sweep in the first reviewer's runs read 0.065 at 0.69 ms against 0.047 at 0.730 ms.
      - medium
      - The running signal is kicked at several phases 20 us apart and the row takes the worst (thirteen phases from 0.610 to 0.850 ms after Y7).
      - kick_d3_running reads 0.078 at ss_cold, at 0.690 ms. ``tests/test_kick.py`` reads each of three kicks 20 us apart on a two-pole loop within 2 % of the hand value and takes the worst in any order.
@@ -260,17 +260,17 @@ Step 4 answers U1 and Z2 of the earlier reviews. Two reviews of its sizing, each
      - The e loop is also held at the input that the running signal has at each end of I2.
      - The sizing's loop table, and ``tests/test_sizing.py`` on the cases of loop_cases.
    * - Y6
-     - The s loop has little room for layout parasitics. With 10 fF more at s on the kicked copy, kick_s_trough read 0.094 at ff_hot against 0.0877, and by interpolation the limit is crossed at about 5.5 fF. The device capacitance on s is 86 fF.
+     - The s loop has little room for layout parasitics. In the second reviewer's runs, with 10 fF more at s on the kicked copy, kick_s_trough read 0.094 at ff_hot against 0.0877, and by interpolation the limit is crossed at about 5.5 fF. The device capacitance on s is 86 fF.
      - high
      - None in this step. CS is bounded by rule 4 (10.5 um takes the impedance at s at 20 kHz to 1.03 of its limit at ss_cold and 0.05 I0), and I_B by its 30 nA bound (six MSB units give 34.4 nA). The kick rows are judged on the extracted netlist in the layout step, where CS and the s net must be settled against them. The reason of the kick rows in signoff/pending says so.
      - Not built yet: the kick rows after extraction.
    * - Y7
-     - The worst phase of the s kick lay past the nine phases swept then (0.0823 at about 0.807 ms at ff_hot, near the most I2, against 0.0819 read by the bench).
+     - The worst phase of the s kick lay past the nine phases swept then (0.0823 at about 0.807 ms at ff_hot in the second reviewer's 5 us sweep, near the most I2, against 0.0819 read by the bench).
      - low
      - Thirteen phases, from 120 us before the least u/y to 120 us after it.
      - kick_s_running reads 0.082 at ff_hot.
    * - Y8
-     - The held ends of I2 did not bound those of the transistor-level circuit, which reached 1.867 I0 at ss_cold and 1.683 I0 at tt against 1.53 I0 held. At ff_hot the held case at the least I2 gave an output of 0.083 I0 instead of 0.055 I0.
+     - The held ends of I2 did not bound those of the transistor-level circuit, which reached 1.867 I0 at ss_cold and 1.683 I0 at tt in the second reviewer's transients, against 1.53 I0 held. At ff_hot the held case at the least I2 gave an output of 0.083 I0 instead of 0.055 I0.
      - medium
      - The sizing measures the least and most I2 and the input there on its own transient of the running signal at every corner, with the first guesses of the compensation after a first fit of C, and holds them rounded outward to 0.05 I0. It refuses where the final sizes' ends fall outside.
      - Held 0.6 to 1.7, 0.5 to 1.9 and 0.65 to 1.5 I0 against final ends of 0.604 to 1.675, 0.507 to 1.857 and 0.667 to 1.495 I0 (tt, ss_cold, ff_hot). ``tests/test_sizing.py`` refuses an end 0.0001 I0 outside and names the corner furthest outside in either order.
