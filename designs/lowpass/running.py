@@ -35,9 +35,8 @@ def trough(modulation, frequency=FREQUENCY, corner_frequency=10e3):
     return 1 - modulation * magnitude(frequency, corner_frequency)
 
 
-def charging_states(modulation, frequency=FREQUENCY, corner_frequency=10e3):
-    """Input u and I2/I0 = u/y where u/y is least and where it is most, in the steady state, and
-    the time of the least in the first period.
+def charging_range(modulation, frequency=FREQUENCY, corner_frequency=10e3):
+    """Least and most of I2/I0 = u/y in the steady state, and the time of the least in the first period.
 
     u = 1 + m sin(w t) and y = 1 + m |H| sin(w t + angle H) are both over their quiescent values.
     """
@@ -45,19 +44,11 @@ def charging_states(modulation, frequency=FREQUENCY, corner_frequency=10e3):
     ratio = frequency / corner_frequency
     gain = modulation * magnitude(frequency, corner_frequency)
     lag = math.atan(ratio)
-    least, most, when = (0.0, math.inf), (0.0, -math.inf), 0.0
+    least, most, when = math.inf, -math.inf, 0.0
     for index in range(POINTS):
         phase = 2 * math.pi * index / POINTS
-        drive = 1 + modulation * math.sin(phase)
-        value = drive / (1 + gain * math.sin(phase - lag))
-        if value < least[1]:
-            least, when = (drive, value), index / POINTS / frequency
-        if value > most[1]:
-            most = (drive, value)
+        value = (1 + modulation * math.sin(phase)) / (1 + gain * math.sin(phase - lag))
+        if value < least:
+            least, when = value, index / POINTS / frequency
+        most = max(most, value)
     return least, most, when
-
-
-def charging_range(modulation, frequency=FREQUENCY, corner_frequency=10e3):
-    """Least and most of I2/I0 = u/y in the steady state, and the time of the least in the first period."""
-    least, most, when = charging_states(modulation, frequency, corner_frequency)
-    return least[1], most[1], when
