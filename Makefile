@@ -11,7 +11,7 @@ ifeq ($(strip $(HOME)),)
 export HOME := $(CURDIR)/build/home
 endif
 
-.PHONY: all env layouts netlists sizing gmid check-layout signoff test pending clean
+.PHONY: all env layouts netlists sizing gmid noise-seeds check-layout signoff test pending clean
 
 all: layouts netlists signoff
 
@@ -31,10 +31,15 @@ layouts: env
 netlists: env
 	$(PYTHON) designs/lowpass/schematic.py
 	$(PYTHON) -m bowlog.netlist --out build
+	$(PYTHON) designs/lowpass/noise.py record
 
 # Lowpass sizes from the gm/ID tables and schematic runs
 sizing: env
 	$(PYTHON) designs/lowpass/sizing.py
+
+# Noise bench with each study seed at every corner, outside CI
+noise-seeds: netlists
+	$(PYTHON) designs/lowpass/noise_study.py
 
 # gm/ID tables, committed beside bowlog/gmid.py
 gmid: env

@@ -7,3 +7,7 @@ class ParameterError(ValueError):
 
 class BuildError(RuntimeError):
     """A tool that failed or wrote nothing."""
+
+
+class RecordError(ValueError):
+    """A simulated or synthetic record that cannot be measured."""

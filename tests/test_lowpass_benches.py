@@ -17,6 +17,7 @@ from bowlog import netlist
 COMMITTED = Path(__file__).resolve().parents[1] / "designs" / "lowpass" / "xschem"
 sys.path.insert(0, str(COMMITTED.parent))
 
+import noise  # noqa: E402
 import running  # noqa: E402
 
 HEADER = """\
@@ -156,6 +157,10 @@ def source_expressions(folder):
         text = netlist.run_xschem(path, folder / f"{path.stem}.sp",
                                   as_cell=not path.stem.startswith("tb_"))
         for name, expression in SOURCE_LINE.findall(text):
+            # Leave out the noise bench's injections, which scale the record or the .noise
+            # generator and are checked by the noise bench's own tests
+            if "v(record)" in expression or "i(Vnoise)" in expression:
+                continue
             found[f"{path.stem} {name}"] = expression
     return found
 
@@ -247,3 +252,58 @@ def test_startup_reads_no_integration_ringing(tmp_path):
     print(f"startup_fast {values.get('startup_fast')}, startup_slow {values.get('startup_slow')}", flush=True)
     assert values["startup_fast"] <= 0.01
     assert values["startup_slow"] <= 0.01
+
+
+# Noise bench
+
+@pytest.fixture(scope="module")
+def noise_bench(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("noise")
+    return netlist.run_xschem(COMMITTED / "tb_lowpass_noise.sch", folder / "tb_lowpass_noise.sp", as_cell=False)
+
+
+def element(text, name):
+    match = re.search(rf"^{name}\s+(.*)$", text, re.MULTILINE | re.IGNORECASE)
+    assert match, f"the noise bench has no {name}"
+    return match.group(1)
+
+
+def test_noise_bench_copies_and_injections(noise_bench):
+    # Check three copies, each with its own load, and the signal on copies 1 and 2 only
+    for copy in ("1", "2", "3"):
+        assert element(noise_bench, f"x{copy}").split()[-1] == "lowpass"
+        assert element(noise_bench, f"xload{copy}").split() == [f"NEXT_{copy}", "VDD", "GND", "lowpass_load"]
+    assert f".param level=1 m={running.MODULATION:g}" in noise_bench
+    for copy, signal in (("1", True), ("2", True), ("3", False)):
+        assert ("sin(2 * pi * 1e3 * time)" in element(noise_bench, f"Binput{copy}")) is signal
+
+    # Check one record into VC of copies 1 and 3, and the .noise generator and input on copy 3
+    injections = {name: element(noise_bench, name).split()[:2] for name in ("Binject1", "Binject3", "Bnoise")}
+    print(f"injections: {injections}", flush=True)
+    assert injections == {"Binject1": ["0", "VC_1"], "Binject3": ["0", "VC_3"], "Bnoise": ["0", "VC_3"]}
+    assert element(noise_bench, "Binject1").split("=", 1)[1] == element(noise_bench, "Binject3").split("=", 1)[1]
+    assert f"{noise.AMPLITUDE:g} * (temper + 273.15) / 300.15 * v(record)" in element(noise_bench, "Binject1")
+    assert not re.search(r"^\S+\s+\S+\s+VC_2\b", noise_bench, re.MULTILINE)
+    assert element(noise_bench, "Iac").split()[:2] == ["GND", "IIN_3"]
+    assert f".include $ROOT/{noise.RECORD.as_posix()}" in noise_bench
+
+    # Check the solver tolerances and the transient's step and stop
+    options = dict(re.findall(r"(\w+)=(\S+)", re.search(r"^\.option (.*)$", noise_bench, re.MULTILINE).group(1)))
+    assert float(options["reltol"]) <= 1e-5 and float(options["abstol"]) <= 1e-15
+    transient = re.search(r"^tran (\S+) (\S+) (\S+) (\S+)$", noise_bench, re.MULTILINE).groups()
+    print(f"options {options}, transient {transient}", flush=True)
+    assert [float(value) for value in transient] == pytest.approx(
+        [noise.STEP, noise.STOP, noise.SETTLE - noise.LEAD, noise.STEP])
+
+
+@pytest.mark.parametrize("temperature", [-40, 27, 85])
+def test_noise_generator_gives_the_record_density(noise_bench, temperature):
+    # Evaluate the generator's gain on Vnoise's resistor and compare its output with the record's PSD
+    gain = element(noise_bench, "Bnoise").split("i(Vnoise) *", 1)[1]
+    value = eval(gain.replace("temper", str(temperature)).replace("sqrt", "math.sqrt"), {"math": math})
+    resistance = float(element(noise_bench, "Rnoise").split()[-1])
+    kelvin = temperature + 273.15
+    generated = value ** 2 * 4 * 1.380649e-23 * kelvin / resistance
+    expected = 2 * (noise.AMPLITUDE * kelvin / 300.15) ** 2 * noise.STEP
+    print(f"{temperature} C: generator {generated:.5g} A^2/Hz, record {expected:.5g} A^2/Hz", flush=True)
+    assert generated == pytest.approx(expected, rel=1e-6)

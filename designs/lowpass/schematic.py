@@ -12,6 +12,7 @@ sys.path[:0] = [str(ROOT), str(ROOT / "designs" / "cells"), str(FOLDER)]
 
 from schematics import HEADER, MOS_PINS, SYMBOL_KIND, TWO_PINS, Drawing  # noqa: E402
 
+import noise  # noqa: E402
 import running  # noqa: E402
 import topology  # noqa: E402
 
@@ -222,9 +223,12 @@ let gain_ok = abs(gain_db) le 2
 print gain_db
 print gain_ok
 print peak_db
+"""
 
+# Find the first point 3 dB under the 10 Hz gain and interpolate in log frequency
+CORNER_SEARCH = """
 * Find the first point 3 dB under the 10 Hz gain and interpolate in log frequency
-let target = gain_db - 3
+let target = response[0] - 3
 let count = length(response)
 let index = 1
 while index lt count
@@ -238,11 +242,12 @@ if index ge count
 else
   let below = index - 1
   let fraction = (target - response[below]) / (response[index] - response[below])
-  let f3db_khz = frequency_hz[below] * (frequency_hz[index] / frequency_hz[below])^fraction / 1e3
-  print f3db_khz
+  let {name} = frequency_hz[below] * (frequency_hz[index] / frequency_hz[below])^fraction / 1e3
+  print {name}{redirect}
 end
-.endc
 """
+
+AC += CORNER_SEARCH.format(name="f3db_khz", redirect="") + ".endc\n"
 
 SUPPLY = """
 .control
@@ -453,6 +458,58 @@ print e_min
 """
 
 
+# Noise bench: copy 1 carries the signal and the injected record, copy 2 the signal alone and
+# copy 3 the record alone, each with its own next-section load
+NOISE_COPIES = (("1", "x1", {"signal": True}), ("2", "x2", {"signal": True}),
+                ("3", "x3", {"signal": False, "ac": True}))
+BOLTZMANN = 1.380649e-23
+NOISE_RESISTANCE = 1e6
+
+
+def noise_sources():
+    """Netlist lines of the record, its two injections, and the generator that .noise sees in its place."""
+    scale = f"{noise.AMPLITUDE:g} * {PTAT}"
+
+    # Scale a resistor's thermal noise (4 k T / R) into VC of copy 3 to give the record's PSD,
+    # 2 (NA T / 300.15 K)^2 NT, in .noise. Its current is zero in the transient.
+    gain = (f"{noise.AMPLITUDE:g} * sqrt({noise.STEP:g} * {NOISE_RESISTANCE:g} * (temper + 273.15) "
+            f"/ (2 * {BOLTZMANN:g})) / 300.15")
+    return (f".include $ROOT/{noise.RECORD.as_posix()}\n"
+            "Rrecord record 0 1k\n"
+            f"Binject1 0 VC_1 I = {scale} * v(record)\n"
+            f"Binject3 0 VC_3 I = {scale} * v(record)\n"
+            f"Rnoise quiet 0 {NOISE_RESISTANCE:g}\n"
+            "Vnoise quiet 0 0\n"
+            f"Bnoise 0 VC_3 I = i(Vnoise) * {gain}\n"
+            "Hsense sense 0 VOUT3 1\n")
+
+
+def noise_control():
+    """Operating point and corner of copy 3, its injection margins, then the transient for the post script."""
+    lines = ["", ".control", "", "* Quiescent output and corner frequency of the no-signal copy", "op",
+             "let noise_quiescent = i(vout3)", "print noise_quiescent",
+             "ac dec 50 10 1meg", "let response = db(i(vout3))", "let frequency_hz = real(frequency)"]
+    text = "\n".join(lines) + "\n"
+    text += CORNER_SEARCH.format(name="noise_fc_khz", redirect="")
+    text += f"print noise_fc_khz > {noise.SMALL_SIGNAL}\n"
+    for name, (low, high) in (("", noise.BANDS["band"]),
+                              *((f"_{key}", noise.BANDS[band]) for key, band in noise.SUB_BANDS.items())):
+        text += (f"\n* Injection margin from {low:g} Hz to {high:g} Hz at no signal\n"
+                 f"noise v(sense) Iac dec 40 {low:g} {high:g} 1\n"
+                 "let injected = onoise_total_rnoise^2\n"
+                 "let total = onoise_total^2\n"
+                 f"let injection_margin{name}_db = 10 * log10(injected / (total - injected))\n"
+                 f"print injection_margin{name}_db\n")
+    start = noise.SETTLE - noise.LEAD
+    text += (f"\n* Record of {noise.LENGTH * 1e3:g} ms after {noise.SETTLE * 1e3:g} ms of settling, "
+             f"with {noise.LEAD * 1e3:g} ms more for the ideal filter to start in\n"
+             "save i(vout1) i(vout2) i(vout3) v(record) v(x1.e) v(x1.d3) v(thermal)\n"
+             f"tran {noise.STEP:g} {noise.STOP:g} {start:g} {noise.STEP:g}\n"
+             f"wrdata {noise.WAVEFORMS} i(vout1) i(vout2) i(vout3) v(record) v(x1.e) v(x1.d3) v(thermal)\n"
+             ".endc\n")
+    return text
+
+
 def seconds(text):
     scale = {"m": 1e-3, "u": 1e-6, "n": 1e-9}
     return float(text[:-1]) * scale[text[-1]] if text[-1] in scale else float(text)
@@ -577,8 +634,10 @@ def write_bench(path, title, control, copies, params="", ac=False, meter=None, s
     if thermal:
         sheet.labelled("devices/bsource.sym", 100, -200, f'name=Bthermal VAR=V FUNC="{THERMAL}"',
                        zip(TWO_PINS, ("THERMAL", "GND")))
-    for index, (prefix, instance) in enumerate(copies):
-        bench_copy(sheet, 300 + 900 * index, prefix, instance, signal, ac=ac, meter=meter, limited=ramp)
+    for index, (prefix, instance, *own) in enumerate(copies):
+        options = own[0] if own else {}
+        bench_copy(sheet, 300 + 900 * index, prefix, instance, options.get("signal", signal),
+                   ac=options.get("ac", ac), meter=meter, limited=ramp)
     # Refuse double quotes in the code block, because xschem's netlist stops at the first one
     code = params + OPTIONS + "\n" + raw + control
     if '"' in code:
@@ -611,6 +670,11 @@ def write_benches(folder):
     write_bench(folder / "tb_lowpass_step.sch",
                 "Lowpass input steps from 0.05 to 1.95 times the quiescent current and back", STEP,
                 [("", "xdut")], signal=STEP_INPUT)
+    write_bench(folder / "tb_lowpass_noise.sch",
+                f"Lowpass noise modulation at m = {running.MODULATION:g}: signal and record, signal alone, "
+                "record alone", noise_control(), NOISE_COPIES,
+                params=f".param level=1 m={running.MODULATION:g}\n", signal=True, raw=noise_sources(),
+                thermal=True)
     write_bench(folder / "tb_lowpass_startup.sch",
                 "Lowpass start-up from 0 V on every node, VDD ramped in 1 us and in 1 ms", STARTUP,
                 [("", "xdut")], params=".param ramp=1u\n", ramp=True)

@@ -18,6 +18,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from bowlog import gmid, spice  # noqa: E402
 from bowlog.errors import BuildError  # noqa: E402
 import running  # noqa: E402
+from noise import AMPLITUDE as NOISE_AMPLITUDE, BANDS, STEP as NOISE_STEP  # noqa: E402
 import topology  # noqa: E402
 
 I0 = 10e-9
@@ -46,10 +47,6 @@ SIGMA_MOST = 0.95
 BIAS_AREA_LEAST = 128.0
 FC_TARGET = 10.0e3
 FC_TOLERANCE = 0.1e3
-NOISE_AMPLITUDE = 2.35e-9
-NOISE_STEP = 1e-6
-BANDS = {"band": (200.0, 20e3), "200 Hz-2 kHz": (200.0, 2e3), "2-6 kHz": (2e3, 6e3),
-         "6-20 kHz": (6e3, 20e3)}
 
 # Fixed geometries (W, L in um) and counts of each size group
 GROUPS = {

@@ -1,0 +1,180 @@
+#!/usr/bin/env python3
+# Lowpass noise bench over the study seeds
+
+import argparse
+import math
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy
+
+FOLDER = Path(__file__).resolve().parent
+ROOT = FOLDER.parents[1]
+sys.path[:0] = [str(ROOT), str(FOLDER)]
+
+import noise  # noqa: E402
+from bowlog.errors import BuildError, RecordError  # noqa: E402
+
+CONFIG = ROOT / "signoff" / "lowpass.toml"
+DECK = ROOT / "build" / "benches" / "tb_lowpass_noise.sp"
+CORNERS = {"tt": 27.0, "ss_cold": -40.0, "ff_hot": 85.0}
+FIGURES = ("eta_db", "raw_db", "yt_db", "difference_db", "paper_db", "correlation", "band_error_db")
+
+# Budget over the study records of each corner: mean less two standard deviations
+BUDGET_LEAST = 1.35
+
+# Solver tolerances of the bench, and ten times tighter for the tolerance check, where eta_db and
+# the no-signal band power must move by TIGHT_MOST dB or less
+OPTIONS = ".option reltol=1e-5 abstol=1e-15 vntol=1e-9"
+TIGHT_OPTIONS = ".option reltol=1e-6 abstol=1e-16 vntol=1e-10"
+TIGHT_MOST = 0.05
+
+
+def header(config):
+    """The configuration's lines before its first bench: the limits, the library and the cell."""
+    text = Path(config).read_text()
+    head = text.split("[[bench]]", 1)[0]
+    if "[library]" not in head or "[[cell]]" not in head:
+        raise BuildError(f"{config} has no [library] and [[cell]] before its first [[bench]]")
+    return head
+
+
+def prepare(seed, folder, tight=False):
+    """Record, deck and configuration of one seed, in folder and relative to the project."""
+    folder.mkdir(parents=True, exist_ok=True)
+    record = noise.write_record(folder / "noise_record.sp", seed)
+    include = f".include $ROOT/{noise.RECORD.as_posix()}"
+    deck = DECK.read_text()
+    for line in (include, OPTIONS):
+        if deck.count(line) != 1:
+            raise BuildError(f"{DECK} does not hold the line {line!r} exactly once; run make netlists")
+    relative = record.relative_to(ROOT).as_posix()
+    deck = deck.replace(include, f".include $ROOT/{relative}")
+    if tight:
+        deck = deck.replace(OPTIONS, TIGHT_OPTIONS)
+    (folder / DECK.name).write_text(deck)
+    config = folder / "lowpass_noise.toml"
+    config.write_text(header(CONFIG) + f"""[[bench]]
+name = "noise"
+deck = "{(folder / DECK.name).relative_to(ROOT).as_posix()}"
+post = ".venv/bin/python designs/lowpass/noise.py post --seed {seed}"
+minutes = 20
+""")
+    return config
+
+
+def run_seed(seed, folder, corners, tight=False):
+    config = prepare(seed, folder, tight)
+    output = folder / "sim"
+    command = ["signoff", "sim", str(config.relative_to(ROOT)), "noise", "--schematic", "-j", str(len(corners)),
+               "--out", str(output)]
+    if len(corners) == 1:
+        command += ["--corner", corners[0]]
+    print(f"noise study: seed {seed}: {' '.join(command)}", flush=True)
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    (folder / "sim.log").write_text(result.stdout + result.stderr)
+    figures = {}
+    for corner in corners:
+        run = output / "spec" / "noise" / corner
+        try:
+            found, problems = noise.post(run, CORNERS[corner], seed)
+        except RecordError as error:
+            raise BuildError(f"seed {seed} at {corner}: {error} (see {folder / 'sim.log'})") from None
+        if problems:
+            raise BuildError(f"seed {seed} at {corner} is no valid measurement: {'; '.join(problems)}")
+        figures[corner] = found
+    return figures
+
+
+def summary(results, corners):
+    """Mean and standard deviation of each figure over the seeds, at each corner."""
+    table = {}
+    for corner in corners:
+        for name in FIGURES:
+            values = numpy.array([results[seed][corner][name] for seed in results])
+            table[corner, name] = (float(values.mean()), float(values.std(ddof=1)) if values.size > 1 else math.nan)
+    return table
+
+
+def tolerance_check(seeds, corners, out, parallel):
+    """Run each seed at the bench's tolerances and ten times tighter, and compare the two."""
+    try:
+        with ThreadPoolExecutor(max_workers=parallel) as pool:
+            runs = {(seed, tight): pool.submit(run_seed, seed, out / f"seed_{seed}{'_tight' if tight else ''}",
+                                               corners, tight)
+                    for seed in seeds for tight in (False, True)}
+            results = {key: run.result() for key, run in runs.items()}
+    except BuildError as error:
+        print(f"noise study: {error}", file=sys.stderr)
+        return 1
+    print("\n| Seed | Corner | eta_db | tight | change (dB) | band power change (dB) |")
+    print("|---|---|---|---|---|---|")
+    moved = []
+    for seed in seeds:
+        for corner in corners:
+            normal, tight = results[seed, False][corner], results[seed, True][corner]
+            change = tight["eta_db"] - normal["eta_db"]
+            power = noise.decibels(tight["band_power"] / normal["band_power"])
+            if not (abs(change) <= TIGHT_MOST and abs(power) <= TIGHT_MOST):
+                moved.append(f"seed {seed} at {corner}")
+            print(f"| {seed} | {corner} | {normal['eta_db']:.4f} | {tight['eta_db']:.4f} | {change:+.4f} | {power:+.4f} |")
+    if moved:
+        print(f"noise study: tighter tolerances move eta_db or the band power by more than {TIGHT_MOST} dB "
+              f"for {', '.join(moved)}")
+        return 1
+    print(f"noise study: tighter tolerances move eta_db and the band power by {TIGHT_MOST} dB or less")
+    return 0
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Run the noise bench with each study seed")
+    parser.add_argument("--seeds", type=int, nargs="+", default=list(noise.STUDY_SEEDS))
+    parser.add_argument("--corners", nargs="+", default=list(CORNERS), choices=list(CORNERS))
+    parser.add_argument("--out", default=str(ROOT / "build" / "noise_study"))
+    parser.add_argument("--parallel", type=int, default=2, help="seeds run at once")
+    parser.add_argument("--tight", action="store_true",
+                        help="run each seed again with reltol and abstol ten times tighter and compare")
+    args = parser.parse_args(argv)
+    out = Path(args.out).resolve()
+    if args.tight:
+        return tolerance_check(args.seeds, args.corners, out, args.parallel)
+    if noise.SEED in args.seeds:
+        print(f"noise study: seed {noise.SEED} is the CI record's, not a study seed", file=sys.stderr)
+        return 1
+
+    try:
+        with ThreadPoolExecutor(max_workers=args.parallel) as pool:
+            runs = {seed: pool.submit(run_seed, seed, out / f"seed_{seed}", args.corners) for seed in args.seeds}
+            results = {seed: run.result() for seed, run in runs.items()}
+    except BuildError as error:
+        print(f"noise study: {error}", file=sys.stderr)
+        return 1
+
+    # Print each record, then the mean and spread
+    print("\n| Seed | Corner | " + " | ".join(FIGURES) + " |")
+    print("|---" * (len(FIGURES) + 2) + "|")
+    for seed, corners in results.items():
+        for corner, figures in corners.items():
+            print(f"| {seed} | {corner} | " + " | ".join(f"{figures[name]:.4f}" for name in FIGURES) + " |")
+    table = summary(results, args.corners)
+    print("\n| Corner | " + " | ".join(f"{name} mean, sigma" for name in FIGURES) + " | eta_db mean - 2 sigma |")
+    print("|---" * (len(FIGURES) + 2) + "|")
+    short = []
+    for corner in args.corners:
+        mean, sigma = table[corner, "eta_db"]
+        floor = mean - 2 * sigma
+        if not floor >= BUDGET_LEAST:
+            short.append(corner)
+        print(f"| {corner} | " + " | ".join(f"{table[corner, name][0]:.4f}, {table[corner, name][1]:.4f}"
+                                          for name in FIGURES) + f" | {floor:.4f} |")
+    if short:
+        print(f"noise study: eta_db mean less two sigma is under {BUDGET_LEAST} dB at {', '.join(short)}")
+        return 1
+    print(f"noise study: eta_db mean less two sigma is {BUDGET_LEAST} dB or more at every corner")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -99,15 +99,17 @@ Regenerate the tables with `make gmid` (or `python -m bowlog.gmid --out bowlog`)
 
 The block's topology is listed in `designs/lowpass/topology.py`, and every device size is in `designs/lowpass/sizes.toml`, which `make sizing` writes from `designs/lowpass/sizing.py`. The sizing prints its tables (operating point, trough of the noise signal, drains of the matched pairs, poles, loop gains of both followers, impedance at s, injection margin and noise shares, expected gain spread) and refuses a sizing that breaks one of its rules at any corner or held case. It also measures the block's own I_B, I_R and cascode diode current at tt and writes them into `sizes.toml`, so that the next-section load of every bench draws the same currents. It takes about 30 seconds on four cores. `make netlists` writes the xschem schematic, its symbol and the testbenches from these two files and netlists them, so a change of `sizes.toml` reaches the schematic and every bench. Commit the regenerated schematics with the sizes. Tests fail when the schematic netlist and `sizes.toml` disagree, when a committed schematic differs from what the generator writes, and when `sizes.toml` differs from a fresh run of the sizing. CI also fails when the build changes a committed file.
 
+The noise bench injects one record of white noise into VC and compares the output noise with and without the signal. `make netlists` writes that record, from the fixed seed in `designs/lowpass/noise.py`, to `build/benches/noise_record.sp`, and the bench's post script `designs/lowpass/noise.py post` turns the run into `eta_db`. `make noise-seeds` runs the same bench with each of the five study seeds at every corner and prints the mean and spread. It takes about ten minutes on eight cores and is not part of CI.
+
 The lowpass configuration has no layout yet, so its run ends in SIGNOFF OPEN, with the rows met on the schematic listed as open. The user guide `doc/lowpass.rst` describes the circuit, the sizing rules, the testbenches and the figures, and `doc/design_review.rst` holds the review findings with their fixes and covering runs.
 
 ## Repository layout
 
 | Path | Contents |
 | --- | --- |
-| `bowlog/` | the library (technology module, Magic runner, cells, MiM arrays, routing, guard rings, GDS readback, layout check, ngspice runner, gm/ID tables) |
+| `bowlog/` | the library (technology module, Magic runner, cells, MiM arrays, routing, guard rings, GDS readback, layout check, ngspice runner, gm/ID tables, PSD estimator, companding noise model) |
 | `designs/cells/` | layout script, schematic generator and xschem schematics of the signed-off cell gallery |
-| `designs/lowpass/` | topology, sizing, `sizes.toml`, and the generator of the xschem schematic and testbenches |
+| `designs/lowpass/` | topology, sizing, `sizes.toml`, the generator of the xschem schematic and testbenches, and the noise record and post script |
 | `signoff/` | sign-off configurations of the gallery and the lowpass, the locked limits and the list of open items |
 | `tests/` | pytest tests, and the planted faults in `tests/faults` |
 | `doc/` | user guides of the cell gallery and the lowpass, and the design review table |
