@@ -8,6 +8,9 @@ from scipy.signal import lfilter
 
 from .errors import RecordError
 
+# Equations are numbered as in "On the analysis of noise and interference in instantaneously
+# companding signal processors", called the journal paper below
+
 # Below this h the hold weights are taken from their series, because 1 - (1 - q)/h cancels
 SERIES_LIMIT = 1e-3
 

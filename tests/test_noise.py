@@ -12,7 +12,7 @@ import numpy
 import pytest
 
 from bowlog import companding
-from bowlog.errors import RecordError
+from bowlog.errors import BuildError, RecordError
 
 ROOT = Path(__file__).resolve().parents[1]
 FOLDER = ROOT / "designs" / "lowpass"
@@ -477,3 +477,52 @@ def test_garbled_temperature_fails(tmp_path, capsys, monkeypatch):
     assert status == 1
     assert "Error: the temperature 'warm' is not a number" in printed
     assert "eta_db = " not in printed
+
+
+# Injected amplitude
+
+def test_amplitude_sets_the_hand_band_power_and_leaves_the_ratio():
+    records, _ = grid(1)
+    base = noise.measure(records, BIAS, CORNER, TEMPERATURE)
+    doubled = dict(records)
+    doubled["signal_noise"] = records["signal"] + 2 * (records["signal_noise"] - records["signal"])
+    doubled["no_signal"] = GAIN * QUIESCENT + 2 * (records["no_signal"] - GAIN * QUIESCENT)
+    told = noise.measure(doubled, BIAS, CORNER, TEMPERATURE, amplitude=2 * noise.AMPLITUDE)
+    untold = noise.measure(doubled, BIAS, CORNER, TEMPERATURE)
+    print(f"band error {base['band_error_db']:+.4f} dB at NA, {told['band_error_db']:+.4f} dB at 2 NA given, "
+          f"{untold['band_error_db']:+.4f} dB at 2 NA not given; eta_db {base['eta_db']:.4f} and "
+          f"{told['eta_db']:.4f} dB", flush=True)
+
+    # The hand value takes the mean output, which the doubled noise moves a little
+    window = slice(-WINDOW, None)
+    moved = 20 * math.log10(numpy.mean(doubled["no_signal"][window]) / numpy.mean(records["no_signal"][window]))
+    assert told["band_error_db"] - base["band_error_db"] == pytest.approx(-moved, abs=1e-9)
+    assert untold["band_error_db"] - base["band_error_db"] == pytest.approx(decibels(4) - moved, abs=1e-9)
+    assert told["eta_db"] == pytest.approx(base["eta_db"], abs=1e-9)
+    with pytest.raises(RecordError, match="amplitude"):
+        noise.measure(records, BIAS, CORNER, TEMPERATURE, amplitude=0.0)
+
+
+def test_study_deck_scales_the_three_amplitude_lines(tmp_path, monkeypatch):
+    import noise_study
+
+    amplitude = f"{noise.AMPLITUDE:g} *"
+    deck = (f"* noise bench\n{noise_study.OPTIONS}\n.include $ROOT/{noise.RECORD.as_posix()}\n"
+            f"Binject1 0 VC_1 I = {amplitude} v(record)\nBinject3 0 VC_3 I = {amplitude} v(record)\n"
+            f"Bnoise 0 VC_3 I = i(Vnoise) * {amplitude} 1\n.end\n")
+    fake = tmp_path / "tb_lowpass_noise.sp"
+    fake.write_text(deck)
+    monkeypatch.setattr(noise_study, "DECK", fake)
+    monkeypatch.setattr(noise_study, "ROOT", tmp_path)
+    config = noise_study.prepare(1702, tmp_path / "seed", tight=True, scale=0.5)
+    written = (tmp_path / "seed" / fake.name).read_text()
+    print(written + config.read_text(), flush=True)
+    assert written.count(f"{noise.AMPLITUDE * 0.5:g} *") == 3 and amplitude not in written
+    assert noise_study.TIGHT_OPTIONS in written and noise_study.OPTIONS not in written
+    assert ".include $ROOT/seed/noise_record.sp" in written
+    assert f"--seed 1702 --amplitude {noise.AMPLITUDE * 0.5:g}" in config.read_text()
+
+    # Refuse a deck that holds the amplitude in two sources only
+    fake.write_text(deck.replace(f"Bnoise 0 VC_3 I = i(Vnoise) * {amplitude} 1\n", ""))
+    with pytest.raises(BuildError, match="exactly three sources"):
+        noise_study.prepare(1702, tmp_path / "short", scale=2.0)

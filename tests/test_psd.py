@@ -47,31 +47,30 @@ def lowpass_density(frequency):
     return 2 * SIGMA ** 2 * STEP / (1 + (frequency / CORNER) ** 2)
 
 
+def check_against_hand(label, found, expected, unit):
+    """Hold an estimate within the tolerance of its hand value and clear of half of it."""
+    error = decibels(found, expected)
+    halved = decibels(found, expected / 2)
+    print(f"{label}: {found:.4e} {unit} against {expected:.4e} by hand, {error:+.3f} dB, "
+          f"{halved:+.3f} dB from half of it", flush=True)
+    assert abs(error) < TOLERANCE_DB
+    assert abs(halved) > TOLERANCE_DB
+
+
 @pytest.mark.parametrize("low, high", [(200, 2e3), (2e3, 6e3), (6e3, 20e3)])
 def test_density_of_filtered_noise(low, high):
     frequency, density = filtered_noise()
     inside = (frequency >= low) & (frequency <= high)
-    expected = lowpass_density(frequency[inside]).mean()
-    found = density[inside].mean()
-    error = decibels(found, expected)
-    halved = decibels(found, expected / 2)
-    print(f"{low / 1e3:g} to {high / 1e3:g} kHz over {inside.sum()} bins: {found:.4e} A^2/Hz against "
-          f"{expected:.4e}, {error:+.3f} dB, {halved:+.3f} dB from half of it", flush=True)
-    assert abs(error) < TOLERANCE_DB
-    assert abs(halved) > TOLERANCE_DB
+    check_against_hand(f"{low / 1e3:g} to {high / 1e3:g} kHz over {inside.sum()} bins", density[inside].mean(),
+                       lowpass_density(frequency[inside]).mean(), "A^2/Hz")
 
 
 def test_band_power_of_filtered_noise():
     frequency, density = filtered_noise()
     low, high = BAND
     hand = 2 * SIGMA ** 2 * STEP * CORNER * (math.atan(high / CORNER) - math.atan(low / CORNER))
-    found = psd.band_power(frequency, density, low, high)
-    error = decibels(found, hand)
-    halved = decibels(found, hand / 2)
-    print(f"band power over {low:g} Hz to {high / 1e3:g} kHz: {found:.4e} A^2 against {hand:.4e} by hand, "
-          f"{error:+.3f} dB, {halved:+.3f} dB from half of it", flush=True)
-    assert abs(error) < TOLERANCE_DB
-    assert abs(halved) > TOLERANCE_DB
+    check_against_hand(f"band power over {low:g} Hz to {high / 1e3:g} kHz",
+                       psd.band_power(frequency, density, low, high), hand, "A^2")
 
 
 def test_lost_factor_of_two_is_far_outside_the_tolerance():

@@ -96,7 +96,7 @@ def write_record(path, seed, stop=STOP):
 # Measurement
 
 def measure(grid, bias, corner_frequency, temperature, modulation=running.MODULATION,
-            frequency=running.FREQUENCY):
+            frequency=running.FREQUENCY, amplitude=AMPLITUDE):
     """Figures of one noise run from records on a uniform grid of STEP from SETTLE - LEAD to STOP.
 
     grid holds signal_noise, signal and no_signal (output currents of the three copies) and record
@@ -114,6 +114,7 @@ def measure(grid, bias, corner_frequency, temperature, modulation=running.MODULA
         raise RecordError(f"the records hold {count + lead} points, fewer than the {count} of the window")
     bias = psd.check_number("bias", bias, positive=True)
     corner_frequency = psd.check_number("corner frequency", corner_frequency, positive=True)
+    amplitude = psd.check_number("amplitude", amplitude, positive=True)
 
     # Take the output noise with and without the signal
     window = slice(lead, None)
@@ -125,7 +126,7 @@ def measure(grid, bias, corner_frequency, temperature, modulation=running.MODULA
         raise RecordError(f"the no-signal copy's output is {quiescent!r} A")
 
     # Drive the ideal filter with the record as simulated, scaled like the bench's source
-    injected = AMPLITUDE * ptat(temperature) * arrays["record"]
+    injected = amplitude * ptat(temperature) * arrays["record"]
     ideal_with = companding.ideal_filter(injected, signal / bias, STEP, corner_frequency)[window]
     ideal_without = companding.ideal_filter(injected, quiescent / bias, STEP, corner_frequency)[window]
 
@@ -135,7 +136,7 @@ def measure(grid, bias, corner_frequency, temperature, modulation=running.MODULA
     envelope = float(numpy.mean(signal[window] ** 2)) / quiescent ** 2
     frequency_axis, density = psd.density(without, STEP, RESOLUTION)
     band_power = psd.band_power(frequency_axis, density, *BANDS["band"])
-    injected_density = 2 * (AMPLITUDE * ptat(temperature)) ** 2 * STEP
+    injected_density = 2 * (amplitude * ptat(temperature)) ** 2 * STEP
     hand = companding.no_signal_band_power(injected_density, quiescent, bias, corner_frequency,
                                            *BANDS["band"])
 
@@ -225,7 +226,7 @@ def record_error(time, simulated, seed):
     return float(numpy.max(numpy.abs(simulated - numpy.interp(time, moments, values))))
 
 
-def post(folder, temperature, seed=SEED):
+def post(folder, temperature, seed=SEED, amplitude=AMPLITUDE):
     """Read a noise run in folder, print its figures, and return the reasons it is not valid."""
     folder = Path(folder)
     time, columns = read_waveforms(folder / WAVEFORMS)
@@ -236,7 +237,7 @@ def post(folder, temperature, seed=SEED):
     grid = {name: psd.uniform(time, columns[name], STEP, start, STOP)
             for name in ("signal_noise", "signal", "no_signal", "record")}
     bias = 10e-9 * ptat(temperature)
-    figures = measure(grid, bias, small["noise_fc_khz"] * 1e3, temperature)
+    figures = measure(grid, bias, small["noise_fc_khz"] * 1e3, temperature, amplitude=amplitude)
 
     # Read the trough of copy 1 over the window
     inside = time >= STOP - LENGTH
@@ -267,6 +268,7 @@ def main(argv=None):
     reader.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"))
     reader.add_argument("--temperature", default=os.environ.get("SIGNOFF_TEMP"))
     reader.add_argument("--seed", type=int, default=SEED)
+    reader.add_argument("--amplitude", type=float, default=AMPLITUDE, help="rms of the injection at 27 C, in A")
     args = parser.parse_args(argv)
 
     try:
@@ -282,7 +284,7 @@ def main(argv=None):
         except ValueError:
             print(f"Error: the temperature {args.temperature!r} is not a number")
             return 1
-        post(args.folder, temperature, args.seed)
+        post(args.folder, temperature, args.seed, args.amplitude)
     except RecordError as error:
         print(f"Error: {error}")
         return 1

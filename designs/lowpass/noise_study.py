@@ -31,6 +31,10 @@ OPTIONS = ".option reltol=1e-5 abstol=1e-15 vntol=1e-9"
 TIGHT_OPTIONS = ".option reltol=1e-6 abstol=1e-16 vntol=1e-10"
 TIGHT_MOST = 0.05
 
+# Seeds and amplitude scales of the check that the ratio does not follow the injected amplitude
+AMPLITUDE_SEEDS = tuple(range(1702, 1712))
+SCALES = (0.5, 2.0)
+
 
 def header(config):
     """The configuration's lines before its first bench: the limits, the library and the cell."""
@@ -41,7 +45,7 @@ def header(config):
     return head
 
 
-def prepare(seed, folder, tight=False):
+def prepare(seed, folder, tight=False, scale=1.0):
     """Record, deck and configuration of one seed, in folder and relative to the project."""
     folder.mkdir(parents=True, exist_ok=True)
     record = noise.write_record(folder / "noise_record.sp", seed)
@@ -54,19 +58,26 @@ def prepare(seed, folder, tight=False):
     deck = deck.replace(include, f".include $ROOT/{relative}")
     if tight:
         deck = deck.replace(OPTIONS, TIGHT_OPTIONS)
+
+    # Scale the two injections and the .noise generator, the three lines that hold the amplitude
+    amplitude = f"{noise.AMPLITUDE:g} *"
+    if deck.count(amplitude) != 3:
+        raise BuildError(f"{DECK} does not hold the amplitude {noise.AMPLITUDE:g} in exactly three sources")
+    deck = deck.replace(amplitude, f"{noise.AMPLITUDE * scale:g} *")
     (folder / DECK.name).write_text(deck)
     config = folder / "lowpass_noise.toml"
     config.write_text(header(CONFIG) + f"""[[bench]]
 name = "noise"
 deck = "{(folder / DECK.name).relative_to(ROOT).as_posix()}"
-post = ".venv/bin/python designs/lowpass/noise.py post --seed {seed}"
+post = ".venv/bin/python designs/lowpass/noise.py post --seed {seed} --amplitude {noise.AMPLITUDE * scale:g}"
 minutes = 20
 """)
     return config
 
 
-def run_seed(seed, folder, corners, tight=False):
-    config = prepare(seed, folder, tight)
+def run_seed(seed, folder, corners, tight=False, scale=1.0, refuse=True):
+    """Figures of one seed at each corner; refuse=False returns each corner's problems beside them."""
+    config = prepare(seed, folder, tight, scale)
     output = folder / "sim"
     command = ["signoff", "sim", str(config.relative_to(ROOT)), "noise", "--schematic", "-j", str(len(corners)),
                "--out", str(output)]
@@ -79,12 +90,12 @@ def run_seed(seed, folder, corners, tight=False):
     for corner in corners:
         run = output / "spec" / "noise" / corner
         try:
-            found, problems = noise.post(run, CORNERS[corner], seed)
+            found, problems = noise.post(run, CORNERS[corner], seed, noise.AMPLITUDE * scale)
         except RecordError as error:
             raise BuildError(f"seed {seed} at {corner}: {error} (see {folder / 'sim.log'})") from None
-        if problems:
+        if problems and refuse:
             raise BuildError(f"seed {seed} at {corner} is no valid measurement: {'; '.join(problems)}")
-        figures[corner] = found
+        figures[corner] = found if refuse else (found, problems)
     return figures
 
 
@@ -128,6 +139,46 @@ def tolerance_check(seeds, corners, out, parallel):
     return 0
 
 
+def amplitude_check(seeds, corners, out, parallel):
+    """Run every seed at each of SCALES times the amplitude, and hold the means of eta_db within a seed sigma."""
+    try:
+        with ThreadPoolExecutor(max_workers=parallel) as pool:
+            runs = {(seed, scale): pool.submit(run_seed, seed, out / f"seed_{seed}_x{scale:g}", corners,
+                                               scale=scale, refuse=False)
+                    for seed in seeds for scale in SCALES}
+            results = {key: run.result() for key, run in runs.items()}
+    except BuildError as error:
+        print(f"noise study: {error}", file=sys.stderr)
+        return 1
+
+    # Print each scale's mean and spread, and the runs that are no valid measurement
+    print("\n| Corner | Amplitude | eta_db mean, sigma | raw_db mean, sigma | relative noise | runs refused |")
+    print("|---|---|---|---|---|---|")
+    apart = []
+    for corner in corners:
+        means, sigmas = [], []
+        for scale in SCALES:
+            figures = [results[seed, scale][corner][0] for seed in seeds]
+            refused = sum(bool(results[seed, scale][corner][1]) for seed in seeds)
+            eta = numpy.array([found["eta_db"] for found in figures])
+            raw = numpy.array([found["raw_db"] for found in figures])
+            relative = numpy.array([found["relative"] for found in figures])
+            means.append(float(eta.mean()))
+            sigmas.append(float(eta.std(ddof=1)))
+            print(f"| {corner} | {scale:g} NA | {eta.mean():.4f}, {eta.std(ddof=1):.4f} | "
+                  f"{raw.mean():.4f}, {raw.std(ddof=1):.4f} | {100 * relative.min():.2f} to "
+                  f"{100 * relative.max():.2f} % | {refused} of {len(seeds)} |")
+        if not abs(means[1] - means[0]) < min(sigmas):
+            apart.append(f"{corner} ({means[1] - means[0]:+.4f} dB against a sigma of {min(sigmas):.4f} dB)")
+    if apart:
+        print(f"noise study: the mean of eta_db moves by a seed sigma or more between {SCALES[0]:g} and "
+              f"{SCALES[1]:g} NA at {', '.join(apart)}")
+        return 1
+    print(f"noise study: the mean of eta_db moves by less than a seed sigma between {SCALES[0]:g} and "
+          f"{SCALES[1]:g} NA at every corner")
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Run the noise bench with each study seed")
     parser.add_argument("--seeds", type=int, nargs="+", default=list(noise.STUDY_SEEDS))
@@ -136,10 +187,14 @@ def main(argv=None):
     parser.add_argument("--parallel", type=int, default=2, help="seeds run at once")
     parser.add_argument("--tight", action="store_true",
                         help="run each seed again with reltol and abstol ten times tighter and compare")
+    parser.add_argument("--amplitudes", action="store_true",
+                        help="run ten seeds at half and twice the injected amplitude and compare")
     args = parser.parse_args(argv)
     out = Path(args.out).resolve()
     if args.tight:
         return tolerance_check(args.seeds, args.corners, out, args.parallel)
+    if args.amplitudes:
+        return amplitude_check(AMPLITUDE_SEEDS, args.corners, out, args.parallel)
     if noise.SEED in args.seeds:
         print(f"noise study: seed {noise.SEED} is the CI record's, not a study seed", file=sys.stderr)
         return 1
