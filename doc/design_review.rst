@@ -16,17 +16,17 @@ This table holds the findings R1 to R9 of the design review of the first plan, w
      - At the trough of the noise signal (m = 0.95 at 1 kHz, output at 0.054 I0) node e would have to fall below VSS with N = 8 and K = 1. M5 then cannot hold I3, and the loop opens for part of each period.
      - high
      - V(e) must stay at 1.5 U_T or more at the trough at every corner, which needs N K of about 55. The sizing code prints V(e) and V(d3) at the trough and refuses a sizing under 1.5 U_T.
-     - The sizing refuses a trough V(e) under 1.5 U_T, and ``tests/test_sizing.py`` gives it 1.499 U_T, which must fail. The thd bench prints the lowest v(e) and the highest v(d3) of the running signal (m = 0.98 since step 4) at every corner (e_min_m98_ut in Results on the schematic). The noise bench will print them too.
+     - The sizing refuses a trough V(e) under 1.5 U_T, and ``tests/test_sizing.py`` gives it 1.499 U_T, which must fail. The thd bench prints the lowest v(e) and the highest v(d3) of the running signal (m = 0.98 since step 4) at every corner (e_min_m98_ut in Results on the schematic). The noise bench prints them too (e_min_ut and d3_max), and its lowest V(e) over the six records is 1.78 U_T, at ff_hot.
    * - R2
      - N reached through W/L gives the four loop devices different slope factors. A schematic run with N = 64 made that way gave 0.57 of the calculated no-signal noise gain.
      - high
      - M1 to M4 are built from one unit device, and N is a count of units.
-     - The sizing refuses M1 to M4 of different unit geometry or of more than one unit, and ``tests/test_sizing.py`` gives it both cases. Not built yet: the noise bench will print the no-signal PSD at 2 kHz beside its hand calculation, which must agree within 0.5 dB at every corner.
+     - The sizing refuses M1 to M4 of different unit geometry or of more than one unit, and ``tests/test_sizing.py`` gives it both cases. The noise bench prints the no-signal band power over 200 Hz to 20 kHz beside S_i (y/I)^2 times the band integral of \|H\|^2, and withholds eta_db where the two differ by more than 0.5 dB. A single 2 kHz point was dropped for this figure (Z1).
    * - R3
      - The planned injection of 141 pA left a margin near 0 dB over the device noise at the output, and the old small-signal rule would have pushed it lower.
      - high
      - The small-signal rule is taken on relative noise (no-signal output noise under 5 % rms of the quiescent output current). NA is about 2 nA at 27 C and scales with temperature like the bias, and the margin is taken from .noise.
-     - Not built yet. The noise bench will print the injection_margin row at every corner, and make characterise will run NA/2 and 2 NA over ten seeds.
+     - The noise bench prints injection_margin_db at every corner and meets the row on the schematic (Results on the schematic of the user guide). It prints the relative no-signal noise (3.7 to 4.3 % over six records) and withholds eta_db at 5 % or more. ``designs/lowpass/noise_study.py --amplitudes`` ran ten seeds at NA/2 and 2 NA at every corner at commit 820588d, and the mean of eta_db moved by +0.005 to +0.007 dB between them, under the seed sigma of 0.013 dB at NA/2.
    * - R4
      - The gallery configuration is of kind analog and has no spec row, so signoff fails it on the first landing.
      - high
@@ -41,17 +41,17 @@ This table holds the findings R1 to R9 of the design review of the first plan, w
      - One sigma of the noise ratio is about 0.16 dB for a 40 ms run, and three sigma exceeds the room between the ideal 1.60 dB and the lower limit.
      - medium
      - The settled noise run is about 210 ms long. The input amplitude is not changed, because the ratio does not depend on it.
-     - Not built yet. The noise bench step will add a test of the PSD estimator that checks the spread on synthetic data against sqrt(2) m / sqrt(B T) within 20 %, and make characterise will report the mean and sigma of eta_db over ten seeds.
+     - ``tests/test_psd.py`` draws 200 records of 50 ms of noise modulated at m = 0.98 and finds a standard deviation of the ratio of 0.0477, within 20 % of sqrt(2) m / sqrt(B T) = 0.0440. Taken over the mean ratio the spread is 0.0322, 27 % under the formula, and that case stays in the tests as a listed miss (xfail), because the formula leaves out the mean's 1 + m^2/2. The noise run is 100 ms long, not 210 ms, because the control variate of U2 spreads 0.025 to 0.028 dB over five records against 0.083 dB for the raw ratio (seed study in the user guide). Not run yet: ten seeds with long runs in make characterise.
    * - R7
      - Poles that move with the signal tilt the noise ratio and use up the THD budget. The pole at d4 moves from 72 kHz at the peak to 2 kHz at the trough.
      - medium
      - Every internal pole sits at 150 kHz or more at the quiescent point. The sizing code prints each pole, and the gain-spread budget is moved onto the other devices.
-     - The sizing prints each node's pole and refuses one under 150 kHz at any corner (the lowest is 175 kHz, at d2 at ff_hot), and ``tests/test_sizing.py`` compares the estimate at d4 with an ac impedance run. The thd bench meets -40 dB at m = 0.5 at every corner. Not built yet: the noise bench's sub-bands, and the ten seeds of make characterise.
+     - The sizing prints each node's pole and refuses one under 150 kHz at any corner (the lowest is 175 kHz, at d2 at ff_hot), and ``tests/test_sizing.py`` compares the estimate at d4 with an ac impedance run. The thd bench meets -40 dB at m = 0.5 at every corner. The noise bench prints the raw ratio and its difference from the ideal filter in the three sub-bands. Over five records the 6 to 20 kHz difference reads 0.03 dB lower than the 2 to 6 kHz one at every corner, about one seed sigma of either (seed study in the user guide). Not run yet: the ten seeds of make characterise.
    * - R8
      - The planned tolerance check compared two identical noiseless copies, which agree to rounding at any tolerance and so prove nothing.
      - medium
      - make characterise runs the noise bench again with reltol and abstol ten times tighter. The values of eta_db and the no-signal PSD must agree within 0.05 dB.
-     - Not built yet. make characterise will run it at tt and ff_hot and report it in the datasheet.
+     - ``designs/lowpass/noise_study.py --tight`` ran the noise bench with seed 1701 at tt and ff_hot at the bench's tolerances and with reltol of 1e-6 and abstol of 1e-16, at commit ef843c7. eta_db moved by +0.009 and +0.005 dB and the no-signal band power by +0.013 and +0.008 dB, and the script refuses a move past 0.05 dB. Not written yet: its report in the datasheet.
    * - R9
      - make test ended with the pending list, and with two configurations its last verdict depended on their order.
      - medium
@@ -86,7 +86,7 @@ A second reading of the plan and the specification raised S1 and S2. A review of
      - The injected noise reaches the output through \|H\|^2 while M4, the output mirror and the devices that set V(s) reach it flat or through a highpass, so the injection margin is about 20 dB at ss_cold, not 23 dB.
      - high
      - NA of 2.3 nA at 27 C scaled by T/300.15 K, I_B of 28.6 nA and I_R of 11.4 nA at tt, and a sizing rule of 20.5 dB or more over the band from .noise, which lists every device's share of the output noise. The bias gate lines are not filtered, because the margin holds without filters.
-     - Not covered yet. The sizing run gives 21.67, 20.65 and 22.56 dB over 200 Hz to 20 kHz and 20.58, 19.19 and 21.73 dB from 6 to 20 kHz, and ``tests/test_sizing.py`` checks the injected PSD at 200 Hz against 2 NA^2 NT within 0.5 dB. The injection_margin row is covered only by the noise bench, which is not built yet.
+     - The noise bench gives injection_margin_db from .noise of its no-signal copy, with the record replaced by a generator of the same PSD, which ``tests/test_lowpass_benches.py`` checks against 2 NA^2 NT at -40, 27 and 85 C. On the schematic at commit ef843c7 it is 21.72, 20.59 and 22.68 dB over the band and 20.67, 19.26 and 21.87 dB from 6 to 20 kHz (NA of 2.35 nA at 27 C and I_R of 17.1 nA since step 4). The extracted run comes with the layout.
    * - T2
      - The pfet mirrors and the bias path put the gain spread nearer 1.0 dB than 0.8 dB, so 0.5 dB of systematic error would cost the yield.
      - medium
@@ -228,7 +228,7 @@ Step 4 answers U1 and Z2 of the earlier reviews. Two reviews of its sizing, each
      - With the input held, the gain from a current into VC to the output current, over y/I0, fell from 1.090 at 0.06 I0 to 0.956 at 1.95 I0 at tt with 8/4 loop units, and the noise ratio came out 0.21 to 0.34 dB under an ideal filter driven by the same record.
      - high
      - Rule 5 in the sizing: the held-input curve from 0.05 to 1.95 I0 at every corner, the ratio it predicts for the running signal, and a refusal of a predicted shortfall over 0.15 dB. Loop units of 32/1 with 8/2 cascodes, three MSR units, and a next-section load of the block's own currents.
-     - The sizing predicts 0.082, 0.104 and 0.054 dB at tt, ss_cold and ff_hot. At tt a hand calculation from the operating point (gm/ID of M4 over that of M2, each divided by 1 + gds over gm + gmbs of its cascode) predicts 0.085 dB, and kappa from the gm/ID table alone 0.065 dB. ``tests/test_sizing.py`` refuses 0.1501 dB of either sign, checks the prediction against an integration by scipy within 0.002 dB, and holds the simulated curve within 0.01 of the hand calculation at 0.05 and 1.95 I0. Not built yet: the noise bench's measured ratio (step 5).
+     - The sizing predicts 0.082, 0.104 and 0.054 dB at tt, ss_cold and ff_hot. At tt a hand calculation from the operating point (gm/ID of M4 over that of M2, each divided by 1 + gds over gm + gmbs of its cascode) predicts 0.085 dB, and kappa from the gm/ID table alone 0.065 dB. ``tests/test_sizing.py`` refuses 0.1501 dB of either sign, checks the prediction against an integration by scipy within 0.002 dB, and holds the simulated curve within 0.01 of the hand calculation at 0.05 and 1.95 I0. The noise bench measures the difference from the ideal filter as -0.082, -0.106 and -0.048 dB, the mean over five records of the seed study, within 0.01 dB of the prediction at every corner.
    * - Z2
      - At m = 0.98 I2 runs wider than the 0.66 to 1.34 I0 that the sizing held, and the e loop's margin extrapolated to 57 to 59 degrees.
      - high
@@ -243,7 +243,7 @@ Step 4 answers U1 and Z2 of the earlier reviews. Two reviews of its sizing, each
      - The injection margin is judged over the whole band. At ss_cold it is 20.59 dB over 200 Hz to 20 kHz but 19.26 dB from 6 to 20 kHz, and a spot .noise run of the reviewer read 16.1 dB at 20 kHz, under the row's 20 dB if the row were read per frequency.
      - medium
      - None in this step. The injection_margin row is the injected output noise over the device output noise in the band, which is what the sizing holds, and the sub-bands are printed. NA was raised from 2.3 to 2.35 nA at 27 C to hold 20.5 dB over the band at ss_cold, within the small-signal bound (no-signal output noise 4.4 % of I0 at ff_hot in the reviewer's run).
-     - The sizing's table of injection margins per band. Not built yet: the noise bench's injection_margin_db and its sub-bands (step 5).
+     - The sizing's table of injection margins per band, and the noise bench's injection_margin_db with its three sub-bands at every corner (Results on the schematic in the user guide).
    * - Y3
      - The predicted shortfall was 0.147 dB at ss_cold against the 0.15 dB refusal with 4/4 loop cascodes. A 32 ms transient of the reviewer with one noise sequence in both runs and no device noise measured 0.108, 0.130 and 0.094 dB against the predicted 0.132, 0.147 and 0.118 dB.
      - medium
@@ -284,3 +284,39 @@ Step 4 answers U1 and Z2 of the earlier reviews. Two reviews of its sizing, each
      - low
      - The worst is printed only where the count of phases with a figure equals the number of phases.
      - ``tests/test_kick.py`` fails a phase left at -1 and a phase never set.
+
+Noise bench (step 5)
+--------------------
+
+Step 5 builds the noise bench of the plan and answers U2, Z1, Z3 and Z5, which the review of the plan had raised against it. The bench follows the plan, and no further review of it was run. Unless a row names another run, a figure below is from ``signoff sim`` of the noise bench and from ``make noise-seeds`` on the schematic at commit ef843c7.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - U2
+     - Under signoff trnoise draws a new waveform on every run and setseed is refused, so the row's figure would change from one CI run to the next. One 100 ms run has a raw spread of 0.12 dB, more than the margin of the design.
+     - high
+     - One record of white samples from numpy with the fixed seed 1701, written by make netlists as a behavioural pwl source, and eta_db taken with the ideal filter on the same record as a control variate. The raw ratio is printed beside it, and the post script refuses a simulated record that differs from its seed's.
+     - ``tests/test_noise.py`` runs the estimator on 24 synthetic records of a circuit with a gain of 1.05 and a noise gain that falls by 5 % at the peak: eta_db lies within 0.002 dB of the true ratio with a spread of 0.004 dB, against 0.11 dB for the raw ratio. On the schematic eta_db spreads 0.025 to 0.028 dB over the five study records and the raw ratio 0.083 dB.
+   * - Z1
+     - Five 100 Hz bins of one 100 ms record scatter by about 0.55 dB, so a check of the no-signal PSD at 2 kHz within 0.5 dB would be decided by the seed.
+     - medium
+     - The no-signal band power over 200 Hz to 20 kHz against S_i (y/I)^2 times the band integral of \|H\|^2, within 0.5 dB, with fc from the bench's own .ac.
+     - The noise bench prints band_error_db and withholds eta_db past 0.5 dB, and ``tests/test_noise.py`` passes 0.5 dB of either sign and fails 0.5001 dB. With seed 1701 it is +0.13, +0.14 and +0.14 dB, and over the five study records -0.12, -0.13 and -0.09 dB on average with a spread of 0.08 dB. ``tests/test_psd.py`` holds the band power of white noise through an RC within 0.2 dB of its hand integral.
+   * - Z3
+     - With a shortfall of 0.15 to 0.17 dB and a spread of 0.07 dB, a budget of 1.50 dB on one fixed record would be met with a probability of about 0.56 at ss_cold, and another seed would then choose the gating figure by its result.
+     - high
+     - The budget is taken over five study records at every corner, as their mean less two standard deviations, at 1.35 dB or more. The CI seed was fixed before the first run and the study seeds (1702 to 1706) are separate.
+     - The seed study gives 1.552, 1.525 and 1.552 dB at tt, ss_cold and ff_hot (user guide, seed study), and ``designs/lowpass/noise_study.py`` refuses the CI seed as a study seed.
+   * - Z5
+     - The control variate keeps the raw ratio's expectation whether or not the ideal filter sees the circuit's record, so a shifted, wrong or decimated record only widens its spread, and an ideal whose no-signal branch uses I0 reads low by 20 log10 of the gain error.
+     - high
+     - Both branches of the ideal are built from the simulated outputs (y(t) of the signal copy, the mean output of the no-signal copy), and the correlation of the circuit's and the ideal's no-signal noise over the band is printed, with eta_db withheld under 0.95.
+     - ``tests/test_noise.py`` applies ``tests/faults/noise_i0_normalised.patch`` to a copy of the post script, which then reads 0.42 dB low on the gain-of-1.05 records while the unpatched script stays within 0.004 dB. A record shifted by 4 ms gives a correlation of 0.003 and another seed's record 0.004, and both are refused. On the schematic the correlation is 0.994 to 0.995 at every corner and for every record.
+

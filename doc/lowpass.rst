@@ -49,7 +49,7 @@ Sizing
 
 ``make sizing`` runs ``designs/lowpass/sizing.py``. It prints gm/ID, the slope factor and the inversion coefficient of every size group from the gm/ID tables, searches the smallest compensation units that give the e follower 75 degrees and the s follower 67 degrees of phase margin in every held case, fits the unit side of C so that f3db is 10.0 kHz within 0.1 kHz at tt, and then runs every corner. It writes ``sizes.toml`` only where every rule below holds, and otherwise stops with the rule, the corner and the held case that broke it.
 
-The running signal of the benches and of the sizing's rules has one modulation index, m = 0.98, at 1 kHz (``designs/lowpass/running.py``). The output falls to 1 - m|H| = 0.025 I0. The sizing measures the least and the most I2 of that signal, and the input there, on its own transient at every corner, after a first fit of C and with the first guesses of the compensation. The e loop is held at both ends of I2, rounded outward to 0.05 I0, at the quiescent input and at the input that the signal has there, and the sizing refuses a final sizing whose ends fall outside. Both loops are held at inputs of 1 - m, 0.05, 1, 1.95 and 1 + m times I0.
+The running signal of the benches and of the sizing's rules has one modulation index, m = 0.98, at 1 kHz (``designs/lowpass/running.py``). The output falls to 1 - m\|H\| = 0.025 I0. The sizing measures the least and the most I2 of that signal, and the input there, on its own transient at every corner, after a first fit of C and with the first guesses of the compensation. The e loop is held at both ends of I2, rounded outward to 0.05 I0, at the quiescent input and at the input that the signal has there, and the sizing refuses a final sizing whose ends fall outside. Both loops are held at inputs of 1 - m, 0.05, 1, 1.95 and 1 + m times I0.
 
 The compensation aims above the 60 degrees that the rule asks for, because these followers ring more than a two-pole loop of the same margin. On the kick bench a CE of 12 um (74 degrees) left a second lobe of 0.098 of the first, and a CS of 9 um (65 degrees) 0.099, against 0.0877. At s the aim cannot go much higher, because a CS of 10.5 um took the impedance at s past its bound at ss_cold.
 
@@ -65,7 +65,7 @@ The benches load OUT with the input of a next section, whose I_B, I_R and cascod
      - 1.5 U_T or more
      - settled transient
    * - noise gain (rule 5)
-     - predicted ratio within 0.15 dB of 1 + (m|H|)^2/2
+     - predicted ratio within 0.15 dB of 1 + (m\|H\|)^2/2
      - .ac at 10 Hz from a current into VC to the output current, at held inputs of 0.05 to 1.95 I0, over y/I0, squared and weighted over one period of the running output
    * - impedance at s at 20 kHz
      - under 2 % of U_T/I0, at inputs held at 0.05, 1 and 1.95 I0
@@ -158,7 +158,7 @@ The loop unit is 32/1 and its cascodes are 8/2, because the noise gain must foll
 
 C is 16 units of 12.94 um (5.48 pF at the typical corner, +13.1 % at cap high and -12.3 % at cap low from the PDK's values). CE is one unit of 12.5 um and CS one of 9.5 um. The expected gain sigma is 0.79 dB, of which the pfet mirrors of 24 um2 take the largest part. ``tests/test_sizing.py`` holds it within 0.5 to 1.5 times the sigma of 40 mismatch samples of the sizing's own ac run.
 
-The static gain rises near the bottom of the signal range at ff_hot, to +1.18 dB at 0.1 I0 and +2.07 dB at 0.05 I0, over its budget of 1 dB. There the 32/1 unit needs only 54 mV of VGS at 0.6 nA. A cascoded diode whose gate is its cascode's drain shares that VGS between the two devices, so at 0.05 I0 the input diode's cascode MC1 is left under 1 mV of drain voltage, M1 sits at 1.8 U_T against 8.2 U_T at M4, and the output diode's cascode MPOC1 fares the same. Even at the quiescent input MC1 has only 26 mV (0.85 U_T) at ff_hot. No fixed or tracking cascode gate can hold such a diode, and a source follower at the gate of M1 would need, by a first estimate, about 10 nA to keep its pole above 150 kHz, more than the 5.7 nA that the supply budget leaves at ff_hot. A lower vb1 (MB1 of 0.42/4) took the static gain only to +1.93 dB and raised the predicted shortfall at ss_cold to 0.15 dB. Units with more VGS hold the budget but not rule 5 (16/2 with 4/4 cascodes: +0.98 dB and a shortfall of 0.23 dB at ss_cold, 8/4: +0.68 dB and 0.35 dB). The error stays within 0.37 dB at tt and 0.02 dB at ss_cold, and the noise modulation row will compare with the simulated y(t), which carries it. These what-if figures come from the sizing's own functions, run on trial sizes while this sizing was chosen, and not on the committed sizes.
+The static gain rises near the bottom of the signal range at ff_hot, to +1.18 dB at 0.1 I0 and +2.07 dB at 0.05 I0, over its budget of 1 dB. There the 32/1 unit needs only 54 mV of VGS at 0.6 nA. A cascoded diode whose gate is its cascode's drain shares that VGS between the two devices, so at 0.05 I0 the input diode's cascode MC1 is left under 1 mV of drain voltage, M1 sits at 1.8 U_T against 8.2 U_T at M4, and the output diode's cascode MPOC1 fares the same. Even at the quiescent input MC1 has only 26 mV (0.85 U_T) at ff_hot. No fixed or tracking cascode gate can hold such a diode, and a source follower at the gate of M1 would need, by a first estimate, about 10 nA to keep its pole above 150 kHz, more than the 5.7 nA that the supply budget leaves at ff_hot. A lower vb1 (MB1 of 0.42/4) took the static gain only to +1.93 dB and raised the predicted shortfall at ss_cold to 0.15 dB. Units with more VGS hold the budget but not rule 5 (16/2 with 4/4 cascodes: +0.98 dB and a shortfall of 0.23 dB at ss_cold, 8/4: +0.68 dB and 0.35 dB). The error stays within 0.37 dB at tt and 0.02 dB at ss_cold, and the noise bench takes eta_db on the simulated y(t), which carries it. These what-if figures come from the sizing's own functions, run on trial sizes while this sizing was chosen, and not on the committed sizes.
 
 Testbenches
 -----------
@@ -189,15 +189,162 @@ Each testbench drives IBIAS and IIN from behavioural PTAT sources and loads OUT 
    * - startup
      - startup_fast, startup_slow
      - transient from 0 V on every node with VDD ramped in 1 us and 1 ms, integrated with Gear, output current 1 ms after the ramp against its operating point
+   * - noise
+     - eta_db, injection_margin_db and its three sub-bands, and the figures of the post script (see Noise modulation bench)
+     - three copies, the operating point and .ac of the no-signal copy, .noise in four bands, and a transient of 104 ms with one noise record injected into VC
 
 The kick, step and start-up rows are the project's own and bind at every corner. The kick rows allow 0.0877, which is what a two-pole loop gives at 60 degrees of phase margin (0.233 at 45 degrees), the step rows 5 % of the step, and the start-up rows 1 %. A sustained oscillation reads 1 or more on a kick row, and a kick that moves the node by less than 10 uV, or a difference still growing at the end of the window, gives no figure, so the row fails. The running scenario is kicked at thirteen phases 20 us apart, from 0.610 to 0.850 ms around 0.730 ms, where u/y is least in the first period, and its rows take the worst phase. A phase without a figure fails the row. The e follower rang most about 40 us before the least u/y, and the s follower near the most I2, after it.
 
 The start-up bench integrates with Gear because trapezoidal integration left the output current alternating by 1.3 % on every 1 us step at some crossings (sf at 85 C and 1.14 V, for one) while every node had settled. The step bench reads the output at single instants too, but at its 0.1 us steps the alternation is about 1e-8 of the current.
 
+Noise modulation bench
+----------------------
+
+The noise bench measures how the output noise follows the signal. It injects a white noise current into VC, the capacitor node, which is the noise source n_2 of Section II-B of "On the analysis of noise and interference in instantaneously companding signal processors". For the class-A filter the output PSD is then S_o(f) = eta \|H(f)\|^2 (n U_T / I0)^2 S_i, where eta is the mean of mu(t)^2 and mu(t) = y(t)/(n U_T) (Sections III and V of the same paper). With a sinusoidal input of modulation index m, eta with the signal over eta without it is 1 + (m \|H\|)^2/2, which is 1.689 dB at m = 0.98, 1 kHz and fc = 10 kHz. That ideal is the reference of the noise_modulation row, whose limits are 1.26 to 2.26 dB.
+
+The testbench ``tb_lowpass_noise`` holds three copies of the block, each with its own next-section load.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Copy
+     - Input
+     - VC
+   * - x1
+     - 10 nA PTAT with the m = 0.98 sine at 1 kHz
+     - the noise record
+   * - x2
+     - the same as x1
+     - nothing
+   * - x3
+     - 10 nA PTAT
+     - the noise record
+
+The output noise with the signal is the output of x1 less that of x2, which removes the signal and its harmonics exactly. The output noise without it is the output of x3 less its mean.
+
+The record is one sequence of unit-rms Gaussian samples every 1 us, drawn with numpy from the fixed seed 1701, which was chosen before the first run and is never changed to move a figure. ``make netlists`` writes it to ``build/benches/noise_record.sp`` as a behavioural source, linear between samples, which the deck includes. The injected current is 2.35 nA times T/300.15 K times the record, so its one-sided PSD is 2 NA^2 NT (1.1e-23 A^2/Hz at 27 C) and scales with T like the bias. A behavioural pwl source sets no breakpoints, so the transient steps at 1 us. A voltage-source pwl of the same record cut the step at each of its points and took 3.5 times as long on a 20 ms probe.
+
+The deck runs these analyses in turn:
+
+1. the operating point and an .ac of x3, which give the corner frequency noise_fc_khz of the no-signal copy;
+2. .noise of x3 in the band (200 Hz to 20 kHz) and in each sub-band (200 Hz to 2 kHz, 2 to 6 kHz, 6 to 20 kHz), with the record replaced by a resistor's thermal noise scaled into VC to the same PSD, which give injection_margin_db and injection_margin_low_db, _mid_db and _high_db, the injected output PSD over the device output PSD;
+3. a transient at 1 us steps to 104 ms, of which the first 4 ms settle and the last 100 ms (100 periods of the signal) are read.
+
+The options are reltol = 1e-5 and abstol = 1e-15. The post script ``designs/lowpass/noise.py post`` resamples the waveforms onto the 1 us grid and estimates each PSD with Welch's method (Hann window, 100 Hz bins, ``bowlog/psd.py``). It also runs the ideal filter of the paper's model (``bowlog/companding.py``) on the same record: the injected current times y(t)/I, through a first-order lowpass at noise_fc_khz. Its signal branch takes y(t) from x2 and its no-signal branch the mean output of x3, never the nominal I0, because a gain error of the circuit would otherwise bias the estimate by 20 log10 of that error. eta_db uses the ideal filter as a control variate. It is the y(t) ratio, mean(y2^2)/mean(y3)^2, plus the difference between the circuit's band ratio and the ideal filter's band ratio on the same record. That estimate has the raw ratio's expectation, because the ideal's own expected ratio is the y(t) ratio, and much less spread, because the cross terms of the noise with its copies shifted by the signal frequency are nearly the same in both.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (printed with the prefix noise\_)
+     - Meaning
+   * - raw_db, raw_low_db, raw_mid_db, raw_high_db
+     - the circuit's band ratio with over without the signal, over the band and each sub-band
+   * - yt_db
+     - mean(y2^2)/mean(y3)^2 over the window
+   * - ideal_filter_db
+     - the ideal filter's band ratio on the same record
+   * - difference_db, difference_low_db, difference_mid_db, difference_high_db
+     - raw less ideal filter, over the band and each sub-band
+   * - paper_db
+     - 1 + (m \|H\|)^2/2 at the bench's m and noise_fc_khz
+   * - correlation
+     - correlation of the circuit's and the ideal's no-signal output noise, both limited to the band
+   * - band_power, hand_band_power, band_error_db
+     - the no-signal output noise power over the band, S_i (y/I)^2 times the band integral of 1/(1 + (f/fc)^2), and the first over the second
+   * - relative
+     - rms of the no-signal output noise over the mean output
+   * - e_min_ut, d3_max
+     - the lowest V(e) over U_T and the highest V(d3) of x1 in the window
+   * - record_error
+     - largest difference between the simulated record and the record of its seed
+
+The post script withholds eta_db, so that the noise_modulation row fails, where the run is no valid measurement: a correlation under 0.95 (the ideal does not share the circuit's record), a band error past 0.5 dB (the circuit is not the paper's filter), relative noise of 5 % or more (no small signal), or a record error over 1e-3 (another record). It still exits 0 then, so the deck's injection margins are judged, and it exits 1 where a file is missing or cannot be read. The correlation is taken over the band because above it the circuit's internal poles near 190 kHz add about 1.6 us of delay that the ideal lacks. Over the whole record the correlation was 0.964 at tt, and over the band 0.995.
+
+The bench takes about 2 minutes a corner on one core on the schematic (113 s at ss_cold, and 119 s for the three corners on three cores, at commit ef843c7). With reltol and abstol ten times tighter (``designs/lowpass/noise_study.py --tight``) it takes about four times as long, and at commit ef843c7 with seed 1701 it moved eta_db by +0.009 dB at tt and +0.005 dB at ff_hot and the no-signal band power by +0.013 and +0.008 dB, within the 0.05 dB that the script allows.
+
+Seed study
+~~~~~~~~~~
+
+``make noise-seeds`` (``designs/lowpass/noise_study.py``) runs the noise bench with five other records, seeds 1702 to 1706, at every corner on the schematic. The run at commit ef843c7 gave the figures below, as mean and standard deviation over the five records, beside the CI record (seed 1701).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - eta_db, five seeds
+     - 1.605, 0.026 dB
+     - 1.575, 0.025 dB
+     - 1.607, 0.028 dB
+   * - eta_db less two sigma (budget 1.35 dB)
+     - 1.552 dB
+     - 1.525 dB
+     - 1.552 dB
+   * - raw_db, five seeds
+     - 1.581, 0.083 dB
+     - 1.551, 0.083 dB
+     - 1.583, 0.083 dB
+   * - yt_db, five seeds
+     - 1.686, 0.009 dB
+     - 1.680, 0.009 dB
+     - 1.656, 0.009 dB
+   * - difference_db, five seeds
+     - -0.082, 0.032 dB
+     - -0.106, 0.031 dB
+     - -0.048, 0.033 dB
+   * - band_error_db, five seeds
+     - -0.12, 0.08 dB
+     - -0.13, 0.08 dB
+     - -0.09, 0.08 dB
+   * - correlation, five seeds
+     - 0.995
+     - 0.995
+     - 0.994
+   * - eta_db, seed 1701
+     - 1.604 dB
+     - 1.574 dB
+     - 1.607 dB
+   * - paper model 1 + (m \|H\|)^2/2
+     - 1.689 dB
+     - 1.685 dB
+     - 1.693 dB
+   * - shortfall predicted by the sizing (rule 5)
+     - 0.082 dB
+     - 0.104 dB
+     - 0.054 dB
+
+The control variate spreads three times less than the raw ratio (0.026 against 0.083 dB). The difference from the ideal filter is the shortfall of rule 5, and the sizing's prediction from its held-input noise-gain curve lies within 0.01 dB of the mean difference at every corner. In every one of the six records the paper model agrees with the y(t) ratio within 0.05 dB (the largest gap is 0.050 dB, at ff_hot with seed 1704, where the output's own distortion is largest) and with the no-signal band power within 0.22 dB. Over the five records the difference is -0.056, -0.068 and -0.097 dB in the three sub-bands at tt (seed sigma 0.072, 0.029 and 0.023 dB), and the 6 to 20 kHz sub-band reads 0.03 dB lower than the 2 to 6 kHz one at every corner. That is about one seed sigma of either, so five records neither show nor rule out a tilt of that size, which the internal poles near 190 kHz could give. The lowest V(e) over the five records is 1.78 U_T (ff_hot), and the relative no-signal noise is 3.7 to 4.3 %.
+
+``designs/lowpass/noise_study.py --amplitudes`` runs ten seeds (1702 to 1711) at half and at twice the injected amplitude at every corner. Its run at commit 820588d gave the figures below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - eta_db at NA/2
+     - eta_db at 2 NA
+     - relative noise at NA/2 and 2 NA
+   * - tt
+     - 1.607, 0.013 dB
+     - 1.613, 0.049 dB
+     - 2.0 % and 8.0 %
+   * - ss_cold
+     - 1.578, 0.013 dB
+     - 1.583, 0.047 dB
+     - 1.9 % and 7.5 %
+   * - ff_hot
+     - 1.609, 0.013 dB
+     - 1.616, 0.054 dB
+     - 2.1 % and 8.5 %
+
+The mean moves by +0.005 to +0.007 dB between the two amplitudes, less than the seed sigma at NA/2, so the ratio does not follow the amplitude. At 2 NA the relative noise is past 5 % and the post script refuses every run as no small signal, and the script reads their figures all the same. The spread of eta_db grows in proportion to the amplitude (0.013 dB at NA/2, 0.026 dB at NA over the five study seeds, about 0.05 dB at 2 NA), which points at the circuit's own second-order response to the noise, rather than at the cross term, as the rest that the control variate leaves.
+
 Results on the schematic
 ------------------------
 
-``signoff run signoff/lowpass.toml`` at commit c6d6c8c ended in SIGNOFF OPEN, with both planted kick faults caught. Every row below is met on the schematic and stays open until the extracted netlist exists. The figures at each corner are from ``signoff sim`` of the same benches at that commit.
+``signoff run signoff/lowpass.toml`` at commit ef843c7, run by ``.ci/run`` on a clean clone, ended in SIGNOFF OPEN with all 18 schematic items met and both planted kick faults caught. Every row below stays open until the extracted netlist exists. The figures at each corner are from ``signoff sim`` of the same benches, at commit c6d6c8c for the benches that step 5 left as they were and at ef843c7 for the noise bench. The worst corner of every row in the run at ef843c7 reads the same as these.
 
 .. list-table::
    :header-rows: 1
@@ -262,7 +409,37 @@ Results on the schematic
      - 1.1e-7, 1.1e-7
      - 3.8e-8, 3.8e-8
      - 2.8e-7, 2.8e-7
+   * - noise_modulation (seed 1701)
+     - 1.26 to 2.26 dB
+     - 1.604 dB
+     - 1.574 dB
+     - 1.607 dB
+   * - injection_margin
+     - 20 dB or more
+     - 21.72 dB
+     - 20.59 dB
+     - 22.68 dB
+   * - injection margin from 200 Hz to 2 kHz, 2 to 6 kHz and 6 to 20 kHz (noise bench)
+     - none
+     - 23.87, 23.38, 20.67 dB
+     - 23.17, 22.50, 19.26 dB
+     - 24.44, 24.09, 21.87 dB
+   * - raw, y(t) and ideal filter ratios, and the difference (noise bench, seed 1701)
+     - none
+     - 1.571, 1.683, 1.649, -0.078 dB
+     - 1.546, 1.677, 1.648, -0.103 dB
+     - 1.568, 1.652, 1.613, -0.045 dB
+   * - correlation, band error, relative noise (noise bench, seed 1701)
+     - 0.95 or more, 0.5 dB or less, under 5 %
+     - 0.995, +0.13 dB, 4.0 %
+     - 0.995, +0.14 dB, 3.8 %
+     - 0.994, +0.14 dB, 4.3 %
+   * - e_min_ut and d3_max (noise bench, seed 1701)
+     - none
+     - 1.85, 0.518 V
+     - 2.18, 0.575 V
+     - 1.81, 0.465 V
 
 The thd row is judged at m = 0.5. At the running signal's m = 0.98 the bench prints -34.5 dB at ff_hot, which no row judges. The s loop's kick rows leave little room for the capacitance that the layout adds at s (about 5.5 fF takes kick_s_trough to its limit at ff_hot), so CS and the s net are settled again on the extracted netlist.
 
-The area, noise_modulation and injection_margin rows are open, because the block has no layout and no noise bench yet.
+The injection margin from 6 to 20 kHz is 19.26 dB at ss_cold. No row judges a sub-band, and the band figure, which the row judges, is 20.59 dB there. The area row is open, because the block has no layout yet.

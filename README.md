@@ -2,7 +2,7 @@
 
 Bowlog is a Python layout library for analog blocks on sky130. It builds matched pairs and current mirrors with integer ratios and several outputs as rows of equal units, in a common-centroid pattern chosen from the ratio (one row, or two where one row cannot be centred), with one dummy unit at each row end, and closes the rows with a guard ring. It also builds arrays of square cap_mim_m3_1 units, with an optional ring of dummy units, whose top plates are joined on met4 and bottom plates on met3. Each device is drawn by Magic's sky130 device generators, and the devices are placed, wired and ringed with klayout.db. The layout check reads each built GDS back and fails where a row has lost a dummy or its guard ring. Schematics and testbenches are drawn in xschem and simulated with ngspice.
 
-The first block is a class-A first-order log-domain lowpass in weak inversion (1.2 V, 10 nA, fc near 10 kHz), sized as code from gm/ID tables and signed off on its schematic so far. Its layout, its noise bench and the other parts still to come are listed in `signoff/pending`.
+The first block is a class-A first-order log-domain lowpass in weak inversion (1.2 V, 10 nA, fc near 10 kHz), sized as code from gm/ID tables and signed off on its schematic so far, noise bench included. Its layout and the other parts still to come are listed in `signoff/pending`.
 
 ## Tools
 
@@ -99,7 +99,7 @@ Regenerate the tables with `make gmid` (or `python -m bowlog.gmid --out bowlog`)
 
 The block's topology is listed in `designs/lowpass/topology.py`, and every device size is in `designs/lowpass/sizes.toml`, which `make sizing` writes from `designs/lowpass/sizing.py`. The sizing prints its tables (operating point, trough of the noise signal, drains of the matched pairs, poles, loop gains of both followers, impedance at s, injection margin and noise shares, expected gain spread) and refuses a sizing that breaks one of its rules at any corner or held case. It also measures the block's own I_B, I_R and cascode diode current at tt and writes them into `sizes.toml`, so that the next-section load of every bench draws the same currents. It takes about 30 seconds on four cores. `make netlists` writes the xschem schematic, its symbol and the testbenches from these two files and netlists them, so a change of `sizes.toml` reaches the schematic and every bench. Commit the regenerated schematics with the sizes. Tests fail when the schematic netlist and `sizes.toml` disagree, when a committed schematic differs from what the generator writes, and when `sizes.toml` differs from a fresh run of the sizing. CI also fails when the build changes a committed file.
 
-The noise bench injects one record of white noise into VC and compares the output noise with and without the signal. `make netlists` writes that record, from the fixed seed in `designs/lowpass/noise.py`, to `build/benches/noise_record.sp`, and the bench's post script `designs/lowpass/noise.py post` turns the run into `eta_db`. `make noise-seeds` runs the same bench with each of the five study seeds at every corner and prints the mean and spread. It takes about ten minutes on eight cores and is not part of CI.
+The noise bench injects one record of white noise into VC and compares the output noise with and without the signal. `make netlists` writes that record, from the fixed seed in `designs/lowpass/noise.py`, to `build/benches/noise_record.sp`, and the bench's post script `designs/lowpass/noise.py post` turns the run into `eta_db`. `make noise-seeds` runs the same bench with each of the five study seeds at every corner and prints the mean and spread. It takes about six minutes on eight cores and is not part of CI. `designs/lowpass/noise_study.py --tight` runs the bench again with the solver tolerances ten times tighter, and `--amplitudes` runs ten seeds at half and twice the injected amplitude.
 
 The lowpass configuration has no layout yet, so its run ends in SIGNOFF OPEN, with the rows met on the schematic listed as open. The user guide `doc/lowpass.rst` describes the circuit, the sizing rules, the testbenches and the figures, and `doc/design_review.rst` holds the review findings with their fixes and covering runs.
 
