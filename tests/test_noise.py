@@ -526,3 +526,13 @@ def test_study_deck_scales_the_three_amplitude_lines(tmp_path, monkeypatch):
     fake.write_text(deck.replace(f"Bnoise 0 VC_3 I = i(Vnoise) * {amplitude} 1\n", ""))
     with pytest.raises(BuildError, match="exactly three sources"):
         noise_study.prepare(1702, tmp_path / "short", scale=2.0)
+
+
+def test_study_refuses_the_ci_seed(capsys):
+    import noise_study
+
+    status = noise_study.main(["--seeds", str(noise.SEED), "1702"])
+    printed = capsys.readouterr().err
+    print(f"study with seed {noise.SEED}: exit {status}, {printed.strip()}", flush=True)
+    assert status == 1
+    assert f"seed {noise.SEED} is the CI record's" in printed

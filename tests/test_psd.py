@@ -186,9 +186,9 @@ def test_spread_of_modulated_noise_ratio():
     assert abs(relative / formula - 1) < SPREAD_TOLERANCE
 
 
-# The ratio is relative to the reference's power already, and its standard deviation is what the
-# formula describes: the cross term of the noise with its copies shifted by the signal gives a variance
-# of (2 m^2 + m^4 / 8) / (B T), which the formula rounds to its first term
+# The ratio is already relative to the reference's power, so its own standard deviation is what the
+# formula gives. A count of the cross term gives (2 m^2 + m^4 / 8) / (B T) for its variance, and the
+# formula keeps the first term.
 def test_spread_of_the_ratio_itself_matches_the_formula():
     mean, deviation, _, formula = spread_figures()
     print(f"{RECORDS} records of {RECORD * 1e3:g} ms: standard deviation of the ratio {deviation:.4f}, "

@@ -109,17 +109,19 @@ def summary(results, corners):
     return table
 
 
+def run_all(jobs, corners, parallel):
+    """jobs: {key: (seed, folder, options of run_seed)}; each key's figures, with `parallel` seeds at once."""
+    with ThreadPoolExecutor(max_workers=parallel) as pool:
+        runs = {key: pool.submit(run_seed, seed, folder, corners, **options)
+                for key, (seed, folder, options) in jobs.items()}
+        return {key: run.result() for key, run in runs.items()}
+
+
 def tolerance_check(seeds, corners, out, parallel):
     """Run each seed at the bench's tolerances and ten times tighter, and compare the two."""
-    try:
-        with ThreadPoolExecutor(max_workers=parallel) as pool:
-            runs = {(seed, tight): pool.submit(run_seed, seed, out / f"seed_{seed}{'_tight' if tight else ''}",
-                                               corners, tight)
-                    for seed in seeds for tight in (False, True)}
-            results = {key: run.result() for key, run in runs.items()}
-    except BuildError as error:
-        print(f"noise study: {error}", file=sys.stderr)
-        return 1
+    jobs = {(seed, tight): (seed, out / f"seed_{seed}{'_tight' if tight else ''}", {"tight": tight})
+            for seed in seeds for tight in (False, True)}
+    results = run_all(jobs, corners, parallel)
     print("\n| Seed | Corner | eta_db | tight | change (dB) | band power change (dB) |")
     print("|---|---|---|---|---|---|")
     moved = []
@@ -141,15 +143,9 @@ def tolerance_check(seeds, corners, out, parallel):
 
 def amplitude_check(seeds, corners, out, parallel):
     """Run every seed at each of SCALES times the amplitude, and hold the means of eta_db within a seed sigma."""
-    try:
-        with ThreadPoolExecutor(max_workers=parallel) as pool:
-            runs = {(seed, scale): pool.submit(run_seed, seed, out / f"seed_{seed}_x{scale:g}", corners,
-                                               scale=scale, refuse=False)
-                    for seed in seeds for scale in SCALES}
-            results = {key: run.result() for key, run in runs.items()}
-    except BuildError as error:
-        print(f"noise study: {error}", file=sys.stderr)
-        return 1
+    jobs = {(seed, scale): (seed, out / f"seed_{seed}_x{scale:g}", {"scale": scale, "refuse": False})
+            for seed in seeds for scale in SCALES}
+    results = run_all(jobs, corners, parallel)
 
     # Print each scale's mean and spread, and the runs that are no valid measurement
     print("\n| Corner | Amplitude | eta_db mean, sigma | raw_db mean, sigma | relative noise | runs refused |")
@@ -179,6 +175,36 @@ def amplitude_check(seeds, corners, out, parallel):
     return 0
 
 
+def seed_study(seeds, corners, out, parallel):
+    """Run every study seed, print each record, and hold the mean less two sigma of eta_db to its budget."""
+    if noise.SEED in seeds:
+        raise BuildError(f"seed {noise.SEED} is the CI record's, not a study seed")
+    results = run_all({seed: (seed, out / f"seed_{seed}", {}) for seed in seeds}, corners, parallel)
+
+    # Print each record, then the mean and spread
+    print("\n| Seed | Corner | " + " | ".join(FIGURES) + " |")
+    print("|---" * (len(FIGURES) + 2) + "|")
+    for seed, runs in results.items():
+        for corner, figures in runs.items():
+            print(f"| {seed} | {corner} | " + " | ".join(f"{figures[name]:.4f}" for name in FIGURES) + " |")
+    table = summary(results, corners)
+    print("\n| Corner | " + " | ".join(f"{name} mean, sigma" for name in FIGURES) + " | eta_db mean - 2 sigma |")
+    print("|---" * (len(FIGURES) + 2) + "|")
+    short = []
+    for corner in corners:
+        mean, sigma = table[corner, "eta_db"]
+        floor = mean - 2 * sigma
+        if not floor >= BUDGET_LEAST:
+            short.append(corner)
+        print(f"| {corner} | " + " | ".join(f"{table[corner, name][0]:.4f}, {table[corner, name][1]:.4f}"
+                                          for name in FIGURES) + f" | {floor:.4f} |")
+    if short:
+        print(f"noise study: eta_db mean less two sigma is under {BUDGET_LEAST} dB at {', '.join(short)}")
+        return 1
+    print(f"noise study: eta_db mean less two sigma is {BUDGET_LEAST} dB or more at every corner")
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Run the noise bench with each study seed")
     parser.add_argument("--seeds", type=int, nargs="+", default=list(noise.STUDY_SEEDS))
@@ -191,44 +217,15 @@ def main(argv=None):
                         help="run ten seeds at half and twice the injected amplitude and compare")
     args = parser.parse_args(argv)
     out = Path(args.out).resolve()
-    if args.tight:
-        return tolerance_check(args.seeds, args.corners, out, args.parallel)
-    if args.amplitudes:
-        return amplitude_check(AMPLITUDE_SEEDS, args.corners, out, args.parallel)
-    if noise.SEED in args.seeds:
-        print(f"noise study: seed {noise.SEED} is the CI record's, not a study seed", file=sys.stderr)
-        return 1
-
     try:
-        with ThreadPoolExecutor(max_workers=args.parallel) as pool:
-            runs = {seed: pool.submit(run_seed, seed, out / f"seed_{seed}", args.corners) for seed in args.seeds}
-            results = {seed: run.result() for seed, run in runs.items()}
+        if args.tight:
+            return tolerance_check(args.seeds, args.corners, out, args.parallel)
+        if args.amplitudes:
+            return amplitude_check(AMPLITUDE_SEEDS, args.corners, out, args.parallel)
+        return seed_study(args.seeds, args.corners, out, args.parallel)
     except BuildError as error:
         print(f"noise study: {error}", file=sys.stderr)
         return 1
-
-    # Print each record, then the mean and spread
-    print("\n| Seed | Corner | " + " | ".join(FIGURES) + " |")
-    print("|---" * (len(FIGURES) + 2) + "|")
-    for seed, corners in results.items():
-        for corner, figures in corners.items():
-            print(f"| {seed} | {corner} | " + " | ".join(f"{figures[name]:.4f}" for name in FIGURES) + " |")
-    table = summary(results, args.corners)
-    print("\n| Corner | " + " | ".join(f"{name} mean, sigma" for name in FIGURES) + " | eta_db mean - 2 sigma |")
-    print("|---" * (len(FIGURES) + 2) + "|")
-    short = []
-    for corner in args.corners:
-        mean, sigma = table[corner, "eta_db"]
-        floor = mean - 2 * sigma
-        if not floor >= BUDGET_LEAST:
-            short.append(corner)
-        print(f"| {corner} | " + " | ".join(f"{table[corner, name][0]:.4f}, {table[corner, name][1]:.4f}"
-                                          for name in FIGURES) + f" | {floor:.4f} |")
-    if short:
-        print(f"noise study: eta_db mean less two sigma is under {BUDGET_LEAST} dB at {', '.join(short)}")
-        return 1
-    print(f"noise study: eta_db mean less two sigma is {BUDGET_LEAST} dB or more at every corner")
-    return 0
 
 
 if __name__ == "__main__":

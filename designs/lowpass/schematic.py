@@ -243,11 +243,11 @@ else
   let below = index - 1
   let fraction = (target - response[below]) / (response[index] - response[below])
   let {name} = frequency_hz[below] * (frequency_hz[index] / frequency_hz[below])^fraction / 1e3
-  print {name}{redirect}
+  print {name}
 end
 """
 
-AC += CORNER_SEARCH.format(name="f3db_khz", redirect="") + ".endc\n"
+AC += CORNER_SEARCH.format(name="f3db_khz") + ".endc\n"
 
 SUPPLY = """
 .control
@@ -490,7 +490,7 @@ def noise_control():
              "let noise_quiescent = i(vout3)", "print noise_quiescent",
              "ac dec 50 10 1meg", "let response = db(i(vout3))", "let frequency_hz = real(frequency)"]
     text = "\n".join(lines) + "\n"
-    text += CORNER_SEARCH.format(name="noise_fc_khz", redirect="")
+    text += CORNER_SEARCH.format(name="noise_fc_khz")
     text += f"print noise_fc_khz > {noise.SMALL_SIGNAL}\n"
     for name, (low, high) in (("", noise.BANDS["band"]),
                               *((f"_{key}", noise.BANDS[band]) for key, band in noise.SUB_BANDS.items())):
