@@ -536,3 +536,13 @@ def test_study_refuses_the_ci_seed(capsys):
     print(f"study with seed {noise.SEED}: exit {status}, {printed.strip()}", flush=True)
     assert status == 1
     assert f"seed {noise.SEED} is the CI record's" in printed
+
+
+def test_study_refuses_a_folder_outside_the_project(tmp_path, capsys):
+    import noise_study
+
+    status = noise_study.main(["--seeds", "1702", "--out", str(tmp_path / "study")])
+    printed = capsys.readouterr().err
+    print(f"study in {tmp_path}: exit {status}, {printed.strip()}", flush=True)
+    assert status == 1
+    assert "is outside the project" in printed

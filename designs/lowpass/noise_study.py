@@ -47,6 +47,8 @@ def header(config):
 
 def prepare(seed, folder, tight=False, scale=1.0):
     """Record, deck and configuration of one seed, in folder and relative to the project."""
+    if not Path(folder).resolve().is_relative_to(ROOT):
+        raise BuildError(f"{folder} is outside the project, whose decks name their records from $ROOT")
     folder.mkdir(parents=True, exist_ok=True)
     record = noise.write_record(folder / "noise_record.sp", seed)
     include = f".include $ROOT/{noise.RECORD.as_posix()}"
@@ -80,9 +82,7 @@ def run_seed(seed, folder, corners, tight=False, scale=1.0, refuse=True):
     config = prepare(seed, folder, tight, scale)
     output = folder / "sim"
     command = ["signoff", "sim", str(config.relative_to(ROOT)), "noise", "--schematic", "-j", str(len(corners)),
-               "--out", str(output)]
-    if len(corners) == 1:
-        command += ["--corner", corners[0]]
+               "--corner", ",".join(corners), "--out", str(output)]
     print(f"noise study: seed {seed}: {' '.join(command)}", flush=True)
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     (folder / "sim.log").write_text(result.stdout + result.stderr)
