@@ -6,6 +6,7 @@ import re
 import sys
 from pathlib import Path
 
+import numpy
 import pytest
 from scipy import integrate
 
@@ -149,10 +150,222 @@ def test_sizes_file_refusals(tmp_path):
 
 def test_written_sizes_read_back(tmp_path, sizes):
     path = tmp_path / "sizes.toml"
-    sizing.write_sizes(sizes, {"f3db_khz_tt": 10.0}, path)
+    sizing.write_sizes(sizes, {"f3db_khz_tt": 10.0}, FIGURES, path)
     again = topology.load(path)
     assert again["device"] == sizes["device"]
     assert again["capacitor"] == sizes["capacitor"]
+    assert sizing.read_figures(path.read_text()).keys() == FIGURES.keys()
+    assert again["figures"]["injection_margin_db_tt"] == 21.0
+
+
+# Main figures of the sizes file
+
+# Made-up figures, {key: (value, decimals)}, with a negative zero and trailing zeros
+FIGURES = {"e_trough_ut_tt": (1.9713, 2), "i2_most_ss_cold": (1.85704, 3), "shortfall_db_ff_hot": (-0.0004, 3),
+           "phase_margin_s_deg_tt": (68.26, 1), "injection_margin_db_tt": (21.0, 2)}
+
+
+def section(figures):
+    return "\n".join(sizing.figure_lines(figures)) + "\n"
+
+
+def test_figures_round_trip():
+    lines = sizing.figure_lines(FIGURES)
+    print("\n".join(lines), flush=True)
+    assert lines[0].startswith("# ") and "written by designs/lowpass/sizing.py" in lines[0]
+    assert lines[1] == "[figures]"
+    assert "injection_margin_db_tt = 21.00" in lines and "shortfall_db_ff_hot = -0.000" in lines
+    again = sizing.read_figures("[load]\nIB = 28.64\n\n" + "\n".join(lines) + "\n\n[other]\nx = 1\n")
+    assert list(again) == list(FIGURES)
+    for key, (value, decimals) in FIGURES.items():
+        assert again[key] == (float(f"{value:.{decimals}f}"), decimals), key
+    assert sizing.read_figures(section(again)) == again
+
+
+@pytest.mark.parametrize("figures", [
+    {},
+    {"e_trough_ut_tt": (NAN, 2)},
+    {"e_trough_ut_tt": (math.inf, 2)},
+    {"e_trough_ut_tt": (None, 2)},
+    {"e_trough_ut_tt": ("1.97", 2)},
+    {"e_trough_ut_tt": (1.97, 0)},
+    {"e_trough_ut_tt": (1.97, 2.0)},
+    {"e_trough_ut_tt": (1.97, True)},
+    {"e_trough_ut_tt": 1.97},
+    {"e_trough_ut_tt": (1.97,)},
+    {"e trough tt": (1.97, 2)},
+    {"E_trough_ut_tt": (1.97, 2)},
+], ids=["none", "nan", "inf", "none value", "text value", "no decimals", "float decimals", "bool decimals",
+        "no pair", "one value", "spaced key", "upper-case key"])
+def test_figure_writer_refuses_bad_figures(figures):
+    with pytest.raises(BuildError) as refusal:
+        sizing.figure_lines(figures)
+    print(f"refused: {refusal.value}", flush=True)
+
+
+GOOD = section(FIGURES)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("[load]\nIB = 28.64\n", "0 \\[figures\\] sections"),
+    (GOOD + GOOD, "2 \\[figures\\] sections"),
+    (GOOD.replace("= 1.97", "= 1.9x7"), "cannot be read"),
+    (GOOD.replace("= 1.97", "= nan"), "cannot be read"),
+    (GOOD.replace("= 1.97", "= 2"), "cannot be read"),
+    (GOOD.replace("= 1.97", '= "1.97"'), "cannot be read"),
+    (GOOD.replace("e_trough_ut_tt = ", "e_trough_ut_tt  "), "cannot be read"),
+    (GOOD + "e_trough_ut_tt = 1.98\n", "given twice"),
+    ("[figures]\n\n[load]\nIB = 28.64\n", "no figure"),
+], ids=["no section", "two sections", "garbled value", "nan", "no decimals", "text", "no equals",
+        "twice", "empty"])
+def test_figure_reader_refuses_missing_or_garbled(text, message):
+    with pytest.raises(BuildError, match=message) as refusal:
+        sizing.read_figures(text)
+    print(f"refused: {refusal.value}", flush=True)
+
+
+def compared(fresh, committed):
+    lines = []
+    try:
+        sizing.compare_figures(fresh, committed, lines.append)
+    finally:
+        print("\n".join(lines), flush=True)
+    return lines
+
+
+@pytest.mark.parametrize("key, committed", [
+    ("e_trough_ut_tt", 1.98), ("e_trough_ut_tt", 1.96), ("phase_margin_s_deg_tt", 68.4),
+    ("phase_margin_s_deg_tt", 68.2), ("i2_most_ss_cold", 1.858), ("shortfall_db_ff_hot", -0.001)])
+def test_figures_within_one_unit_pass(key, committed):
+    fresh = sizing.read_figures(GOOD)
+    lines = compared(fresh, dict(fresh, **{key: (committed, fresh[key][1])}))
+    assert len(lines) == len(FIGURES) and all("within" in line for line in lines)
+
+
+@pytest.mark.parametrize("key, committed", [
+    ("e_trough_ut_tt", 1.99), ("e_trough_ut_tt", 1.95), ("phase_margin_s_deg_tt", 68.5),
+    ("phase_margin_s_deg_tt", 68.1), ("i2_most_ss_cold", 1.855), ("shortfall_db_ff_hot", 0.002)])
+def test_figures_past_one_unit_fail(key, committed):
+    fresh = sizing.read_figures(GOOD)
+    with pytest.raises(BuildError, match=f"differ past their last digit at {key} ") as refusal:
+        compared(fresh, dict(fresh, **{key: (committed, fresh[key][1])}))
+    print(f"refused: {refusal.value}", flush=True)
+
+
+def test_figures_of_other_decimals_fail():
+    fresh = sizing.read_figures(GOOD)
+    with pytest.raises(BuildError, match="e_trough_ut_tt") as refusal:
+        compared(fresh, dict(fresh, e_trough_ut_tt=(1.97, 3)))
+    print(f"refused: {refusal.value}", flush=True)
+
+
+def test_figures_missing_on_either_side_fail():
+    fresh = sizing.read_figures(GOOD)
+    fewer = {key: value for key, value in fresh.items() if key != "injection_margin_db_tt"}
+    with pytest.raises(BuildError, match="committed figures lack injection_margin_db_tt") as refusal:
+        compared(fresh, fewer)
+    print(f"refused: {refusal.value}", flush=True)
+    with pytest.raises(BuildError, match="hold injection_margin_db_tt, which the sizing") as refusal:
+        compared(fewer, fresh)
+    print(f"refused: {refusal.value}", flush=True)
+
+
+@pytest.mark.parametrize("change", [
+    lambda text: text.split("\n# Main figures")[0] + "\n",
+    lambda text: text.replace("\ninjection_margin_db_tt = ", "\ninjection_margin_db_tt = x"),
+    lambda text: text.replace("\ninjection_margin_db_tt = ", "\ninjection_margin_db_tt = -"),
+    lambda text: "\n".join(line for line in text.splitlines() if not line.startswith("impedance_share_tt")),
+    lambda text: text + "impedance_share_typical = 0.680\n",
+], ids=["no section", "garbled", "other value", "one figure less", "one figure more"])
+def test_committed_file_with_a_bad_section_fails_the_comparison(tmp_path, change):
+    text = topology.SIZES.read_text()
+    fresh = sizing.read_figures(text)
+    path = tmp_path / "sizes.toml"
+    path.write_text(change(text))
+    with pytest.raises(BuildError) as refusal:
+        compared(fresh, sizing.read_figures(path.read_text()))
+    print(f"refused: {refusal.value}", flush=True)
+
+
+# Gathering of the main figures
+
+def gathered(order=1, change=None):
+    """main_figures of made-up runs at tt and ff_hot. Each corner's worst margins and largest
+    impedance at s differ from the other's, so a figure taken over both corners would be caught."""
+    by_name = {name: spice.corner(name) for name in ("tt", "ff_hot")}
+    troughs = {name: {"e_least": 1.97 * corner.thermal_voltage, "least": (0.027, 0.604),
+                      "most": (0.116, 1.675), "modulation": MODULATION} for name, corner in by_name.items()}
+    loops = {"e": {("tt", 1.0, 1.0): 96.1, ("tt", 1.0, 0.6): 80.5, ("ff_hot", 1.0, 1.0): 79.0,
+                   ("ff_hot", 1.0, 0.65): 81.4},
+             "s": {("tt", 1.0, 1.0): 87.6, ("tt", 0.02, 1.0): 68.2, ("ff_hot", 1.0, 1.0): 84.0,
+                   ("ff_hot", 0.05, 1.0): 67.5}}
+    loops = {loop: {case: {"phase_margin": value} for case, value in list(cases.items())[::order]}
+             for loop, cases in loops.items()}
+    impedances = {("tt", 0.05): 0.68, ("tt", 1.0): 0.45, ("ff_hot", 0.05): 0.41, ("ff_hot", 1.0): 0.64}
+    impedances = {case: {"zs_share": value} for case, value in list(impedances.items())[::order]}
+    inputs = {"by_name": by_name, "troughs": troughs, "shortfalls": {"tt": 0.082, "ff_hot": 0.054},
+              "loops": loops, "noises": {"tt": ({"band": 21.72}, {}), "ff_hot": ({"band": 22.68}, {})},
+              "impedances": impedances}
+    if change is not None:
+        change(inputs)
+    return sizing.main_figures(**inputs)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_main_figures_of_each_corner(order):
+    figures = gathered(order)
+    print(section(figures), flush=True)
+    assert set(figures) == {f"{kind}_{name}" for kind in sizing.FIGURE_DECIMALS for name in ("tt", "ff_hot")}
+    assert figures["injection_margin_db_tt"] == (21.72, 2)
+    assert figures["injection_margin_db_ff_hot"] == (22.68, 2)
+    assert figures["phase_margin_e_deg_tt"] == (80.5, 1) and figures["phase_margin_e_deg_ff_hot"] == (79.0, 1)
+    assert figures["phase_margin_s_deg_tt"] == (68.2, 1) and figures["phase_margin_s_deg_ff_hot"] == (67.5, 1)
+    assert figures["impedance_share_tt"] == (0.68, 3) and figures["impedance_share_ff_hot"] == (0.64, 3)
+    assert figures["e_trough_ut_tt"][0] == pytest.approx(1.97, rel=1e-12, abs=0)
+    assert figures["i2_least_input_ff_hot"] == (0.027, 3) and figures["i2_most_tt"] == (1.675, 3)
+
+
+def test_injection_margin_keys_are_the_ones_read_elsewhere():
+    names = ("tt", "ss_cold", "ff_hot")
+
+    def every_corner(inputs):
+        inputs["by_name"] = {name: spice.corner(name) for name in names}
+        for key in ("troughs", "shortfalls", "noises"):
+            inputs[key]["ss_cold"] = inputs[key]["tt"]
+        for cases in (*inputs["loops"].values(), inputs["impedances"]):
+            cases.update({("ss_cold", *case[1:]): result for case, result in list(cases.items())
+                          if case[0] == "tt"})
+
+    keys = set(gathered(change=every_corner))
+    print(f"injection keys: {sorted(key for key in keys if key.startswith('injection'))}", flush=True)
+    assert sizing.FIGURE_DECIMALS["injection_margin_db"] == 2
+    assert {"injection_margin_db_tt", "injection_margin_db_ss_cold", "injection_margin_db_ff_hot"} <= keys
+
+
+def drop_corner(cases, name):
+    for case in [case for case in cases if case[0] == name]:
+        del cases[case]
+
+
+@pytest.mark.parametrize("change, corner", [
+    (lambda inputs: inputs["noises"].pop("ff_hot"), "ff_hot"),
+    (lambda inputs: inputs["noises"].update(ff_hot=({"6-20 kHz": 21.87}, {})), "ff_hot"),
+    (lambda inputs: inputs["shortfalls"].pop("ff_hot"), "ff_hot"),
+    (lambda inputs: inputs["troughs"]["ff_hot"].pop("least"), "ff_hot"),
+    (lambda inputs: inputs["troughs"]["ff_hot"].update(e_least=None), "ff_hot"),
+    (lambda inputs: inputs["loops"].pop("s"), "tt"),
+    (lambda inputs: inputs["loops"]["e"][("ff_hot", 1.0, 0.65)].update(phase_margin=NAN), "ff_hot"),
+    (lambda inputs: drop_corner(inputs["loops"]["e"], "ff_hot"), "ff_hot"),
+    (lambda inputs: drop_corner(inputs["impedances"], "ff_hot"), "ff_hot"),
+    (lambda inputs: inputs["impedances"][("ff_hot", 1.0)].update(zs_share=NAN), "ff_hot"),
+    (lambda inputs: inputs["impedances"][("ff_hot", 1.0)].pop("zs_share"), "ff_hot"),
+], ids=["no corner's noise", "no whole band", "no shortfall", "no least I2", "no trough", "no s loop",
+        "nan margin", "no margin at a corner", "no impedance at a corner", "nan impedance",
+        "missing impedance"])
+def test_main_figures_refuse_missing_runs(change, corner):
+    with pytest.raises(BuildError, match=f"at {corner}") as refusal:
+        gathered(change=change)
+    print(f"refused: {refusal.value}", flush=True)
 
 
 # Phase margins of the follower loops
@@ -180,6 +393,7 @@ MEASURED = {"tt": {"least": (0.027, 0.604), "most": (0.116, 1.672)},
             "ss_cold": {"least": (0.024, 0.508), "most": (0.093, 1.851)},
             "ff_hot": {"least": (0.034, 0.667), "most": (0.120, 1.494)}}
 TT = MEASURED["tt"]
+MODULATION = running.MODULATION
 
 
 def states(least, most, low_input=0.027, high_input=0.116):
@@ -188,7 +402,8 @@ def states(least, most, low_input=0.027, high_input=0.116):
 
 def held_ends(measured):
     """Least and most I2 that loop_cases holds the e loop at, besides I0."""
-    return sorted({current for _, current in sizing.loop_cases(measured)["e"] if current != 1.0})
+    return sorted({current for _, current in sizing.loop_cases(measured, MODULATION)["e"]
+                   if current != 1.0})
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -218,7 +433,7 @@ def test_phase_margin_missing_or_nan_fails():
 
 
 def test_loop_cases_cover_both_i2_shifts():
-    cases = sizing.loop_cases(TT)
+    cases = sizing.loop_cases(TT, MODULATION)
     ends = held_ends(TT)
     print(f"held cases: {cases}", flush=True)
     assert len(ends) == 2 and ends[0] < 1.0 < ends[1]
@@ -231,7 +446,7 @@ def test_loop_cases_cover_both_i2_shifts():
 
 
 def test_loop_cases_of_the_tt_states():
-    cases = sizing.loop_cases(TT)
+    cases = sizing.loop_cases(TT, MODULATION)
     trough, peak = round(1 - running.MODULATION, 3), round(1 + running.MODULATION, 3)
     print(f"tt states {TT}: e loop {cases['e']}", flush=True)
     assert cases["e"] == [(1.0, 1.0), (1.0, 0.6), (1.0, 1.7), (0.027, 0.6), (0.116, 1.7),
@@ -241,20 +456,40 @@ def test_loop_cases_of_the_tt_states():
 
 def test_loop_cases_hold_i2_at_the_input_the_signal_has_there():
     measured = states(0.604, 1.672, 0.02741, 0.11562)
-    cases = sizing.loop_cases(measured)["e"]
+    cases = sizing.loop_cases(measured, MODULATION)["e"]
     held = [(share, current) for share, current in cases if current != 1.0 and share != 1.0]
     print(f"I2 0.604 at input 0.02741, 1.672 at 0.11562; held {held}", flush=True)
     assert held == [(0.027, 0.6), (0.116, 1.7)]
 
 
-def test_loop_cases_default_to_the_running_signal():
+@pytest.mark.parametrize("modulation", [0.8, 0.9, 0.98])
+def test_loop_cases_use_the_m_passed(modulation):
     assert sizing.CHARGING_STEP == 0.05
-    assert sizing.loop_cases(TT) == sizing.loop_cases(TT, running.MODULATION)
-    print(f"m = {running.MODULATION:g} by default, I2 held at {held_ends(TT)} for {TT}", flush=True)
+    cases = sizing.loop_cases(TT, modulation)
+    trough, peak = round(1 - modulation, 3), round(1 + modulation, 3)
+    print(f"m = {modulation:g}: s loop {cases['s']}", flush=True)
+    for loop in ("e", "s"):
+        assert (trough, 1.0) in cases[loop] and (peak, 1.0) in cases[loop], loop
+    for other in {0.8, 0.9, 0.98} - {modulation}:
+        assert (round(1 - other, 3), 1.0) not in cases["s"] and (round(1 + other, 3), 1.0) not in cases["s"]
 
     # Check that only the e loop follows the states
     for name, measured in MEASURED.items():
-        assert sizing.loop_cases(measured)["s"] == sizing.loop_cases(TT)["s"], name
+        assert sizing.loop_cases(measured, modulation)["s"] == cases["s"], name
+
+
+def test_no_sizing_function_has_a_default_m():
+    import inspect
+    takers = []
+    for name, function in inspect.getmembers(sizing, inspect.isfunction):
+        parameter = inspect.signature(function).parameters.get("modulation")
+        if parameter is not None:
+            takers.append(name)
+            assert parameter.default is inspect.Parameter.empty, f"{name} has a default m"
+    print(f"functions that take m, none with a default: {takers}", flush=True)
+    assert {"trough_run", "loop_cases", "static_gain"} <= set(takers)
+    with pytest.raises(TypeError):
+        sizing.loop_cases(TT)
 
 
 @pytest.mark.parametrize("least, most, ends", [
@@ -308,7 +543,63 @@ def test_loop_cases_hold_no_case_twice(modulation, measured):
         "nan input", "negative least", "negative input", "zero", "none value", "text value"])
 def test_loop_cases_refuse_unreadable_states(measured):
     with pytest.raises(BuildError, match="states of I2") as refusal:
-        sizing.loop_cases(measured)
+        sizing.loop_cases(measured, MODULATION)
+    print(f"refused: {refusal.value}", flush=True)
+
+
+# The m of a run with a signal
+
+@pytest.mark.parametrize("modulation", [0.95, MODULATION])
+def test_trough_run_returns_the_m_it_ran_with(monkeypatch, tmp_path, modulation):
+    decks = []
+
+    # Write a made-up waveform in place of ngspice's
+    def run(text, name, work):
+        decks.append(text)
+        time = numpy.linspace(2e-3, 4e-3, 4001)
+        phase = 2 * math.pi * running.FREQUENCY * time
+        columns = (0.1 + 0.05 * numpy.sin(phase), 0.149 + 1e-4 * numpy.sin(phase),
+                   0.49 + 0.01 * numpy.cos(phase), 10e-9 * (1 + 0.5 * numpy.sin(phase - 0.3)))
+        (Path(work) / name).mkdir(parents=True)
+        numpy.savetxt(Path(work) / name / "trough.txt",
+                      numpy.column_stack([item for column in columns for item in (time, column)]))
+        return {}
+
+    monkeypatch.setattr(sizing, "run", run)
+    point = sizing.trough_run(topology.load(), spice.corner("tt"), modulation, tmp_path)
+    print(f"m = {modulation:g}: {point}", flush=True)
+    assert point["modulation"] == modulation
+    assert f"(1+{modulation:g}*sin(2*pi*1e3*time))" in decks[0]
+
+    # Check that the input at the least I2 is read from the signal of the m that was run
+    assert point["least"][0] == pytest.approx(1 - modulation * math.cos(0.3), rel=0, abs=1e-3)
+    assert point["least"][1] == pytest.approx(0.5 / sizing.ptat(spice.corner("tt")), rel=1e-3, abs=0)
+
+
+def test_signal_of_one_m():
+    runs = {"tt": {"modulation": 0.98}, "ss_cold": {"modulation": 0.98}}
+    assert sizing.signal_of(runs) == 0.98
+    assert sizing.signal_of({"tt": {"modulation": 0.0}}) == 0.0
+    print("one m of 0.98 and a still run of 0 read", flush=True)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_signal_of_unequal_m_fails_in_either_order(order):
+    runs = dict(list({"tt": {"modulation": 0.98}, "ss_cold": {"modulation": 0.95},
+                      "ff_hot": {"modulation": 0.98}}.items())[::order])
+    with pytest.raises(BuildError, match="different modulation indices: 0.95, 0.98") as refusal:
+        sizing.signal_of(runs)
+    print(f"runs in order {order}: {refusal.value}", flush=True)
+
+
+@pytest.mark.parametrize("runs", [
+    {}, None, {"tt": {}}, {"tt": {"modulation": NAN}}, {"tt": {"modulation": None}},
+    {"tt": {"modulation": "0.98"}}, {"tt": {"modulation": 1.0}}, {"tt": {"modulation": -0.5}}, {"tt": None},
+    {"tt": {"modulation": 0.98}, "ff_hot": {}},
+], ids=["empty", "none", "no m", "nan", "none m", "text", "one", "negative", "none run", "one run without m"])
+def test_signal_of_missing_or_garbled_fails(runs):
+    with pytest.raises(BuildError) as refusal:
+        sizing.signal_of(runs)
     print(f"refused: {refusal.value}", flush=True)
 
 
@@ -316,7 +607,7 @@ def test_loop_cases_refuse_unreadable_states(measured):
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_held_range_in_either_order(order):
-    cases = sizing.loop_cases(TT)["e"][::order]
+    cases = sizing.loop_cases(TT, MODULATION)["e"][::order]
     assert sizing.held_range(cases) == (0.6, 1.7)
     assert sizing.held_range([(1.0, 1.2), (0.1, 0.9)][::order]) == (0.9, 1.2)
     print(f"cases in order {order}: held from 0.6 to 1.7 I0", flush=True)
@@ -329,7 +620,8 @@ def test_held_range_of_no_case_fails():
 
 
 def held_of(measured):
-    return {name: sizing.held_range(sizing.loop_cases(point)["e"]) for name, point in measured.items()}
+    return {name: sizing.held_range(sizing.loop_cases(point, MODULATION)["e"])
+            for name, point in measured.items()}
 
 
 def test_charging_cover_just_past_both_ends():
@@ -441,7 +733,8 @@ def test_phase_margins_hold_each_corner_at_its_own_cases(monkeypatch, order):
 
     monkeypatch.setattr(sizing, "loop_gain", loop_gain)
     corners = [spice.corner(name) for name in ("tt", "ff_hot")][::order]
-    cases_at = {"tt": sizing.loop_cases(TT), "ff_hot": sizing.loop_cases(MEASURED["ff_hot"])}
+    cases_at = {"tt": sizing.loop_cases(TT, MODULATION),
+                "ff_hot": sizing.loop_cases(MEASURED["ff_hot"], MODULATION)}
     margins = sizing.phase_margins(None, corners, "e", cases_at, "unused")
     print(f"corners in order {order}: {len(margins)} cases", flush=True)
     expected = {(name, share, current) for name in cases_at for share, current in cases_at[name]["e"]}
@@ -453,7 +746,8 @@ def test_phase_margins_hold_each_corner_at_its_own_cases(monkeypatch, order):
 def test_phase_margins_without_a_corners_cases_fail(monkeypatch):
     monkeypatch.setattr(sizing, "loop_gain", lambda *arguments: {"phase_margin": 70.0})
     with pytest.raises((BuildError, KeyError)) as refusal:
-        sizing.phase_margins(None, [spice.corner("ss_cold")], "e", {"tt": sizing.loop_cases(TT)}, "unused")
+        sizing.phase_margins(None, [spice.corner("ss_cold")], "e", {"tt": sizing.loop_cases(TT, MODULATION)},
+                             "unused")
     print(f"a corner without held cases stops the search: {refusal.value!r}", flush=True)
 
 
@@ -472,7 +766,7 @@ print i2
 """
     values = sizing.run(sizing.deck(sizes, typical, body), "held_i2", tmp_path)
     print(f"I2 held at {current_share:g} I0: MP2 carries {values['i2'] * 1e9:.3f} nA", flush=True)
-    assert values["i2"] == pytest.approx(current_share * 10e-9, rel=0.01)
+    assert values["i2"] == pytest.approx(current_share * 10e-9, rel=0.01, abs=0)
 
 
 # Crossover of the follower loops
@@ -589,7 +883,7 @@ def test_trough_point_takes_the_least_v_e(order):
     point = sizing.trough_point(e, s, d3)
     print(f"waveform order {order}: {point}", flush=True)
     assert point["e_least"] == 0.065 and point["s_trough"] == 0.1433 and point["d3_trough"] == 0.498
-    assert point["s_ripple"] == pytest.approx(0.0004) and point["d3_most"] == 0.498
+    assert point["s_ripple"] == pytest.approx(0.0004, rel=1e-6, abs=0) and point["d3_most"] == 0.498
 
 
 def test_trough_point_refuses_nan_or_short_waveforms():
@@ -745,7 +1039,7 @@ def test_impedance_limit_matches_hand_calculation(typical):
     # 2 % of U_T / I0 at 27 C is 0.02 * 25.865 mV / 10 nA
     limit = sizing.impedance_limit(typical.thermal_voltage, 10e-9)
     print(f"impedance limit at tt: {limit / 1e3:.2f} kOhm", flush=True)
-    assert limit == pytest.approx(51.73e3, rel=1e-3)
+    assert limit == pytest.approx(51.73e3, rel=1e-3, abs=0)
 
 
 def test_impedance_just_past_limit():
@@ -841,29 +1135,29 @@ def interpolated(points, output):
 
 
 def integrated_ratio(curve, depth, power=2):
-    """Mean of g(y)^power y^2 over one period against its quiescent value, in dB, by quad."""
-    quiescent, level = curve[1.0]
+    """Mean of g(y)^power y^2 over one period against its value at the centre, in dB, by quad."""
+    centre_output, centre_gain = curve[1.0]
     points = list(curve.values())
 
     def noise(phase):
-        output = quiescent * (1 + depth * math.sin(phase))
+        output = centre_output * (1 + depth * math.sin(phase))
         return interpolated(points, output) ** power * output ** 2
 
     # Break the integral where y crosses a point of the curve, since the gain has a kink there
     breaks = []
     for output, _ in points:
-        share = (output / quiescent - 1) / depth if depth else math.inf
+        share = (output / centre_output - 1) / depth if depth else math.inf
         if -1 < share < 1:
             breaks += [math.asin(share) % (2 * math.pi), math.pi - math.asin(share)]
     total, _ = integrate.quad(noise, 0, 2 * math.pi, points=sorted(breaks), limit=200)
-    return 10 * math.log10(total / (2 * math.pi) / (level ** power * quiescent ** 2))
+    return 10 * math.log10(total / (2 * math.pi) / (centre_gain ** power * centre_output ** 2))
 
 
-@pytest.mark.parametrize("gain, quiescent", [(1.0, 1.0), (1.3, 1.0), (1.0, 1.02)])
-def test_flat_curve_predicts_the_ideal(gain, quiescent):
-    curve = {0.05: (0.05, gain), 0.5: (0.5, gain), 1.0: (quiescent, gain), 1.95: (1.95, gain)}
+@pytest.mark.parametrize("gain, centre_output", [(1.0, 1.0), (1.3, 1.0), (1.0, 1.02)])
+def test_flat_curve_predicts_the_ideal(gain, centre_output):
+    curve = {0.05: (0.05, gain), 0.5: (0.5, gain), 1.0: (centre_output, gain), 1.95: (1.95, gain)}
     circuit, ideal = sizing.predicted_ratio(curve, DEPTH)
-    print(f"flat gain {gain:g}, y_q {quiescent:g}: predicted {circuit:.12f} dB, ideal {ideal:.12f} dB",
+    print(f"flat gain {gain:g}, y_c {centre_output:g}: predicted {circuit:.12f} dB, ideal {ideal:.12f} dB",
           flush=True)
     assert ideal == pytest.approx(10 * math.log10(1 + DEPTH ** 2 / 2), abs=1e-12)
     assert circuit == pytest.approx(ideal, abs=1e-9)
@@ -947,8 +1241,9 @@ SMALL_SIGNAL = {"gm_m4": 300e-9, "id_m4": 10e-9, "gds_m4": 6e-9, "gm_mc4": 250e-
 def test_slope_ratio_against_hand_calculation():
     ratio = sizing.slope_ratio(SMALL_SIGNAL)
     print(f"slope ratio of the made-up point: {ratio:.6f}, by hand {30 / 1.02 / 20:.6f}", flush=True)
-    assert ratio == pytest.approx(30 / 1.02 / 20, rel=1e-12)
-    assert sizing.slope_ratio(dict(SMALL_SIGNAL, gds_m4=0.0, gds_m2=0.0)) == pytest.approx(30 / 25, rel=1e-12)
+    assert ratio == pytest.approx(30 / 1.02 / 20, rel=1e-12, abs=0)
+    assert sizing.slope_ratio(dict(SMALL_SIGNAL, gds_m4=0.0, gds_m2=0.0)) == \
+        pytest.approx(30 / 25, rel=1e-12, abs=0)
 
 
 @pytest.mark.parametrize("change", [{"gmbs_mc2": None}, {"gm_m4": NAN}, {"id_m2": 0.0}, {"gmbs_mc4": "0"}],
@@ -958,6 +1253,60 @@ def test_slope_ratio_refuses_bad_values(change):
     with pytest.raises(BuildError) as refusal:
         sizing.slope_ratio(values)
     print(f"refused: {refusal.value}", flush=True)
+
+
+# Simulated curve at tt as the last sizing printed it, {input / I0: gain over y / I0}
+SIMULATED = {0.05: 1.0253, 0.1: 1.0247, 0.2: 1.0202, 0.35: 1.0147, 0.5: 1.0104, 0.7: 1.0056, 1.0: 0.9997,
+             1.3: 0.9948, 1.6: 0.9904, 1.95: 0.9859}
+
+
+def hand_off(offsets):
+    """The simulated curve with {input / I0: offset} added."""
+    return {level: value + offsets.get(level, 0.0) for level, value in SIMULATED.items()}
+
+
+def test_hand_curve_just_past_both_signs():
+    assert set(SIMULATED) == set(sizing.CURVE_LEVELS)
+    for offset in (0.0099, -0.0099):
+        sizing.check_hand_curve(SIMULATED, hand_off({0.05: offset, 1.95: -offset}))
+    print("0.0099 of either sign passes", flush=True)
+    for offset in (0.0101, -0.0101):
+        with pytest.raises(BuildError, match=r"is 0\.0101 at input 0\.05 I0, over 0\.01") as refusal:
+            sizing.check_hand_curve(SIMULATED, hand_off({0.05: offset}))
+        print(f"offset {offset:+g}: {refusal.value}", flush=True)
+        with pytest.raises(BuildError, match=r"is 0\.0101 at input 1\.95 I0, over 0\.01"):
+            sizing.check_hand_curve(hand_off({1.95: offset}), SIMULATED)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+@pytest.mark.parametrize("offsets, worst", [
+    ({0.05: 0.03, 1.95: -0.02}, "0.05"),
+    ({0.05: -0.02, 1.95: 0.03}, "1.95"),
+], ids=["first", "last"])
+def test_hand_curve_names_the_worst_in_either_order(offsets, worst, order):
+    by_hand = dict(list(hand_off(offsets).items())[::order])
+    with pytest.raises(BuildError, match=f"at input {worst} I0,") as refusal:
+        sizing.check_hand_curve(dict(list(SIMULATED.items())[::order]), by_hand)
+    print(f"levels in order {order}: {refusal.value}", flush=True)
+
+
+@pytest.mark.parametrize("simulated, by_hand", [
+    ({level: value for level, value in SIMULATED.items() if level != 0.7}, SIMULATED),
+    (SIMULATED, {level: value for level, value in SIMULATED.items() if level != 0.7}),
+    ({**{level: value for level, value in SIMULATED.items() if level != 0.7}, "0.7": 1.0056}, SIMULATED),
+    (dict(SIMULATED) | {0.7: NAN}, SIMULATED),
+    (SIMULATED, dict(SIMULATED) | {0.7: NAN}),
+    (SIMULATED, dict(SIMULATED) | {0.7: None}),
+    (SIMULATED, dict(SIMULATED) | {0.7: "1.0056"}),
+    (None, SIMULATED),
+    (SIMULATED, list(SIMULATED.values())),
+], ids=["simulated level missing", "hand level missing", "level as text", "nan simulated", "nan by hand",
+        "none by hand", "text by hand", "no simulated curve", "hand curve as a list"])
+def test_hand_curve_missing_or_nan_fails(simulated, by_hand):
+    with pytest.raises(BuildError) as refusal:
+        sizing.check_hand_curve(simulated, by_hand)
+    print(f"refused: {refusal.value}", flush=True)
+    assert "0.7" in str(refusal.value) or "cannot be read" in str(refusal.value)
 
 
 @pytest.fixture(scope="module")
@@ -1048,7 +1397,7 @@ def test_load_currents_reach_the_decks_and_the_schematic(tmp_path):
     (lambda text: text.replace("\nIB = ", "\nIB = 0*"), "cannot be read"),
     (lambda text: text.replace("\nIB1 = ", '\nIB1 = "5.7"\nold = '), "load.IB1"),
     (lambda text: text.replace("\nIB1 = ", "\nIB1 = nan\nold = "), "load.IB1"),
-    (lambda text: text + "IX = 3.0\n", "IX"),
+    (lambda text: text.replace("\nIB1 = ", "\nIX = 3.0\nIB1 = "), "IX"),
 ])
 def test_sizes_file_load_refusals(tmp_path, change, message):
     path = tmp_path / "sizes.toml"
@@ -1063,7 +1412,7 @@ def test_sizes_file_load_refusals(tmp_path, change, message):
 def test_mim_swing_matches_hand_calculation():
     parameters = sizing.mim_parameters()
     # The PDK gives 2.00 fF/um2 over (w + 0.15 um)^2 at the typical corner, here in pF
-    assert sizing.mim_capacitance(10.0, parameters) == pytest.approx(2.0e-3 * 10.15 ** 2, rel=1e-6)
+    assert sizing.mim_capacitance(10.0, parameters) == pytest.approx(2.0e-3 * 10.15 ** 2, rel=1e-6, abs=0)
     high = sizing.mim_capacitance(10.0, parameters, "high") / sizing.mim_capacitance(10.0, parameters)
     low = sizing.mim_capacitance(10.0, parameters, "low") / sizing.mim_capacitance(10.0, parameters)
     assert 1.10 < high < 1.16 and 0.86 < low < 0.90
@@ -1072,8 +1421,8 @@ def test_mim_swing_matches_hand_calculation():
 
 
 def test_mismatch_slopes_from_the_pdk():
-    assert sizing.mismatch_slope("nfet_01v8_lvt") == pytest.approx(5.456e-3)
-    assert sizing.mismatch_slope("pfet_01v8_lvt") == pytest.approx(1.089e-2)
+    assert sizing.mismatch_slope("nfet_01v8_lvt") == pytest.approx(5.456e-3, rel=1e-6, abs=0)
+    assert sizing.mismatch_slope("pfet_01v8_lvt") == pytest.approx(1.089e-2, rel=1e-6, abs=0)
     with pytest.raises(BuildError):
         sizing.mismatch_slope("nokit_nfet")
 
@@ -1082,7 +1431,7 @@ def test_inversion_coefficient_against_hand_calculation():
     # At IC = 1 the EKV interpolation gives gm/ID = 2 / (n U_T (1 + sqrt 5))
     thermal = 0.025852
     gm_id = 2 / (1.3 * thermal * (1 + 5 ** 0.5))
-    assert sizing.inversion_coefficient(gm_id, 1.3, thermal) == pytest.approx(1.0, rel=1e-6)
+    assert sizing.inversion_coefficient(gm_id, 1.3, thermal) == pytest.approx(1.0, rel=1e-6, abs=0)
 
 
 # Loop gain by Tian's method against a hand calculation
@@ -1106,8 +1455,8 @@ Iprobe 0 outer dc 0 ac 0
 """
     values = spice.run(text, tmp_path)
     print(f"two-pole loop: {values}", flush=True)
-    assert values["dc_gain"] == pytest.approx(50.0, rel=1e-3)
-    assert values["crossover"] == pytest.approx(773.1e3, rel=0.01)
+    assert values["dc_gain"] == pytest.approx(50.0, rel=1e-3, abs=0)
+    assert values["crossover"] == pytest.approx(773.1e3, rel=0.01, abs=0)
     assert values["phase_margin"] == pytest.approx(77.53, abs=0.5)
 
 
@@ -1146,7 +1495,9 @@ print injected_density
 """
     values = sizing.run(sizing.noise_deck(sizes, typical, analyses), "injected_200hz", tmp_path)
     expected = sizing.injected_density(typical) / (1 + (200 / 10e3) ** 2)
-    assert expected == pytest.approx(1.058e-23, rel=0.01)
+
+    # Compare with 2 NA^2 NT |H|^2 = 2 (2.35 nA)^2 (1 us) / 1.0004 at 27 C
+    assert expected == pytest.approx(1.104e-23, rel=0.01, abs=0)
     ratio_db = 10 * __import__("math").log10(values["injected_density"] / expected)
     print(f"injected output PSD at 200 Hz is {ratio_db:+.2f} dB from S_i |H|^2")
     assert abs(ratio_db) < 0.5
@@ -1229,5 +1580,11 @@ def test_committed_sizes_are_the_sizings(tmp_path):
         assert committed["prediction"][key] == pytest.approx(value, rel=relative, abs=absolute), key
     for name, value in fresh["load"].items():
         print(f"load {name}: sizing {value:g} nA, committed {committed['load'][name]:g} nA", flush=True)
-        assert committed["load"][name] == pytest.approx(value, rel=LOAD_TOLERANCE), name
+        assert committed["load"][name] == pytest.approx(value, rel=LOAD_TOLERANCE, abs=0), name
     assert fresh["load"].keys() == committed["load"].keys()
+
+    # Compare the figures both ways, each within one unit of its last written digit
+    figures = sizing.read_figures(path.read_text())
+    print(f"[figures]: {len(figures)} figures", flush=True)
+    sizing.compare_figures(figures, sizing.read_figures(topology.SIZES.read_text()),
+                           lambda line: print(line, flush=True))

@@ -309,13 +309,13 @@ def static_gain_misses(gains):
 
 
 def predicted_ratio(curve, depth, points=2000):
-    """Noise ratio that a held-input curve predicts for a running output y = y_q (1 + depth sin),
+    """Noise ratio that a held-input curve predicts for a running output y = y_c (1 + depth sin),
     and the ideal 1 + depth^2/2, both in dB.
 
-    curve is {input / I0: (y / I0, gain over y / I0)} and must hold the quiescent input 1.0. The
-    noise power follows the square of the gain, so the circuit's ratio is the mean of
-    (g(y) y)^2 over a period against (g(y_q) y_q)^2. The curve is interpolated linearly in y and
-    held flat past its ends, where y^2 leaves little weight.
+    curve is {input / I0: (y / I0, gain over y / I0)} and must hold the quiescent input 1.0, whose
+    y_c is the centre of the running output. The noise power follows the square of the gain, so
+    the circuit's ratio is the mean of (g(y) y)^2 over a period against (g(y_c) y_c)^2. The curve
+    is interpolated linearly in y and held flat past its ends, where y^2 leaves little weight.
     """
     if not (is_finite(depth) and 0 <= depth < 1):
         raise BuildError(f"the running output's depth must lie in 0 to 1, not {depth!r}")
@@ -331,17 +331,31 @@ def predicted_ratio(curve, depth, points=2000):
     gains = numpy.array([row[1] for row in rows], dtype=float)
     if numpy.any(numpy.diff(outputs) <= 0):
         raise BuildError("the noise-gain curve's output currents do not rise with its input")
-    quiescent, level = curve[1.0]
+    centre_output, centre_gain = curve[1.0]
     phases = 2 * math.pi * numpy.arange(points) / points
-    output = quiescent * (1 + depth * numpy.sin(phases))
+    output = centre_output * (1 + depth * numpy.sin(phases))
     noise = (numpy.interp(output, outputs, gains) * output) ** 2
-    circuit = float(numpy.mean(noise)) / (level * quiescent) ** 2
+    circuit = float(numpy.mean(noise)) / (centre_gain * centre_output) ** 2
     return 10 * math.log10(circuit), 10 * math.log10(1 + depth ** 2 / 2)
 
 
 def check_shortfalls(shortfalls):
     """shortfalls: {corner: ideal less predicted ratio in dB}; neither sign may pass SHORTFALL_MOST."""
     check_most("the predicted noise-ratio shortfall", scaled(shortfalls, abs), SHORTFALL_MOST, " dB")
+
+
+def check_hand_curve(simulated, by_hand):
+    """simulated, by_hand: {input / I0: gain over y / I0} at tt, from the held-input runs and from
+    the operating point. At every input of CURVE_LEVELS they may differ by CURVE_AGREEMENT."""
+    if not (isinstance(simulated, dict) and isinstance(by_hand, dict)):
+        raise BuildError(f"the noise-gain curves at tt cannot be read: {simulated!r}, {by_hand!r}")
+    differences = {}
+    for level in CURVE_LEVELS:
+        pair = (simulated.get(level), by_hand.get(level))
+        differences[f"input {level:g} I0"] = pair[0] - pair[1] if all(is_finite(value) for value in pair) \
+            else pair
+    check_most("the simulated noise-gain curve's difference from the operating point's at tt",
+               scaled(differences, abs), CURVE_AGREEMENT)
 
 
 def kappa_ratio(table, corner, unit, currents):
@@ -417,7 +431,126 @@ def with_capacitor(sizes, name, side):
     return trial
 
 
-def write_sizes(sizes, predictions, path):
+# Decimals of each kind of figure in the [figures] section. Each is well under what a fault moves,
+# and the runs repeat exactly on one machine. Trough runs at m = 0.95 in place of 0.98 moved V(e)
+# at the trough by 0.58 U_T or more, the top of I2 by 0.17 I0 or more and the worst e margin by
+# 0.3 degrees or more.
+FIGURE_DECIMALS = {"e_trough_ut": 2, "i2_least": 3, "i2_least_input": 3, "i2_most": 3, "i2_most_input": 3,
+                   "shortfall_db": 3, "phase_margin_e_deg": 1, "phase_margin_s_deg": 1,
+                   "injection_margin_db": 2, "impedance_share": 3}
+FIGURE_LINE = re.compile(r"([a-z0-9_]+) = (-?[0-9]+\.([0-9]+))")
+
+
+def largest_share(shares, where):
+    """Greatest of a list of impedance shares; a missing or NaN share refuses."""
+    if not shares:
+        raise BuildError(f"no impedance at s {where}")
+    for share in shares:
+        if not is_finite(share):
+            raise BuildError(f"the impedance at s {where} is {shown(share, '')}")
+    return max(shares)
+
+
+def main_figures(by_name, troughs, shortfalls, loops, noises, impedances):
+    """{key: (value, decimals)} of the [figures] section, each key ending in its corner.
+
+    troughs are trough_run results, shortfalls in dB, loops {loop: {(corner, input, I2): result}},
+    noises noise_run results and impedances {(corner, input): ac_run result}, all by corner name.
+    """
+    found = {}
+    for name, corner in by_name.items():
+        try:
+            trough = troughs[name]
+            least, most = trough["least"], trough["most"]
+            margins = {loop: worst_margin({case: result.get("phase_margin")
+                                           for case, result in results.items() if case[0] == name},
+                                          f"of the {loop} loop at {name}")[1]
+                       for loop, results in loops.items()}
+            found[name] = {"e_trough_ut": trough["e_least"] / corner.thermal_voltage,
+                           "i2_least": least[1], "i2_least_input": least[0],
+                           "i2_most": most[1], "i2_most_input": most[0],
+                           "shortfall_db": shortfalls[name],
+                           "phase_margin_e_deg": margins["e"], "phase_margin_s_deg": margins["s"],
+                           "injection_margin_db": noises[name][0]["band"],
+                           "impedance_share": largest_share(
+                               [result.get("zs_share") for (where, _), result in impedances.items()
+                                if where == name], f"at {name}")}
+        except (KeyError, TypeError, IndexError) as error:
+            raise BuildError(f"the figures at {name} cannot be gathered: {error!r}") from None
+    return {f"{kind}_{name}": (found[name][kind], decimals) for kind, decimals in FIGURE_DECIMALS.items()
+            for name in by_name}
+
+
+def figure_lines(figures):
+    """Lines of the [figures] section from {key: (value, decimals)}."""
+    if not figures:
+        raise BuildError("no figure to write")
+    lines = ["# Main figures at each corner, written by designs/lowpass/sizing.py and compared on a rerun",
+             "[figures]"]
+    for key, entry in figures.items():
+        try:
+            value, decimals = entry
+        except (TypeError, ValueError):
+            raise BuildError(f"the figure {key} cannot be written: {entry!r}") from None
+        if not (isinstance(key, str) and re.fullmatch(r"[a-z0-9_]+", key) and is_finite(value)
+                and isinstance(decimals, int) and not isinstance(decimals, bool) and decimals >= 1):
+            raise BuildError(f"the figure {key!r} cannot be written: {value!r} to {decimals!r} decimals")
+        lines.append(f"{key} = {value:.{decimals}f}")
+    return lines
+
+
+def read_figures(text):
+    """{key: (value, decimals)} of the [figures] section of a sizes file's text."""
+    lines = text.splitlines()
+    starts = [index for index, line in enumerate(lines) if line.strip() == "[figures]"]
+    if len(starts) != 1:
+        raise BuildError(f"the sizes file holds {len(starts)} [figures] sections, not one")
+    figures = {}
+    for line in lines[starts[0] + 1:]:
+        if line.startswith("["):
+            break
+        if not line.strip() or line.startswith("#"):
+            continue
+        match = FIGURE_LINE.fullmatch(line.strip())
+        if match is None:
+            raise BuildError(f"the [figures] line {line!r} cannot be read")
+        if match.group(1) in figures:
+            raise BuildError(f"the figure {match.group(1)} is given twice")
+        figures[match.group(1)] = (float(match.group(2)), len(match.group(3)))
+    if not figures:
+        raise BuildError("the [figures] section holds no figure")
+    return figures
+
+
+def compare_figures(fresh, committed, report):
+    """Refuse where a key of the figures is on one side only, or where a committed figure lies more
+    than one unit of its last written digit from the fresh one. report(line) takes one line a figure."""
+    missing = sorted(fresh.keys() - committed.keys())
+    extra = sorted(committed.keys() - fresh.keys())
+    off = []
+    for key, (value, decimals) in fresh.items():
+        if key not in committed:
+            report(f"figure {key}: sizing {value:.{decimals}f}, not committed")
+            continue
+        written, places = committed[key]
+        unit = 10.0 ** -places
+        agrees = places == decimals and abs(written - value) <= unit * (1 + 1e-6)
+        report(f"figure {key}: sizing {value:.{decimals}f}, committed {written:.{places}f}, "
+               f"{'within' if agrees else 'past'} {unit:g}")
+        if not agrees:
+            off.append(f"{key} (committed {written:.{places}f}, sizing {value:.{decimals}f})")
+    problems = []
+    if missing:
+        problems.append(f"the committed figures lack {', '.join(missing)}")
+    if extra:
+        problems.append(f"the committed figures hold {', '.join(extra)}, which the sizing does not write")
+    if off:
+        problems.append(f"the committed figures differ past their last digit at {', '.join(off)}")
+    if problems:
+        raise BuildError("; ".join(problems) + ", so run make sizing")
+
+
+def write_sizes(sizes, predictions, figures, path):
     lines = ["# Device sizes of the lowpass, in um. Written by designs/lowpass/sizing.py, so change "
              "the sizing, not this file.", ""]
     for name, *_ in topology.TRANSISTORS:
@@ -435,6 +568,7 @@ def write_sizes(sizes, predictions, path):
               "[load]"]
     for name, *_ in topology.LOAD_SOURCES:
         lines.append(f"{name} = {sizes['load'][name]:g}")
+    lines += ["", *figure_lines(figures)]
     Path(path).write_text("\n".join(lines) + "\n")
 
 
@@ -648,10 +782,9 @@ def held_inputs_run(sizes, corner, levels, lines, name, sources="", work=WORK):
     return run(deck(sizes, corner, body), name, work)
 
 
-def static_gain(sizes, corner, work=WORK):
-    """Large-signal gain IOUT over IIN at held inputs from the trough to the peak of the noise signal."""
-    levels = (round(1 - running.MODULATION, 3), 0.05, 0.1, 0.25, 0.5, 1.0, 1.5, 1.95,
-              round(1 + running.MODULATION, 3))
+def static_gain(sizes, corner, modulation, work=WORK):
+    """Large-signal gain IOUT over IIN at held inputs from the trough to the peak of the running signal."""
+    levels = (round(1 - modulation, 3), 0.05, 0.1, 0.25, 0.5, 1.0, 1.5, 1.95, round(1 + modulation, 3))
 
     def lines(index, level):
         return (f"let gain_{index} = 20*log10(i(vout) / ({level:g}*10n*{ptat(corner):.8g}))\n"
@@ -664,6 +797,9 @@ def static_gain(sizes, corner, work=WORK):
 # Held inputs of the noise-gain curve of rule 5, over I0
 CURVE_LEVELS = (0.05, 0.1, 0.2, 0.35, 0.5, 0.7, 1.0, 1.3, 1.6, 1.95)
 
+# Most difference of the operating-point curve from the simulated one at tt, over y/I0
+CURVE_AGREEMENT = 0.01
+
 
 def noise_gain_run(sizes, corner, work=WORK):
     """Output current and the gain from a current into VC to the output current, at 10 Hz and held inputs."""
@@ -673,9 +809,9 @@ def noise_gain_run(sizes, corner, work=WORK):
 
     values = held_inputs_run(sizes, corner, CURVE_LEVELS, lines, f"curve_{corner.name}",
                              "IAC 0 VC dc 0 ac 1\n", work)
-    quiescent = I0 * ptat(corner)
-    return {level: (values[f"output_{index}"] / quiescent,
-                    values[f"gain_{index}"] * quiescent / values[f"output_{index}"])
+    bias = I0 * ptat(corner)
+    return {level: (values[f"output_{index}"] / bias,
+                    values[f"gain_{index}"] * bias / values[f"output_{index}"])
             for index, level in enumerate(CURVE_LEVELS)}
 
 
@@ -751,7 +887,7 @@ INPUT_LEVELS = (0.05, 1.0, 1.95)
 CHARGING_STEP = 0.05
 
 
-def loop_cases(states, modulation=running.MODULATION):
+def loop_cases(states, modulation):
     """Held cases of each loop, as (input / I0, I2 / I0).
 
     states is {"least": (input, I2), "most": (input, I2)} of the running signal, both over I0.
@@ -873,9 +1009,10 @@ print margin_{index}
     return margins, branches
 
 
-def trough_run(sizes, corner, modulation=running.MODULATION, work=WORK):
-    """Settled transient at 1 kHz: V(s), V(e) and V(d3) at the lowest V(e), the ripple of V(s), and
-    the input and I2 (both over I0) where I2 is least and most."""
+def trough_run(sizes, corner, modulation, work=WORK):
+    """Settled transient at 1 kHz of the signal of modulation index m: V(s), V(e) and V(d3) at the
+    lowest V(e), the ripple of V(s), the input and I2 (both over I0) where I2 is least and most,
+    and the m that was run."""
     current = vector("M2", "nfet", "id")
     body = f"""BINPUT VDD IIN I=10n*(temper+273.15)/300.15*(1+{modulation:g}*sin(2*pi*1e3*time))
 .options reltol=1e-5 abstol=1e-15
@@ -901,6 +1038,7 @@ echo written = 1
     point = trough_point(data[:, 1], data[:, 3], data[:, 5])
     drive = 1 + modulation * numpy.sin(2 * math.pi * running.FREQUENCY * data[:, 0])
     point.update(charging_states(drive, data[:, 7] / (I0 * ptat(corner))))
+    point["modulation"] = modulation
     return point
 
 
@@ -952,6 +1090,19 @@ def expected_sigma(sizes, corners_values):
     return rows, 20 * math.log10(1 + math.sqrt(total))
 
 
+def signal_of(results):
+    """The one m that every run of {corner: trough_run result} used, for a table's heading."""
+    if not isinstance(results, dict):
+        raise BuildError(f"the runs of a table cannot be read: {results!r}")
+    found = [result.get("modulation") if isinstance(result, dict) else None for result in results.values()]
+    if not found or not all(is_finite(value) and 0 <= value < 1 for value in found):
+        raise BuildError(f"the runs give no usable modulation index: {found!r}")
+    if len(set(found)) != 1:
+        raise BuildError(f"the runs of one table used different modulation indices: "
+                         f"{', '.join(f'{value:g}' for value in sorted(set(found)))}")
+    return found[0]
+
+
 def table(title, header, rows):
     print(f"\n{title}")
     widths = [max(len(str(item)) for item in column) for column in zip(header, *rows)]
@@ -976,6 +1127,7 @@ def size(out, table_folder=gmid.HERE, work=WORK):
     corners = spice.corners()
     by_name = {corner.name: corner for corner in corners}
     typical = by_name["tt"]
+    modulation = running.MODULATION
     parameters = mim_parameters()
     tables = {kind: gmid.Table.load(topology.KINDS[kind], table_folder) for kind in ("nfet", "pfet")}
 
@@ -1015,14 +1167,15 @@ def size(out, table_folder=gmid.HERE, work=WORK):
     fit_integrator()
 
     # Measure the running signal's ends of I2 with the first guesses
-    print(f"\nsizing: measure I2 of the m = {running.MODULATION:g} signal at every corner", flush=True)
-    first = dict(zip(by_name, parallel(lambda corner: trough_run(sizes, corner, work=work), corners)))
-    cases_at = {name: loop_cases(point) for name, point in first.items()}
-    table("Ends of I2 in the running signal with the first guesses, and the held ends (over I0)",
+    print(f"\nsizing: measure I2 of the m = {modulation:g} signal at every corner", flush=True)
+    guessed = dict(zip(by_name, parallel(lambda corner: trough_run(sizes, corner, modulation, work), corners)))
+    cases_at = {name: loop_cases(point, modulation) for name, point in guessed.items()}
+    table(f"Ends of I2 in the running signal of m = {signal_of(guessed):g} with the first guesses, and the "
+          f"held ends (over I0)",
           ("corner", "least I2", "input there", "most I2", "input there", "held"),
           [(name, f"{point['least'][1]:.3f}", f"{point['least'][0]:.3f}", f"{point['most'][1]:.3f}",
             f"{point['most'][0]:.3f}", "{:g} to {:g}".format(*held_range(cases_at[name]["e"])))
-           for name, point in first.items()])
+           for name, point in guessed.items()])
 
     # Size the compensation of both followers
     print("\nsizing: search the compensation of the e and s followers", flush=True)
@@ -1051,8 +1204,10 @@ def size(out, table_folder=gmid.HERE, work=WORK):
     levels = [(corner, level) for corner in corners for level in INPUT_LEVELS]
     impedances = dict(zip([(corner.name, level) for corner, level in levels],
                           parallel(lambda item: ac_run(sizes, item[0], item[1], work), levels)))
-    statics = dict(zip(by_name, parallel(lambda corner: static_gain(sizes, corner, work), corners)))
-    troughs = dict(zip(by_name, parallel(lambda corner: trough_run(sizes, corner, work=work), corners)))
+    statics = dict(zip(by_name, parallel(lambda corner: static_gain(sizes, corner, modulation, work),
+                                         corners)))
+    troughs = dict(zip(by_name, parallel(lambda corner: trough_run(sizes, corner, modulation, work),
+                                         corners)))
     quiet = dict(zip(by_name, parallel(lambda corner: trough_run(sizes, corner, 0.0, work), corners)))
     noises = dict(zip(by_name, parallel(lambda corner: noise_run(sizes, corner, work), corners)))
     curves = dict(zip(by_name, parallel(lambda corner: noise_gain_run(sizes, corner, work), corners)))
@@ -1070,11 +1225,11 @@ def size(out, table_folder=gmid.HERE, work=WORK):
                      f"{trough['e_least'] * 1e3:.1f} ({trough['e_least'] / thermal:.2f})",
                      f"{trough['d3_trough']:.3f}", f"{trough['s_ripple'] * 1e3:.2f}",
                      f"{still['s_ripple'] * 1e3:.3f}"))
-    table(f"Quiescent point and trough of m = {running.MODULATION:g} at 1 kHz (mV, U_T in brackets)",
+    table(f"Quiescent point and trough of m = {signal_of(troughs):g} at 1 kHz (mV, U_T in brackets)",
           ("corner", "V(s)", "V(e)", "V(d3) V", "V(s) trough", "V(e) trough", "V(d3) trough V",
-           "s ripple mV", "s ripple still mV"), rows)
+           "s ripple mV", f"s ripple at m = {signal_of(quiet):g} mV"), rows)
 
-    table("Ends of I2 in the running signal with the final sizes (over I0)",
+    table(f"Ends of I2 in the running signal of m = {signal_of(troughs):g} with the final sizes (over I0)",
           ("corner", "least I2", "input there", "most I2", "input there"),
           [(name, f"{point['least'][1]:.3f}", f"{point['least'][0]:.3f}", f"{point['most'][1]:.3f}",
             f"{point['most'][0]:.3f}") for name, point in troughs.items()])
@@ -1118,9 +1273,9 @@ def size(out, table_folder=gmid.HERE, work=WORK):
                                                   "20 kHz / limit"), rows)
 
     # Print the static gain over the signal range
-    first = next(iter(statics.values()))
+    held = next(iter(statics.values()))
     table("Static gain IOUT over IIN at held inputs (dB)", ("input / I0", *by_name),
-          [(f"{level:g}", *(f"{statics[name][level]:+.3f}" for name in by_name)) for level in first])
+          [(f"{level:g}", *(f"{statics[name][level]:+.3f}" for name in by_name)) for level in held])
 
     # Print the held-input noise-gain curve beside two hand calculations at tt
     loop_unit = GROUPS["loop"]
@@ -1129,24 +1284,25 @@ def size(out, table_folder=gmid.HERE, work=WORK):
     table(f"Gain from a current into VC to the output current over y/I0 at held inputs, at 10 Hz "
           f"(loop unit {loop_unit[0]:g}/{loop_unit[1]:g}). By hand at tt: kappa(y)/kappa(I0) of the unit "
           f"from the gm/ID table, and from the operating point with the cascodes' loading",
-          ("input / I0", *by_name, "tt, table", "tt, operating point"),
+          ("input / I0", *by_name, "tt, table", "tt, operating point", "tt less operating point"),
           [(f"{level:g}", *(f"{curves[name][level][1]:.4f}" for name in by_name), f"{ratio:.4f}",
-            f"{by_hand[level]:.4f}") for level, ratio in zip(levels, hand[1:])])
+            f"{by_hand[level]:.4f}", f"{curves['tt'][level][1] - by_hand[level]:+.5f}")
+           for level, ratio in zip(levels, hand[1:])])
     shortfalls = {}
     rows = []
     for name in by_name:
-        depth = running.MODULATION * running.magnitude(running.FREQUENCY, acs[name]["f3db_khz"] * 1e3)
+        depth = modulation * running.magnitude(running.FREQUENCY, acs[name]["f3db_khz"] * 1e3)
         circuit, ideal = predicted_ratio(curves[name], depth)
         shortfalls[name] = ideal - circuit
         rows.append((name, f"{depth:.4f}", f"{ideal:.3f}", f"{circuit:.3f}", f"{ideal - circuit:+.3f}"))
-    depth = running.MODULATION * running.magnitude(running.FREQUENCY, acs["tt"]["f3db_khz"] * 1e3)
+    depth = modulation * running.magnitude(running.FREQUENCY, acs["tt"]["f3db_khz"] * 1e3)
     circuit, ideal = predicted_ratio({level: (curves["tt"][level][0], ratio)
                                       for level, ratio in zip(levels, hand[1:])}, depth)
     rows.append(("tt, table", f"{depth:.4f}", f"{ideal:.3f}", f"{circuit:.3f}", f"{ideal - circuit:+.3f}"))
     circuit, ideal = predicted_ratio({level: (curves["tt"][level][0], by_hand[level]) for level in levels}, depth)
     rows.append(("tt, operating point", f"{depth:.4f}", f"{ideal:.3f}", f"{circuit:.3f}",
                  f"{ideal - circuit:+.3f}"))
-    table(f"Noise ratio at m = {running.MODULATION:g} and 1 kHz that the held-input curve predicts (dB)",
+    table(f"Noise ratio at m = {modulation:g} and 1 kHz that the held-input curve predicts (dB)",
           ("corner", "m |H|", "ideal", "predicted", "shortfall"), rows)
 
     # Print the poles
@@ -1160,8 +1316,9 @@ def size(out, table_folder=gmid.HERE, work=WORK):
         for (name, share, current), result in results.items():
             rows.append((loop, name, f"{share:g}", f"{current:g}", f"{result['crossover'] / 1e3:.0f}",
                          f"{result['phase_margin']:.1f}", f"{result['dc_gain']:.0f}"))
-    table("Follower loops (Tian's method)", ("loop", "corner", "input / I0", "I2 / I0",
-                                             "crossover kHz", "phase margin deg", "DC loop gain"), rows)
+    table(f"Follower loops (Tian's method) at the held cases of the m = {signal_of(guessed):g} signal",
+          ("loop", "corner", "input / I0", "I2 / I0", "crossover kHz", "phase margin deg",
+           "DC loop gain"), rows)
 
     # Print the injection margin and the noise shares
     rows = [(name, *(f"{margins[band]:.2f}" for band in BANDS)) for name, (margins, _) in noises.items()]
@@ -1199,12 +1356,14 @@ def size(out, table_folder=gmid.HERE, work=WORK):
         print(f"sizing: budget unmet, static gain over {STATIC_GAIN_MOST:g} dB at {miss}", flush=True)
     check_charging_cover({name: held_range(cases["e"]) for name, cases in cases_at.items()}, troughs)
     check_shortfalls(shortfalls)
+    check_hand_curve({level: row[1] for level, row in curves["tt"].items()}, by_hand)
 
-    # Write the sizes
+    # Write the sizes and the main figures
     predictions = {f"f3db_khz_{name}": acs[name]["f3db_khz"] for name in by_name}
     predictions.update({f"gain_db_{name}": acs[name]["gain_db"] for name in by_name})
     predictions["sigma_db"] = sigma
-    write_sizes(sizes, predictions, out)
+    figures = main_figures(by_name, troughs, shortfalls, loops, noises, impedances)
+    write_sizes(sizes, predictions, figures, out)
     print(f"\nsizing: wrote {out}")
     return 0
 
