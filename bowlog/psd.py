@@ -13,7 +13,7 @@ LEAST_SEGMENT = 8
 LEAST_GRID = 16
 
 
-def check_record(label, values):
+def check_record(label, values, least=1):
     if values is None:
         raise RecordError(f"{label}: no record was given (None)")
     try:
@@ -27,6 +27,8 @@ def check_record(label, values):
         raise RecordError(f"{label}: a record must be one-dimensional, not of shape {array.shape}")
     if array.size == 0:
         raise RecordError(f"{label}: the record is empty")
+    if array.size < least:
+        raise RecordError(f"{label}: the record holds {array.size} of the {least} points needed")
     array = array.astype(float)
     bad = numpy.flatnonzero(~numpy.isfinite(array))
     if bad.size:
@@ -96,15 +98,13 @@ def uniform(time, value, step, start=None, stop=None):
     return numpy.interp(grid, time, value)
 
 
-def density(values, step, resolution=100.0):
-    """One-sided PSD of a uniform record by Welch's method, in units squared per Hz."""
-    values = check_record("values", values)
+def segment_length(step, resolution):
+    """Points in one Welch segment of a record sampled every step, for bins of about resolution Hz."""
     step = check_number("step", step, positive=True)
     resolution = check_number("resolution", resolution, positive=True)
 
-    # Size the segments
-    product = resolution * step
-    exact = 1 / product if product > 0 else math.inf
+    # Divide twice, because a product of two tiny numbers can round to 0
+    exact = 1 / resolution / step
     if not math.isfinite(exact):
         raise RecordError(f"resolution: {resolution!r} Hz at a step of {step!r} s gives segments "
                           f"of unbounded length")
@@ -112,6 +112,29 @@ def density(values, step, resolution=100.0):
     if length < LEAST_SEGMENT:
         raise RecordError(f"resolution: {resolution!r} Hz at a step of {step!r} s gives segments of "
                           f"{length} points (at least {LEAST_SEGMENT} are needed)")
+    return length
+
+
+def bins(step, resolution=100.0):
+    """Centre frequencies of the bins that density gives at this step and resolution."""
+    length = segment_length(step, resolution)
+
+    # Space the bins by 1 / fs with fs = 1 / step, as welch does, so that they equal density's to the bit
+    return numpy.fft.rfftfreq(length, 1 / (1 / step))
+
+
+def bin_count(frequency, low, high):
+    """Bins whose centre frequency lies from low to high Hz, both edges included."""
+    return int(numpy.count_nonzero((frequency >= low) & (frequency <= high)))
+
+
+def density(values, step, resolution=100.0):
+    """One-sided PSD of a uniform record by Welch's method, in units squared per Hz."""
+    values = check_record("values", values)
+    step = check_number("step", step, positive=True)
+    resolution = check_number("resolution", resolution, positive=True)
+
+    length = segment_length(step, resolution)
     if values.size < SEGMENTS * length:
         raise RecordError(f"values: a record of {values.size} points is too short for {SEGMENTS} segments "
                           f"of {length} points at {resolution!r} Hz ({SEGMENTS * length} are needed)")
@@ -145,7 +168,7 @@ def band_power(frequency, psd, low, high):
         if not frequency[0] <= edge <= frequency[-1]:
             raise RecordError(f"{label}: {edge!r} Hz is outside the spectrum, which runs from "
                               f"{float(frequency[0])!r} Hz to {float(frequency[-1])!r} Hz")
-    held = numpy.count_nonzero((frequency >= low) & (frequency <= high))
+    held = bin_count(frequency, low, high)
     if held < 2:
         raise RecordError(f"band: {low!r} Hz to {high!r} Hz has too few bins ({held}, at least 2 are needed)")
 

@@ -3,6 +3,7 @@
 import importlib.util
 import io
 import math
+import re
 import shutil
 import subprocess
 import sys
@@ -11,7 +12,7 @@ from pathlib import Path
 import numpy
 import pytest
 
-from bowlog import companding
+from bowlog import companding, psd
 from bowlog.errors import BuildError, RecordError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -22,11 +23,12 @@ import noise  # noqa: E402
 import running  # noqa: E402
 
 FAULTS = ROOT / "tests" / "faults"
+I0_PATCH = FAULTS / "estimator_i0_normalised.patch"
 NAN = float("nan")
 
 # Synthetic circuit with a gain error, whose noise gain falls at the peak of its output
 GAIN = 1.05
-QUIESCENT = 10e-9
+CENTRE = 10e-9
 BIAS = 10e-9
 CORNER = 9.5e3
 NOISE_SLOPE = -0.05
@@ -54,18 +56,18 @@ def circuit(seed):
     moments, values = noise.record(seed)
     response = 1 / (1 + 1j * running.FREQUENCY / CORNER)
     phase = 2 * math.pi * running.FREQUENCY * moments + numpy.angle(response)
-    signal = GAIN * QUIESCENT * (1 + running.MODULATION * abs(response) * numpy.sin(phase))
+    signal = GAIN * CENTRE * (1 + running.MODULATION * abs(response) * numpy.sin(phase))
     window = slice(END + 1 - WINDOW, END + 1)
 
     # Filter the injection from the start, as the simulator does
     noise_gain = 1 + NOISE_SLOPE * (signal / numpy.mean(signal[window]) - 1)
     injected = noise.AMPLITUDE * noise.ptat(TEMPERATURE) * values
     with_signal = companding.ideal_filter(injected, noise_gain * signal / BIAS, noise.STEP, CORNER)
-    without = companding.ideal_filter(injected, GAIN * QUIESCENT / BIAS, noise.STEP, CORNER)
+    without = companding.ideal_filter(injected, GAIN * CENTRE / BIAS, noise.STEP, CORNER)
 
-    truth = decibels(float(numpy.mean((noise_gain * signal)[window] ** 2)) / (GAIN * QUIESCENT) ** 2)
+    truth = decibels(float(numpy.mean((noise_gain * signal)[window] ** 2)) / (GAIN * CENTRE) ** 2)
     outputs = {"signal_noise": signal + with_signal, "signal": signal,
-               "no_signal": GAIN * QUIESCENT + without, "record": values}
+               "no_signal": GAIN * CENTRE + without, "record": values}
     return moments, outputs, truth
 
 
@@ -137,9 +139,8 @@ def patched_noise(folder):
     copy.mkdir(parents=True)
     shutil.copy(FOLDER / "noise.py", copy)
     shutil.copy(FOLDER / "running.py", copy)
-    result = subprocess.run(["patch", "-p1", "-i", str(FAULTS / "noise_i0_normalised.patch")], cwd=folder,
-                            capture_output=True, text=True)
-    print(f"noise_i0_normalised.patch: {result.stdout.strip()}", flush=True)
+    result = subprocess.run(["patch", "-p1", "-i", str(I0_PATCH)], cwd=folder, capture_output=True, text=True)
+    print(f"{I0_PATCH.name}: {result.stdout.strip()}", flush=True)
     assert result.returncode == 0, result.stdout + result.stderr
     assert "fuzz" not in result.stdout and "offset" not in result.stdout, result.stdout
     assert "nominal / bias" in (copy / "noise.py").read_text(), "the patch did not reach the ideal filter"
@@ -147,7 +148,7 @@ def patched_noise(folder):
     # Restore sys.path, which the module extends with its own folders
     saved = list(sys.path)
     try:
-        spec = importlib.util.spec_from_file_location("noise_i0_normalised", copy / "noise.py")
+        spec = importlib.util.spec_from_file_location("estimator_i0_normalised", copy / "noise.py")
         module = importlib.util.module_from_spec(spec)
         spec.loader.exec_module(module)
     finally:
@@ -156,7 +157,7 @@ def patched_noise(folder):
 
 
 def test_fault_patch_is_labelled():
-    text = (FAULTS / "noise_i0_normalised.patch").read_text()
+    text = I0_PATCH.read_text()
     header = text.split("\n---", 1)[0]
     print(header, flush=True)
     assert text.startswith("# Deliberate test bug:")
@@ -204,6 +205,67 @@ def test_record_of_another_seed_is_caught():
     print(f"record of seed {SEEDS[1]} against the circuit of seed {SEEDS[0]}: {summary(figures)}", flush=True)
     assert figures["correlation"] < noise.CORRELATION_LEAST
     assert len(found) == 1 and "correlation" in found[0]
+
+
+# Control variate
+
+def known_difference(factor, seed=11):
+    """Records whose with-signal noise is factor times the ideal filter's own, with the no-signal
+    noise equal to the ideal filter's, so that eta_db - yt_db is exactly 20 log10(factor)."""
+    points = WINDOW + LEAD
+    values = numpy.random.default_rng(seed).standard_normal(points)
+    times = noise.STEP * numpy.arange(points)
+    signal = CENTRE * (1 + 0.9 * numpy.sin(2 * math.pi * running.FREQUENCY * times))
+    injected = noise.AMPLITUDE * noise.ptat(TEMPERATURE) * values
+    with_signal = companding.ideal_filter(injected, signal / BIAS, noise.STEP, CORNER)
+
+    # Solve for the window's mean, which measure divides by BIAS to drive its no-signal branch
+    unit = companding.ideal_filter(injected, 1.0, noise.STEP, CORNER)
+    mean = CENTRE / (1 - float(numpy.mean(unit[LEAD:])) / BIAS)
+    return {"signal_noise": signal + factor * with_signal, "signal": signal,
+            "no_signal": CENTRE + mean / BIAS * unit, "record": values}
+
+
+@pytest.mark.parametrize("factor", [1.25, 0.85])
+def test_eta_takes_the_difference_from_the_ideal_filter_with_its_sign(factor):
+    figures = noise.measure(known_difference(factor), BIAS, CORNER, TEMPERATURE)
+    expected = 20 * math.log10(factor)
+    found = figures["eta_db"] - figures["yt_db"]
+    sub_bands = {name: figures[f"difference_{name}_db"] for name in noise.SUB_BANDS}
+    print(f"with-signal noise {factor} times the ideal filter's: eta_db {figures['eta_db']:.6f}, "
+          f"yt_db {figures['yt_db']:.6f}, eta_db - yt_db {found:+.9f} dB against {expected:+.9f} dB, "
+          f"sub-bands " + ", ".join(f"{name} {value:+.9f}" for name, value in sub_bands.items()), flush=True)
+    assert found == pytest.approx(expected, abs=1e-6)
+    assert sub_bands == pytest.approx(dict.fromkeys(noise.SUB_BANDS, expected), abs=1e-6)
+
+
+# Welch resolution
+
+# Bins from about 182 Hz to just under 200 Hz leave 9 bins in the lowest sub-band, while 200 Hz
+# puts a bin on each of its edges
+@pytest.mark.parametrize("resolution, bins, passes", [
+    (noise.RESOLUTION, 19, True), (200.0, 10, True), (200.1, 9, False), (190.0, 9, False), (1000.0, 2, False)])
+def test_resolution_limit(resolution, bins, passes):
+    frequency = psd.bins(noise.STEP, resolution)
+    low, high = noise.BANDS[noise.SUB_BANDS["low"]]
+    count = psd.bin_count(frequency, low, high)
+    if passes:
+        counts = noise.check_resolution(resolution)
+        print(f"{resolution:g} Hz: bins of {frequency[1]:.4f} Hz, {counts}", flush=True)
+        assert counts[noise.SUB_BANDS["low"]] == bins
+        assert min(counts.values()) >= noise.LEAST_BINS
+    else:
+        with pytest.raises(RecordError, match=rf"resolution: .* \({bins} from 200 to 2000 Hz") as refusal:
+            noise.check_resolution(resolution)
+        print(f"{resolution:g} Hz: bins of {frequency[1]:.4f} Hz, {refusal.value}", flush=True)
+    assert count == bins
+
+
+@pytest.mark.parametrize("resolution", [None, NAN, 0.0, "100"])
+def test_garbled_resolution_refused(resolution):
+    with pytest.raises(RecordError, match="resolution") as refusal:
+        noise.check_resolution(resolution)
+    print(f"resolution {resolution!r}: {refusal.value}", flush=True)
 
 
 # Limits of a valid measurement
@@ -272,7 +334,15 @@ def write_run(folder, lines, small=SMALL_SIGNAL):
 
 
 def printed_eta(text):
-    return [line for line in text.splitlines() if line.startswith("eta_db = ")]
+    return [line for line in text.splitlines() if re.match(r"\s*eta_db\s*=", line)]
+
+
+def errors(text):
+    return [line for line in text.splitlines() if line.lstrip().startswith("Error")]
+
+
+def withheld(text):
+    return [line for line in text.splitlines() if line.startswith("noise: eta_db withheld: ")]
 
 
 def run_main(folder, seed, capsys):
@@ -297,10 +367,19 @@ def test_post_reads_a_run(good_run, waveforms, capsys):
     assert found == []
     assert figures["eta_db"] == pytest.approx(truth, abs=MOST_ERROR_DB)
     assert figures["record_error"] < 1e-9
-    assert figures["e_min_ut"] == pytest.approx(0.3 / 25.865e-3, rel=1e-9)
-    assert figures["d3_max"] == pytest.approx(0.6, rel=1e-9)
-    assert len(printed_eta(out)) == 1 and "Error:" not in out
-    assert code == 0 and len(printed_eta(main_out)) == 1 and "Error:" not in main_out
+    assert figures["e_min_ut"] == pytest.approx(0.3 / 25.865e-3, rel=1e-9, abs=0)
+    assert figures["d3_max"] == pytest.approx(0.6, rel=1e-9, abs=0)
+    assert len(printed_eta(out)) == 1 and errors(out) == [] and withheld(out) == []
+    assert code == 0 and len(printed_eta(main_out)) == 1 and errors(main_out) == [] and withheld(main_out) == []
+
+
+def test_coarse_resolution_fails_the_run(good_run, capsys, monkeypatch):
+    monkeypatch.setattr(noise, "RESOLUTION", 1000.0)
+    code, out = run_main(good_run, noise.SEED, capsys)
+    print(f"RESOLUTION = 1000: main {code}, {errors(out)}", flush=True)
+    assert code == 1 and printed_eta(out) == []
+    assert errors(out) == ["Error: resolution: 1000.0 Hz gives too few Welch bins (2 from 200 to 2000 Hz, "
+                           "5 from 2000 to 6000 Hz, at least 10 are needed in every band)"]
 
 
 def swap_times(lines):
@@ -345,21 +424,26 @@ def test_faulty_run_fails(tmp_path, waveforms, capsys, case):
         noise.post(folder, TEMPERATURE, noise.SEED)
     out = capsys.readouterr().out
     code, main_out = run_main(folder, noise.SEED, capsys)
-    print(f"{case}: {refusal.value}; main {code}", flush=True)
+    print(f"{case}: {refusal.value}; main {code}, {errors(main_out)}", flush=True)
     assert printed_eta(out) == []
-    assert code == 1 and "Error:" in main_out and printed_eta(main_out) == []
+    assert code == 1 and printed_eta(main_out) == []
+    assert len(errors(main_out)) == 1 and errors(main_out)[0].startswith("Error: ") and message in main_out
 
 
 def test_run_of_another_seed_is_no_measurement(good_run, capsys):
     figures, found = noise.post(good_run, TEMPERATURE, noise.SEED + 1)
     out = capsys.readouterr().out
     code, main_out = run_main(good_run, noise.SEED + 1, capsys)
-    print(f"post with seed {noise.SEED + 1}: record error {figures['record_error']:.3g}, {found}, "
-          f"main {code}", flush=True)
+    print(f"post with seed {noise.SEED + 1}: record error {figures['record_error']:.3g}, main {code}, "
+          f"printed {withheld(main_out)}", flush=True)
     assert figures["record_error"] > noise.RECORD_ERROR_MOST
     assert len(found) == 1 and "record" in found[0]
-    assert "Error:" in out and printed_eta(out) == []
-    assert code == 0 and "Error: the simulated record" in main_out and printed_eta(main_out) == []
+    for text in (out, main_out):
+        assert errors(text) == [] and printed_eta(text) == []
+        assert withheld(text) == [f"noise: eta_db withheld: {found[0]}"]
+        assert "=" not in withheld(text)[0]
+        assert re.search(r"^noise_raw_db = \S+$", text, re.MULTILINE)
+    assert code == 0
 
 
 # Record
@@ -486,7 +570,7 @@ def test_amplitude_sets_the_hand_band_power_and_leaves_the_ratio():
     base = noise.measure(records, BIAS, CORNER, TEMPERATURE)
     doubled = dict(records)
     doubled["signal_noise"] = records["signal"] + 2 * (records["signal_noise"] - records["signal"])
-    doubled["no_signal"] = GAIN * QUIESCENT + 2 * (records["no_signal"] - GAIN * QUIESCENT)
+    doubled["no_signal"] = GAIN * CENTRE + 2 * (records["no_signal"] - GAIN * CENTRE)
     told = noise.measure(doubled, BIAS, CORNER, TEMPERATURE, amplitude=2 * noise.AMPLITUDE)
     untold = noise.measure(doubled, BIAS, CORNER, TEMPERATURE)
     print(f"band error {base['band_error_db']:+.4f} dB at NA, {told['band_error_db']:+.4f} dB at 2 NA given, "
@@ -538,11 +622,15 @@ def test_study_refuses_the_ci_seed(capsys):
     assert f"seed {noise.SEED} is the CI record's" in printed
 
 
-def test_study_refuses_a_folder_outside_the_project(tmp_path, capsys):
+def test_study_refuses_a_folder_outside_the_project(capsys):
+    import tempfile
     import noise_study
 
-    status = noise_study.main(["--seeds", "1702", "--out", str(tmp_path / "study")])
+    # Take a folder of the system's, because pytest's own may lie under build/ in the project
+    with tempfile.TemporaryDirectory() as outside:
+        assert not Path(outside).resolve().is_relative_to(ROOT)
+        status = noise_study.main(["--seeds", "1702", "--out", str(Path(outside) / "study")])
     printed = capsys.readouterr().err
-    print(f"study in {tmp_path}: exit {status}, {printed.strip()}", flush=True)
+    print(f"study in {outside}: exit {status}, {printed.strip()}", flush=True)
     assert status == 1
     assert "is outside the project" in printed

@@ -88,7 +88,7 @@ def test_band_power_is_exact_for_a_straight_line(low, high):
     expected = 2 * (high - low) + 0.005 * (high ** 2 - low ** 2)
     found = psd.band_power(frequency, density, low, high)
     print(f"{low:g} to {high:g} Hz: {found:.9g} against {expected:.9g}", flush=True)
-    assert found == pytest.approx(expected, rel=1e-12)
+    assert found == pytest.approx(expected, rel=1e-12, abs=0)
 
 
 def test_band_power_moves_smoothly_across_a_bin():
@@ -98,8 +98,29 @@ def test_band_power_moves_smoothly_across_a_bin():
     powers = [psd.band_power(frequency, density, 0, edge) for edge in edges]
     print("high edge at 500 Hz and 1 uHz either side: " + ", ".join(f"{power:.6f}" for power in powers),
           flush=True)
-    assert powers[1] - powers[0] == pytest.approx(1e-6 * 10, rel=1e-3)
-    assert powers[2] - powers[1] == pytest.approx(1e-6 * 10, rel=1e-3)
+    assert powers[1] - powers[0] == pytest.approx(1e-6 * 10, rel=1e-3, abs=0)
+    assert powers[2] - powers[1] == pytest.approx(1e-6 * 10, rel=1e-3, abs=0)
+
+
+# Bins
+
+@pytest.mark.parametrize("resolution", [100.0, 181.81, 200.0, 200.1, 1000.0])
+def test_bins_are_the_axis_of_the_density(resolution):
+    length = psd.segment_length(STEP, resolution)
+    frequency, _ = psd.density(white(6, psd.SEGMENTS * length), STEP, resolution)
+    axis = psd.bins(STEP, resolution)
+    print(f"{resolution:g} Hz: segments of {length} points, {axis.size} bins of {axis[1]:.6f} Hz", flush=True)
+    assert numpy.array_equal(axis, frequency)
+
+
+def test_bin_count_includes_both_edges():
+    axis = numpy.linspace(0, 1000, 11)
+    inside = psd.bin_count(axis, 200, 500)
+    above = psd.bin_count(axis, numpy.nextafter(200.0, math.inf), 500)
+    below = psd.bin_count(axis, 200, numpy.nextafter(500.0, -math.inf))
+    print(f"bins of 100 Hz from 200 to 500 Hz: {inside}, low edge just above a bin {above}, "
+          f"high edge just below a bin {below}", flush=True)
+    assert (inside, above, below) == (4, 3, 3)
 
 
 # Uniform resampling
@@ -139,9 +160,9 @@ def test_ratio_in_both_orders():
     named = psd.band_ratios(louder, record, STEP, {"low": (200, 2e3), "high": (2e3, 20e3)})
     print(f"1.5 times over once: {forward:.12f}, once over 1.5 times: {backward:.12f}, "
           f"by band: {named['low']:.12f} and {named['high']:.12f}", flush=True)
-    assert forward == pytest.approx(2.25, rel=1e-12)
-    assert backward == pytest.approx(1 / 2.25, rel=1e-12)
-    assert named == pytest.approx({"low": 2.25, "high": 2.25}, rel=1e-12)
+    assert forward == pytest.approx(2.25, rel=1e-12, abs=0)
+    assert backward == pytest.approx(1 / 2.25, rel=1e-12, abs=0)
+    assert named == pytest.approx({"low": 2.25, "high": 2.25}, rel=1e-12, abs=0)
 
 
 # Spread of the ratio on modulated noise
@@ -278,6 +299,7 @@ def test_bad_record_refused(values, match):
     (1e-5, 0.0, r"resolution: 0.0 must be greater than 0"),
     (1e-5, math.inf, r"resolution: inf is not a finite number"),
     (1e-5, 2e4, r"resolution: 20000.0 Hz at a step of 1e-05 s gives segments of 5 points"),
+    (1e-300, 1e-300, r"resolution: 1e-300 Hz at a step of 1e-300 s gives segments of unbounded length"),
 ])
 def test_bad_step_or_resolution_refused(step, resolution, match):
     refused(psd.density, GOOD, step, resolution, match=match)
@@ -363,6 +385,20 @@ def test_bad_named_bands_refused(bands, match):
 
 
 # Limits
+
+@pytest.mark.parametrize("values, least, match", [
+    ([1.0], 2, r"values: the record holds 1 of the 2 points needed"),
+    ([], 2, r"values: the record is empty"),
+])
+def test_short_record_refused(values, least, match):
+    refused(psd.check_record, "values", values, least, match=match)
+
+
+def test_record_of_the_least_length_passes():
+    found = psd.check_record("values", [1, 2], least=2)
+    print(f"two points with at least 2 needed: {found!r}", flush=True)
+    assert found.dtype == float and found.tolist() == [1.0, 2.0]
+
 
 def test_four_whole_segments_pass_and_one_point_fewer_fails():
     frequency, density = psd.density(GOOD, 1e-5)

@@ -17,22 +17,26 @@ import running  # noqa: E402
 from bowlog import companding, psd  # noqa: E402
 from bowlog.errors import RecordError  # noqa: E402
 
-# Injected noise: rms AMPLITUDE at 27 C, scaled with T like the bias, in steps of STEP. Its
-# one-sided PSD is 2 AMPLITUDE^2 STEP below 1 / (2 STEP).
+# The injected noise has an rms of AMPLITUDE at 27 C, scales with T like the bias and takes a new
+# value every STEP. Its one-sided PSD is 2 AMPLITUDE^2 STEP below 1 / (2 STEP).
 AMPLITUDE = 2.35e-9
 STEP = 1e-6
 BANDS = {"band": (200.0, 20e3), "200 Hz-2 kHz": (200.0, 2e3), "2-6 kHz": (2e3, 6e3),
          "6-20 kHz": (6e3, 20e3)}
 SUB_BANDS = {"low": "200 Hz-2 kHz", "mid": "2-6 kHz", "high": "6-20 kHz"}
-RESOLUTION = 100.0
 
-# Record of the CI run, fixed before its first run. The seed study draws its other records from
-# STUDY_SEEDS and never replaces SEED.
+# Welch bins of RESOLUTION Hz leave 19 bins from 200 Hz to 2 kHz. Every band must hold at least
+# LEAST_BINS of them, because a band of a few wide bins takes its edges from bins far outside it.
+RESOLUTION = 100.0
+LEAST_BINS = 10
+
+# The CI run uses the record of SEED, which was fixed before its first run. The seed study draws
+# its other records from STUDY_SEEDS and never replaces SEED.
 SEED = 1701
 STUDY_SEEDS = (1702, 1703, 1704, 1705, 1706)
 
-# Transient: the filter settles for SETTLE, the ideal filter starts LEAD before the window, and
-# LENGTH is analysed (100 periods of the 1 kHz signal)
+# The filter settles for SETTLE, the ideal filter starts LEAD before the window, and the last
+# LENGTH (100 periods of the 1 kHz signal) is analysed.
 SETTLE = 4e-3
 LEAD = 0.5e-3
 LENGTH = 100e-3
@@ -42,8 +46,8 @@ STOP = round(SETTLE + LENGTH, 12)
 CORRELATION_LEAST = 0.95
 BAND_ERROR_MOST = 0.5
 RELATIVE_MOST = 0.05
-# The simulated record is read back to about 1e-5, through the 11 digits of wrdata's time column,
-# while another seed's record differs by its own rms of 1
+# The simulated record is read back to about 1e-5 through the 11 digits of wrdata's time column,
+# while another seed's record differs by its own rms of 1.
 RECORD_ERROR_MOST = 1e-3
 
 RECORD = Path("build") / "benches" / "noise_record.sp"
@@ -95,6 +99,18 @@ def write_record(path, seed, stop=STOP):
 
 # Measurement
 
+def check_resolution(resolution, step=STEP):
+    """Refuse Welch bins that leave fewer than LEAST_BINS bins in any band."""
+    frequency = psd.bins(step, resolution)
+    counts = {name: psd.bin_count(frequency, *band) for name, band in BANDS.items()}
+    short = [f"{counts[name]} from {low:g} to {high:g} Hz" for name, (low, high) in BANDS.items()
+             if counts[name] < LEAST_BINS]
+    if short:
+        raise RecordError(f"resolution: {resolution!r} Hz gives too few Welch bins ({', '.join(short)}, "
+                          f"at least {LEAST_BINS} are needed in every band)")
+    return counts
+
+
 def measure(grid, bias, corner_frequency, temperature, modulation=running.MODULATION,
             frequency=running.FREQUENCY, amplitude=AMPLITUDE):
     """Figures of one noise run from records on a uniform grid of STEP from SETTLE - LEAD to STOP.
@@ -103,11 +119,13 @@ def measure(grid, bias, corner_frequency, temperature, modulation=running.MODULA
     (the injected unit record as simulated). The ideal filter starts at the grid's start, and
     every figure is read over the last LENGTH.
     """
+    check_resolution(RESOLUTION)
     names = ("signal_noise", "signal", "no_signal", "record")
     arrays = {name: psd.check_record(name, grid.get(name)) for name in names}
     sizes = {array.size for array in arrays.values()}
     if len(sizes) != 1:
-        raise RecordError(f"records of unequal lengths: {', '.join(f'{n} {a.size}' for n, a in arrays.items())}")
+        lengths = ", ".join(f"{name} {array.size}" for name, array in arrays.items())
+        raise RecordError(f"records of unequal lengths: {lengths}")
     count = round(LENGTH / STEP) + 1
     lead = sizes.pop() - count
     if lead < 0:
@@ -119,25 +137,26 @@ def measure(grid, bias, corner_frequency, temperature, modulation=running.MODULA
     # Take the output noise with and without the signal
     window = slice(lead, None)
     signal = arrays["signal"]
-    quiescent = float(numpy.mean(arrays["no_signal"][window]))
+    no_signal_mean = float(numpy.mean(arrays["no_signal"][window]))
     with_signal = (arrays["signal_noise"] - signal)[window]
-    without = arrays["no_signal"][window] - quiescent
-    if quiescent <= 0:
-        raise RecordError(f"the no-signal copy's output is {quiescent!r} A")
+    without = arrays["no_signal"][window] - no_signal_mean
+    if no_signal_mean <= 0:
+        raise RecordError(f"the no-signal copy's output is {no_signal_mean!r} A")
 
     # Drive the ideal filter with the record as simulated, scaled like the bench's source
     injected = amplitude * ptat(temperature) * arrays["record"]
     ideal_with = companding.ideal_filter(injected, signal / bias, STEP, corner_frequency)[window]
-    ideal_without = companding.ideal_filter(injected, quiescent / bias, STEP, corner_frequency)[window]
+    still_envelope = no_signal_mean / bias
+    ideal_without = companding.ideal_filter(injected, still_envelope, STEP, corner_frequency)[window]
 
     # Compare band powers
     raw = psd.band_ratios(with_signal, without, STEP, BANDS, RESOLUTION)
     ideal = psd.band_ratios(ideal_with, ideal_without, STEP, BANDS, RESOLUTION)
-    envelope = float(numpy.mean(signal[window] ** 2)) / quiescent ** 2
+    envelope = float(numpy.mean(signal[window] ** 2)) / no_signal_mean ** 2
     frequency_axis, density = psd.density(without, STEP, RESOLUTION)
     band_power = psd.band_power(frequency_axis, density, *BANDS["band"])
     injected_density = 2 * (amplitude * ptat(temperature)) ** 2 * STEP
-    hand = companding.no_signal_band_power(injected_density, quiescent, bias, corner_frequency,
+    hand = companding.no_signal_band_power(injected_density, no_signal_mean, bias, corner_frequency,
                                            *BANDS["band"])
 
     figures = {
@@ -149,7 +168,7 @@ def measure(grid, bias, corner_frequency, temperature, modulation=running.MODULA
         "band_power": band_power,
         "hand_band_power": hand,
         "band_error_db": decibels(band_power / hand),
-        "relative": float(numpy.std(without)) / quiescent,
+        "relative": float(numpy.std(without)) / no_signal_mean,
     }
     for name, band in SUB_BANDS.items():
         figures[f"raw_{name}_db"] = decibels(raw[band])
@@ -227,7 +246,11 @@ def record_error(time, simulated, seed):
 
 
 def post(folder, temperature, seed=SEED, amplitude=AMPLITUDE):
-    """Read a noise run in folder, print its figures, and return the reasons it is not valid."""
+    """Read a noise run in folder, print its figures, and return the reasons it is not valid.
+
+    A run that cannot be read raises RecordError. A run that is read but is no valid measurement
+    prints every figure except eta_db, and each reason on a line of its own.
+    """
     folder = Path(folder)
     time, columns = read_waveforms(folder / WAVEFORMS)
     small = read_small_signal(folder / SMALL_SIGNAL)
@@ -250,9 +273,11 @@ def post(folder, temperature, seed=SEED, amplitude=AMPLITUDE):
     printed = [name for name in figures if name != "eta_db"]
     for name in printed:
         print(f"noise_{name} = {figures[name]:.6g}")
+
+    # Withhold eta_db alone, because an Error line would void the deck's injection margins too
     if found:
         for reason in found:
-            print(f"Error: {reason}")
+            print(f"noise: eta_db withheld: {reason}")
     else:
         print(f"eta_db = {figures['eta_db']:.6g}")
     return figures, found
@@ -289,8 +314,7 @@ def main(argv=None):
         print(f"Error: {error}")
         return 1
 
-    # Exit 0 on a run that is no valid measurement, whose eta_db is then withheld, so that the
-    # deck's own injection margins are still judged
+    # Exit 0 where eta_db alone is withheld, because a non-zero exit voids every figure of the run
     return 0
 
 
