@@ -136,7 +136,7 @@ def predicted_ratio(text, device, diode_voltage, output_voltage, folder, corner)
 @pytest.mark.parametrize("instance, count, expected", [("XM2", 1, 0.5), ("XM1", 1, 2.0)])
 def test_ratio_follows_the_unit_counts(benches, tmp_path, bench, instance, count, expected):
     figures = simulate(units(benches[bench], instance, count), tmp_path)
-    assert figures["ratio"] == pytest.approx(expected, rel=0.02)
+    assert figures["ratio"] == pytest.approx(expected, rel=0.02, abs=0)
 
 
 @pytest.mark.parametrize("bench, device", [("tb_pmos_mirror", "pfet_01v8_lvt"),
@@ -144,7 +144,7 @@ def test_ratio_follows_the_unit_counts(benches, tmp_path, bench, instance, count
 def test_gm_id_agrees_with_the_device_model(benches, tmp_path, bench, device):
     figures = simulate(benches[bench], tmp_path, DEVICE_PROBE.format(device=device))
     assert figures["ratio"] == pytest.approx(1.0, abs=1e-6)
-    assert figures["gm_id"] == pytest.approx(figures["device_gm_id"], rel=0.02)
+    assert figures["gm_id"] == pytest.approx(figures["device_gm_id"], rel=0.02, abs=0)
 
 
 @pytest.mark.parametrize("corner", sorted(CORNERS))
@@ -160,10 +160,10 @@ def test_output_ratios_agree_with_the_model_output_conductance(benches, tmp_path
         print(f"{bench} at {corner}: ratio{suffix} {ratio:.5f} against {nominal}, "
               f"ratio_up{suffix} {ratio_up:.5f} against {nominal * up:.5f}, "
               f"ratio_down{suffix} {ratio_down:.5f} against {nominal * down:.5f}", flush=True)
-        assert ratio == pytest.approx(nominal, rel=1e-4)
+        assert ratio == pytest.approx(nominal, rel=1e-4, abs=0)
         assert ratio_up > nominal > ratio_down
-        assert ratio_up == pytest.approx(nominal * up, rel=0.003)
-        assert ratio_down == pytest.approx(nominal * down, rel=0.003)
+        assert ratio_up == pytest.approx(nominal * up, rel=0.003, abs=0)
+        assert ratio_down == pytest.approx(nominal * down, rel=0.003, abs=0)
 
 
 def test_every_transistor_bench_is_compared(benches):
@@ -185,7 +185,7 @@ def test_mim_bench_reads_the_model_capacitance(benches, tmp_path, bench):
     expected = count * unit_capacitance(unit) * 1e15
     figures = simulate(benches[bench], tmp_path)
     print(f"{bench}: cap_ff {figures['cap_ff']:.2f} against {expected:.2f} fF from the kit's values", flush=True)
-    assert figures["cap_ff"] == pytest.approx(expected, rel=0.01)
+    assert figures["cap_ff"] == pytest.approx(expected, rel=0.01, abs=0)
 
 
 @pytest.mark.parametrize("bench", sorted(MIM_BENCHES))
@@ -196,4 +196,4 @@ def test_mim_bench_sees_a_lost_unit(benches, tmp_path, bench):
     figures = simulate(text, tmp_path)
     expected = (count - 1) * unit_capacitance(unit) * 1e15
     print(f"{bench} with {count - 1} units: cap_ff {figures['cap_ff']:.2f} against {expected:.2f} fF", flush=True)
-    assert figures["cap_ff"] == pytest.approx(expected, rel=0.01)
+    assert figures["cap_ff"] == pytest.approx(expected, rel=0.01, abs=0)

@@ -123,7 +123,7 @@ def test_lookup_passes_through_table_points():
         current = table.lookup("tt", 4.0, "id", id_per_wl=curve["id_per_wl"][index])
         print(f"row {index}: vgs {vgs:.6g} V, id {current:.6g} A", flush=True)
         assert vgs == pytest.approx(curve["vgs"][index], abs=1e-9)
-        assert current == pytest.approx(curve["id"][index], rel=1e-9)
+        assert current == pytest.approx(curve["id"][index], rel=1e-9, abs=0)
 
 
 def test_lookup_outside_sweep_is_refused():

@@ -63,7 +63,7 @@ def test_two_pole_loop_matches_hand(tmp_path, margin, expected):
     assert hand == pytest.approx(expected, abs=5e-4)
     figure = kicked(two_pole(margin), tmp_path)["kick_test"]
     print(f"{margin} degrees: {figure:.5f} from the bench's figure, {hand:.5f} by hand", flush=True)
-    assert figure == pytest.approx(hand, rel=0.02)
+    assert figure == pytest.approx(hand, rel=0.02, abs=0)
 
 
 def test_rows_stand_for_60_degrees():
@@ -86,7 +86,7 @@ def test_kick_of_either_sign_reads_alike(tmp_path, first, second):
     one = kicked(two_pole(45), tmp_path / "one", amplitude=first)["kick_test"]
     other = kicked(two_pole(45), tmp_path / "other", amplitude=second)["kick_test"]
     print(f"kicks of {first} and {second}: {one:.5f} and {other:.5f}", flush=True)
-    assert one == pytest.approx(other, rel=1e-3)
+    assert one == pytest.approx(other, rel=1e-3, abs=0)
 
 
 # Responses without a second lobe, and oscillations
@@ -103,7 +103,7 @@ def test_slow_response_is_not_read_as_settled(tmp_path):
     values = kicked("R1 x1 0 8meg\nC1 x1 0 1p\n", tmp_path)
     expected = math.exp(-(schematic.KICK_WINDOW - 2 * schematic.KICK_EDGE - schematic.KICK_WIDTH) / 8e-6)
     print(f"8 us pole: {values['kick_test']:.4f}, expected {expected:.4f}", flush=True)
-    assert values["kick_test"] == pytest.approx(expected, rel=0.02)
+    assert values["kick_test"] == pytest.approx(expected, rel=0.02, abs=0)
     assert values["kick_test"] > kick_limits()["kick_s_quiescent"]
 
 
@@ -121,7 +121,7 @@ def test_growing_oscillation_reads_over_one(tmp_path):
                 "G2 0 x2 x1 0 6.283185u\nC2 x2 0 1p\n")
     figure = kicked(elements, tmp_path)["kick_test"]
     print(f"growing loop: {figure:.4f}, expected {math.exp(0.25):.4f}", flush=True)
-    assert figure == pytest.approx(math.exp(0.25), rel=0.02)
+    assert figure == pytest.approx(math.exp(0.25), rel=0.02, abs=0)
 
 
 # Runs that cannot be judged
@@ -189,7 +189,7 @@ def test_train_of_kicks_reads_each_like_one(tmp_path):
     print(f"three kicks {schematic.KICK_SPACING * 1e6:g} us apart at 60 degrees: {each}, "
           f"hand {hand_ratio(60):.5f}", flush=True)
     for value in each:
-        assert value == pytest.approx(hand_ratio(60), rel=0.02)
+        assert value == pytest.approx(hand_ratio(60), rel=0.02, abs=0)
     assert values["kick_test"] == pytest.approx(max(each))
 
 

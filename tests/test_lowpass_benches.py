@@ -117,6 +117,35 @@ def test_kick_bench_follows_the_running_modulation():
     assert rows["running"] == (1, other, kick)
 
 
+# Least reach of the running kicks to each side of the least u/y. The e follower rings most about
+# 40 us before it at ss_cold and the s follower about 75 us after it at ff_hot.
+KICK_REACH = 100e-6
+
+
+def running_kick_times(bench, node):
+    """Kick time of each phase of the running scenario, read from the committed kick bench."""
+    times = []
+    for match in re.finditer(rf"^\* kick_{node}_running_(\d+): lobes of", bench, re.MULTILINE):
+        kick = re.search(r"^  if time\[index \+ 1\] gt (\S+)$", bench[match.end():], re.MULTILINE)
+        assert kick, f"phase {match.group(1)} of kick_{node}_running has no kick time"
+        times.append(float(kick.group(1)))
+    return times
+
+
+def test_running_kicks_reach_both_sides_of_the_least_u_y():
+    import schematic
+    bench = (COMMITTED / "tb_lowpass_kick.sch").read_text()
+    least = schematic.seconds(kick_expectations(running.MODULATION)[1])
+    for node in ("d3", "s"):
+        times = running_kick_times(bench, node)
+        assert len(times) >= 2, f"kick_{node}_running has {len(times)} phases"
+        before, after = least - min(times), max(times) - least
+        print(f"kick_{node}_running: {len(times)} phases from {before * 1e6:.0f} us before the least u/y "
+              f"at {least * 1e3:.3f} ms to {after * 1e6:.0f} us after it", flush=True)
+        assert before >= KICK_REACH - 1e-9, f"kick_{node}_running reaches only {before * 1e6:.0f} us before"
+        assert after >= KICK_REACH - 1e-9, f"kick_{node}_running reaches only {after * 1e6:.0f} us after"
+
+
 @pytest.fixture(scope="module")
 def ac_bench(tmp_path_factory):
     text = netlist.run_xschem(COMMITTED / "tb_lowpass_ac.sch",
@@ -141,7 +170,7 @@ def test_ac_bench_matches_the_sizing_predictions(ac_bench, corner, tmp_path):
     print(f"{corner}: gain {values['gain_db']:+.4f} dB from the bench, {gain:+.4f} dB from the sizing; "
           f"f3db {values['f3db_khz']:.3f} kHz from the bench, {f3db:.3f} kHz from the sizing", flush=True)
     assert values["gain_db"] == pytest.approx(gain, abs=0.05)
-    assert values["f3db_khz"] == pytest.approx(f3db, rel=0.03)
+    assert values["f3db_khz"] == pytest.approx(f3db, rel=0.03, abs=0)
 
 
 # Current sources of the benches and the load, as xschem writes them
@@ -293,7 +322,7 @@ def test_noise_bench_copies_and_injections(noise_bench):
     transient = re.search(r"^tran (\S+) (\S+) (\S+) (\S+)$", noise_bench, re.MULTILINE).groups()
     print(f"options {options}, transient {transient}", flush=True)
     assert [float(value) for value in transient] == pytest.approx(
-        [noise.STEP, noise.STOP, noise.SETTLE - noise.LEAD, noise.STEP])
+        [noise.STEP, noise.STOP, noise.SETTLE - noise.LEAD, noise.STEP], rel=1e-9, abs=0)
 
 
 @pytest.mark.parametrize("temperature", [-40, 27, 85])
@@ -306,4 +335,34 @@ def test_noise_generator_gives_the_record_density(noise_bench, temperature):
     generated = value ** 2 * 4 * 1.380649e-23 * kelvin / resistance
     expected = 2 * (noise.AMPLITUDE * kelvin / 300.15) ** 2 * noise.STEP
     print(f"{temperature} C: generator {generated:.5g} A^2/Hz, record {expected:.5g} A^2/Hz", flush=True)
-    assert generated == pytest.approx(expected, rel=1e-6)
+    assert generated == pytest.approx(expected, rel=1e-6, abs=0)
+
+
+# Most difference between the noise bench's injection margin and the sizing's own .noise run
+MARGIN_AGREEMENT = 0.1
+
+
+def small_signal_part(bench):
+    """The noise bench without its record and transient, which the .noise runs do not use."""
+    include = f".include $ROOT/{noise.RECORD.as_posix()}\n"
+    transient = re.search(r"^save .*\ntran .*\nwrdata noise\.txt .*\n", bench, re.MULTILINE)
+    assert include in bench and transient, "the noise bench has no record include or transient to cut"
+    return bench.replace(include, "").replace(transient.group(0), "")
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss_cold", "ff_hot"])
+def test_injection_margin_matches_the_sizing(noise_bench, corner, tmp_path):
+    import tomllib
+    from bowlog import spice
+
+    lines = small_signal_part(noise_bench).splitlines()
+    deck = "\n".join([lines[0], spice.header(spice.corner(corner))] + lines[1:]) + "\n"
+    print(f"running the noise bench's .noise analyses at {corner}", flush=True)
+    values = spice.run(deck, tmp_path / "run", init=spice.INIT)
+
+    figures = tomllib.loads((COMMITTED.parent / "sizes.toml").read_text())["figures"]
+    sized = figures[f"injection_margin_db_{corner}"]
+    bench = values["injection_margin_db"]
+    print(f"{corner}: injection margin {bench:.3f} dB from the bench, {sized:.2f} dB from the sizing",
+          flush=True)
+    assert abs(bench - sized) <= MARGIN_AGREEMENT

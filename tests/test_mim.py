@@ -191,8 +191,8 @@ def kit_parameter(path, name):
 def test_coefficients_are_the_kits():
     library = Path(os.environ["PDK_ROOT"], os.environ.get("PDK", "sky130A"), "libs.tech", "ngspice")
     corner = library / "r+c" / "res_typical__cap_typical__lin.spice"
-    assert kit_parameter(corner, "camimc") == pytest.approx(sky130.MIM_AREA_CAPACITANCE, rel=1e-9)
-    assert kit_parameter(corner, "cpmimc") == pytest.approx(sky130.MIM_PERIMETER_CAPACITANCE, rel=1e-9)
+    assert kit_parameter(corner, "camimc") == pytest.approx(sky130.MIM_AREA_CAPACITANCE, rel=1e-9, abs=0)
+    assert kit_parameter(corner, "cpmimc") == pytest.approx(sky130.MIM_PERIMETER_CAPACITANCE, rel=1e-9, abs=0)
     bias = (kit_parameter(library / "sky130_fd_pr__model__r+c.model.spice", "m3_dw")
             + kit_parameter(library / "r+c" / "res_typical__cap_typical.spice", "tol_m3"))
     assert bias * 1e6 == pytest.approx(sky130.MIM_SIDE_BIAS, abs=1e-9)
@@ -218,7 +218,7 @@ def test_model_value_agrees_with_ngspice(tmp_path, unit):
     printed = round(unit_capacitance(unit) * 1e15, 2)
     print(f"unit {unit} um: ngspice {simulated:.3f} fF, printed model value {printed:.2f} fF, "
           f"{100 * (simulated / printed - 1):+.2f} %", flush=True)
-    assert simulated == pytest.approx(printed, rel=0.01)
+    assert simulated == pytest.approx(printed, rel=0.01, abs=0)
 
 
 def test_ngspice_run_of_an_unknown_model_fails(tmp_path):
