@@ -3,6 +3,9 @@
 PYTHON_ENV := .venv
 PYTHON := $(PYTHON_ENV)/bin/python
 CONFIGS := signoff/cells.toml signoff/lowpass.toml
+
+# Test workers, one a core that this job may use, each with its own run folders under build/pytest
+TEST_WORKERS ?= $(shell nproc)
 export PDK_ROOT ?= /opt/pdk
 export PDK ?= sky130A
 
@@ -62,7 +65,7 @@ pending:
 	@grep -v '^#' signoff/pending | grep -v '^ *$$' || echo "(none)"
 
 test: pending layouts netlists
-	$(PYTHON) -m pytest tests
+	$(PYTHON) -m pytest tests -n $(TEST_WORKERS) --dist worksteal --basetemp=build/pytest
 	@$(MAKE) --no-print-directory check-layout
 	@$(MAKE) --no-print-directory signoff
 

@@ -28,6 +28,8 @@ Two commands set up and check the project:
 | `make` | installs the Python environment in `.venv`, builds every layout and netlist, and runs `signoff run` on every configuration |
 | `make test` | prints `signoff/pending`, builds, runs the tests and `make check-layout`, then runs `signoff run` on the gallery (`signoff/cells.toml`) and then on the lowpass (`signoff/lowpass.toml`) |
 
+`make test` runs pytest in one worker for each core that the job may use (pytest-xdist, `TEST_WORKERS` by default is what `nproc` prints), and each worker runs its simulations in its own folder under `build/pytest`. Set `TEST_WORKERS=1` to run the tests one at a time.
+
 `make check-layout` builds the layouts and runs the layout check on every cell of the gallery. It prints a line for each cell and fails when any cell has lost a dummy or a guard ring.
 
 A configuration is signed off only when its own `signoff run signoff/NAME.toml` ends in the line SIGNOFF PASS. Read the verdict of each configuration where its run ends, not only the last line of `make test`.
