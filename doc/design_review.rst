@@ -318,5 +318,52 @@ Step 5 builds the noise bench of the plan and answers U2, Z1, Z3 and Z5, which t
      - The control variate keeps the raw ratio's expectation whether or not the ideal filter sees the circuit's record, so a shifted, wrong or decimated record only widens its spread, and an ideal whose no-signal branch uses I0 reads low by 20 log10 of the gain error.
      - high
      - Both branches of the ideal are built from the simulated outputs (y(t) of the signal copy, the mean output of the no-signal copy), and the correlation of the circuit's and the ideal's no-signal noise over the band is printed, with eta_db withheld under 0.95.
-     - ``tests/test_noise.py`` applies ``tests/faults/noise_i0_normalised.patch`` to a copy of the post script, which then reads 0.42 dB low on the gain-of-1.05 records while the unpatched script stays within 0.004 dB. A record shifted by 4 ms gives a correlation of 0.003 and another seed's record 0.004, and both are refused. On the schematic the correlation is 0.994 to 0.995 at every corner and for every record.
+     - ``tests/test_noise.py`` applies ``tests/faults/estimator_i0_normalised.patch`` to a copy of the post script, which then reads 0.42 dB low on the gain-of-1.05 records while the unpatched script stays within 0.004 dB. A record shifted by 4 ms gives a correlation of 0.003 and another seed's record 0.004, and both are refused. On the schematic the correlation is 0.994 to 0.995 at every corner and for every record.
 
+
+Review of steps 4 and 5
+-----------------------
+
+A review of the landed steps 4 and 5 planted 16 faults in copies of main at commit 1382487 and ran the bearing tests, the sizing and the noise bench at tt on each. Thirteen were caught. The six below were not caught, or were caught so narrowly that a small change would hide them. The review also reports a probe with four records that the project had not used, at every corner, which agreed with eta_db within 0.005 dB, so the estimator itself stands. That probe was not rerun here.
+
+Each fix below was shown by planting the review's change in a copy of the fixed project and running the covering test there. The quoted lines are the output of those runs, and every covering test passes on the unchanged project.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - Q1
+     - A .noise generator that lost the 2 of 2 k doubled the injected PSD (injection margin 24.73 dB in place of 21.72 dB at tt) and passed, because the test compared 2.209e-23 with 1.1045e-23 A^2/Hz by ``pytest.approx`` with a relative tolerance only, which keeps the default absolute tolerance of 1e-12. The same hole let \|H\| in place of \|H\|^2 in the no-signal band power pass the paper model's tests. Nothing compared the bench's injection margin with the sizing's own .noise run.
+     - high
+     - Every ``pytest.approx`` of the tests that gives a relative tolerance now gives ``abs=0`` as well, and a test runs the noise bench's .noise analyses at every corner and holds injection_margin_db within 0.1 dB of the sizing's figure in the ``[figures]`` section of ``sizes.toml``. The change of tolerance showed that the hand figure of the sizing's 200 Hz test (1.058e-23 A^2/Hz) still stood for NA = 2.3 nA. It is now 1.104e-23 A^2/Hz, the value for 2.35 nA.
+     - With the planted generator ``tests/test_lowpass_benches.py`` fails twice: ``assert 2.208998400028972e-23 == 1.10449999999...e-23 ± 1.1e-29`` at 27 C, and "tt: injection margin 24.732 dB from the bench, 21.72 dB from the sizing" with ``assert 3.0120700000000014 <= 0.1``. With the planted \|H\| ``tests/test_companding.py`` fails with ``assert 2.7366753954325854e-23 == 2.37634617686...e-23 ± 2.4e-32``. On the project the bench and the sizing agree within 0.005 dB at every corner (21.72, 20.59 and 22.68 dB).
+   * - Q2
+     - With the sizing's trough run defaulting to m = 0.95, the trough and the held ends of I2 were checked on the wrong signal (V(e) 2.68 U_T in place of 1.97 U_T at tt, I2 up to 1.4 I0 in place of 1.7 I0), the table still said m = 0.98, and every test passed, because the sizes came out the same.
+     - high
+     - No sizing function has a default m, and the trough run returns the m that it ran. Every table of a run with a signal prints that m. The sizing writes its main figures into a ``[figures]`` section of ``sizes.toml`` (trough V(e), ends of I2 and the input there, predicted shortfall, worst phase margin of each loop, injection margin and worst impedance share at s, at every corner), rounded to fixed decimals, and the test that compares a fresh sizing with the committed file holds each within one unit of its last digit.
+     - With the planted default the tables read m = 0.95, and ``test_committed_sizes_are_the_sizings`` fails with "figure e_trough_ut_tt: sizing 2.68, committed 1.97, past 0.01" and a refusal that lists every figure of the trough and of I2. ``test_no_sizing_function_has_a_default_m`` fails there as well.
+   * - Q3
+     - With the running kicks at phases 0 to 12 every kick lands at or after the least u/y, so the e follower's worst phase, about 40 us earlier, is never kicked. kick_d3_running read 0.062 against 0.078 at ss_cold, and every test passed.
+     - medium
+     - A test reads the kick times of each phase from the committed kick bench and holds that they reach at least 100 us to each side of the least u/y, for both kicked nodes.
+     - With the planted phases ``test_running_kicks_reach_both_sides_of_the_least_u_y`` fails with "kick_d3_running reaches only 0 us before". On the project the phases reach 120 us to each side.
+   * - Q4
+     - Where the post script withheld eta_db it printed lines that start with "Error:", and signoff then voided every figure of that run, injection_margin included, while the script's comment said that it exits 0 so that the margins are still judged.
+     - medium
+     - A probe with a stand-in post script showed that signoff voids every figure of a run when the post script prints a line that starts with "Error:" or exits non-zero, ignores a line that is not "name = number", and fails only the noise_modulation row when no eta_db line is printed. The margins come from the deck's own .noise runs, which do not use the record, so a withheld eta_db now withholds eta_db alone. The post script prints each reason as "noise: eta_db withheld: ..." and exits 0. A run that cannot be read still prints "Error:" and exits 1, which voids the whole run on purpose.
+     - ``signoff sim`` of the noise bench at tt and ff_hot with the record of seed 1702 in place of 1701 printed "row noise_modulation, not measured: 2 of 2 runs gave no value: at tt, no line 'eta_db = number' was printed" and "row injection_margin, met on the schematic: 21.72177 dB (at least 20) at tt; 2 values from 21.722 to 22.683", with "noise: eta_db withheld: the simulated record is 4.48 from the record of its seed" in the log at tt. ``tests/test_noise.py`` holds that an invalid run prints no "Error" line and no eta_db line and exits 0, and that a missing file exits 1.
+   * - Q5
+     - The sizing printed its operating-point calculation of the noise-gain curve beside the simulated one and never compared them, so at tt it would accept a shortfall of 0.16 or 0.04 dB where both give 0.082 dB.
+     - medium
+     - The sizing refuses where the simulated curve and the operating-point curve differ by more than 0.01 at any held input at tt, and names the worst input. The largest difference on the committed sizes is -0.0077, at 0.05 I0.
+     - ``tests/test_sizing.py`` passes differences of +0.0099 and -0.0099 and fails +0.0101 and -0.0101, names the worst in either order and fails a missing or NaN value. With the operating-point curve raised by 0.02 at 0.05 I0 the sizing stops with "the simulated noise-gain curve's difference from the operating point's at tt is 0.0277317 at input 0.05 I0, over 0.01", while the predicted shortfall moved only from 0.082 to 0.085 dB.
+   * - Q6
+     - Welch bins of 1 kHz were caught by 0.0008 dB over the 0.03 dB limit of a unit test, and the bench signed them off (raw ratio 1.387 dB in place of 1.571 dB). A swapped sign of the control variate reads 1.761 dB on the bench, inside the row, and one unit test alone caught it.
+     - medium
+     - The post script refuses a resolution that leaves fewer than ten Welch bins in any band, which the lowest sub-band (200 Hz to 2 kHz) meets first, with 19 bins at 100 Hz. A test on synthetic records with a known difference from the ideal filter of each sign holds the sign of the control variate.
+     - With 1 kHz bins every run is refused with "resolution: 1000.0 Hz gives too few Welch bins (2 from 200 to 2000 Hz, 5 from 2000 to 6000 Hz, at least 10 are needed in every band)", and ``tests/test_noise.py`` passes 200 Hz (ten bins) and fails 200.1 Hz. With the swapped sign ``test_eta_takes_the_difference_from_the_ideal_filter_with_its_sign`` fails for both signs, for example ``assert -1.9382002601611328 == 1.9382002601611283 ± 1.0e-06``, and four older tests of ``tests/test_noise.py`` fail with it.

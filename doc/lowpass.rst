@@ -67,6 +67,9 @@ The benches load OUT with the input of a next section, whose I_B, I_R and cascod
    * - noise gain (rule 5)
      - predicted ratio within 0.15 dB of 1 + (m\|H\|)^2/2
      - .ac at 10 Hz from a current into VC to the output current, at held inputs of 0.05 to 1.95 I0, over y/I0, squared and weighted over one period of the running output
+   * - noise gain by hand at tt
+     - within 0.01 of the simulated curve at every held input
+     - gm/ID of M4 over that of M2 at the operating point, each divided by 1 + gds over gm + gmbs of its cascode
    * - impedance at s at 20 kHz
      - under 2 % of U_T/I0, at inputs held at 0.05, 1 and 1.95 I0
      - .ac with a current into s
@@ -99,6 +102,8 @@ The benches load OUT with the input of a next section, whose I_B, I_R and cascod
      - sizes
 
 The static gain from 0.05 to 1.95 I0 has a budget of 1 dB, which the sizing prints as unmet instead of refusing (see below).
+
+No sizing function takes a default m. The transient runs return the m that they ran, and every table of a run with a signal prints it in its heading. The sizing also writes its main figures at every corner into the ``[figures]`` section of ``sizes.toml``: the trough V(e) in U_T, the least and most I2 with the input there, the predicted shortfall, the worst phase margin of each loop, the injection margin over the band and the worst impedance share at s. They are rounded to fixed decimals, so a rerun writes the same bytes. ``tests/test_sizing.py`` runs the whole sizing and holds each figure of the committed file within one unit of its last digit, so a change that moves a figure but no size still fails. ``tests/test_lowpass_benches.py`` holds the noise bench's injection margin within 0.1 dB of the figure there at every corner.
 
 ``make sizing`` at commit c6d6c8c gave the figures below.
 
@@ -154,7 +159,7 @@ The static gain from 0.05 to 1.95 I0 has a budget of 1 dB, which the sizing prin
      - +0.02 dB, +0.01 dB
      - +2.07 dB, +1.18 dB
 
-The loop unit is 32/1 and its cascodes are 8/2, because the noise gain must follow the output (rule 5). The gain from a current into VC to the output current is (y/I0) kappa(y)/kappa(I2), with kappa = gm n U_T/I, and each bottom device's gds over its cascode's gm + gmbs lowers it further. Both fall with current, so the noise gain sags at the peak of the output, where the noise power is weighted by y^2. With 8/4 units and 4/4 cascodes the sizing predicted 0.26, 0.35 and 0.22 dB under the ideal at m = 0.98, and with 32/1 units and 4/4 cascodes 0.13, 0.15 and 0.12 dB. At tt the curve was also worked by hand from the operating point (gm/ID of M4 over that of M2, each divided by 1 + gds over gm + gmbs of its cascode), which predicts 0.085 dB against the sizing's 0.082 dB. kappa(y)/kappa(I0) from the gm/ID table alone gives 0.065 dB, because the table is drawn at another width, drain voltage and source voltage and leaves out the cascodes.
+The loop unit is 32/1 and its cascodes are 8/2, because the noise gain must follow the output (rule 5). The gain from a current into VC to the output current is (y/I0) kappa(y)/kappa(I2), with kappa = gm n U_T/I, and each bottom device's gds over its cascode's gm + gmbs lowers it further. Both fall with current, so the noise gain sags at the peak of the output, where the noise power is weighted by y^2. With 8/4 units and 4/4 cascodes the sizing predicted 0.26, 0.35 and 0.22 dB under the ideal at m = 0.98, and with 32/1 units and 4/4 cascodes 0.13, 0.15 and 0.12 dB. At tt the curve was also worked by hand from the operating point (gm/ID of M4 over that of M2, each divided by 1 + gds over gm + gmbs of its cascode), which predicts 0.085 dB against the sizing's 0.082 dB. The two curves differ by -0.0077 at 0.05 I0 and by less than 0.0035 at every other held input, and the sizing refuses a difference over 0.01. kappa(y)/kappa(I0) from the gm/ID table alone gives 0.065 dB, because the table is drawn at another width, drain voltage and source voltage and leaves out the cascodes.
 
 C is 16 units of 12.94 um (5.48 pF at the typical corner, +13.1 % at cap high and -12.3 % at cap low from the PDK's values). CE is one unit of 12.5 um and CS one of 9.5 um. The expected gain sigma is 0.79 dB, of which the pfet mirrors of 24 um2 take the largest part. ``tests/test_sizing.py`` holds it within 0.5 to 1.5 times the sigma of 40 mismatch samples of the sizing's own ac run.
 
@@ -230,7 +235,7 @@ The deck runs these analyses in turn:
 2. .noise of x3 in the band (200 Hz to 20 kHz) and in each sub-band (200 Hz to 2 kHz, 2 to 6 kHz, 6 to 20 kHz), with the record replaced by a resistor's thermal noise scaled into VC to the same PSD, which give injection_margin_db and injection_margin_low_db, _mid_db and _high_db, the injected output PSD over the device output PSD;
 3. a transient at 1 us steps to 104 ms, of which the first 4 ms settle and the last 100 ms (100 periods of the signal) are read.
 
-The options are reltol = 1e-5 and abstol = 1e-15. The post script ``designs/lowpass/noise.py post`` resamples the waveforms onto the 1 us grid and estimates each PSD with Welch's method (Hann window, 100 Hz bins, ``bowlog/psd.py``). It also runs the ideal filter of the paper's model (``bowlog/companding.py``) on the same record: the injected current times y(t)/I, through a first-order lowpass at noise_fc_khz. Its signal branch takes y(t) from x2 and its no-signal branch the mean output of x3, never the nominal I0, because a gain error of the circuit would otherwise bias the estimate by 20 log10 of that error. eta_db uses the ideal filter as a control variate. It is the y(t) ratio, mean(y2^2)/mean(y3)^2, plus the difference between the circuit's band ratio and the ideal filter's band ratio on the same record. That estimate has the raw ratio's expectation, because the ideal's own expected ratio is the y(t) ratio, and much less spread, because the cross terms of the noise with its copies shifted by the signal frequency are nearly the same in both.
+The options are reltol = 1e-5 and abstol = 1e-15. The post script ``designs/lowpass/noise.py post`` resamples the waveforms onto the 1 us grid and estimates each PSD with Welch's method (Hann window, 100 Hz bins, ``bowlog/psd.py``). It refuses a resolution that leaves fewer than ten bins in any band, because a band of a few wide bins takes its edges from bins far outside it. At 100 Hz the lowest sub-band holds 19 bins. It also runs the ideal filter of the paper's model (``bowlog/companding.py``) on the same record: the injected current times y(t)/I, through a first-order lowpass at noise_fc_khz. Its signal branch takes y(t) from x2 and its no-signal branch the mean output of x3, never the nominal I0, because a gain error of the circuit would otherwise bias the estimate by 20 log10 of that error. eta_db uses the ideal filter as a control variate. It is the y(t) ratio, mean(y2^2)/mean(y3)^2, plus the difference between the circuit's band ratio and the ideal filter's band ratio on the same record. That estimate has the raw ratio's expectation, because the ideal's own expected ratio is the y(t) ratio, and much less spread, because the cross terms of the noise with its copies shifted by the signal frequency are nearly the same in both.
 
 .. list-table::
    :header-rows: 1
@@ -246,7 +251,7 @@ The options are reltol = 1e-5 and abstol = 1e-15. The post script ``designs/lowp
    * - difference_db, difference_low_db, difference_mid_db, difference_high_db
      - raw less ideal filter, over the band and each sub-band
    * - paper_db
-     - 1 + (m \|H\|)^2/2 at the bench's m and noise_fc_khz
+     - 1 + (m \|H\|)^2/2 at noise_fc_khz and the m of ``designs/lowpass/running.py``, which the bench is written with
    * - correlation
      - correlation of the circuit's and the ideal's no-signal output noise, both limited to the band
    * - band_power, hand_band_power, band_error_db
@@ -258,9 +263,42 @@ The options are reltol = 1e-5 and abstol = 1e-15. The post script ``designs/lowp
    * - record_error
      - largest difference between the simulated record and the record of its seed
 
-The post script withholds eta_db, so that the noise_modulation row fails, where the run is no valid measurement: a correlation under 0.95 (the ideal does not share the circuit's record), a band error past 0.5 dB (the circuit is not the paper's filter), relative noise of 5 % or more (no small signal), or a record error over 1e-3 (another record). It still exits 0 then, so the deck's injection margins are judged, and it exits 1 where a file is missing or cannot be read. The correlation is taken over the band because above it the circuit's internal poles near 190 kHz add about 1.6 us of delay that the ideal lacks. Over the whole record the correlation was 0.964 at tt, and over the band 0.995.
+The post script withholds eta_db where the run is no valid measurement, which holds where any of these is found:
 
-The bench takes about 2 minutes a corner on one core on the schematic (113 s at ss_cold, and 119 s for the three corners on three cores, at commit ef843c7). With reltol and abstol ten times tighter (``designs/lowpass/noise_study.py --tight``) it takes about four times as long, and at commit ef843c7 with seed 1701 it moved eta_db by +0.009 dB at tt and +0.005 dB at ff_hot and the no-signal band power by +0.013 and +0.008 dB, within the 0.05 dB that the script allows.
+- a correlation under 0.95, because the ideal does not then share the circuit's record;
+- a band error past 0.5 dB, because the circuit is not then the paper's filter;
+- relative noise of 5 % or more, which is no small signal;
+- a record error over 1e-3, which means another record.
+
+Signoff treats the post script's lines as follows, as a probe with a stand-in post script showed. A "name = number" line is a figure, and any other line is ignored, unless it starts with "Error:". Such a line, or a non-zero exit, voids every figure of the run, the deck's own included. A run with no eta_db line fails the noise_modulation row alone. The injection margins come from the .noise runs, which do not use the record, so a withheld eta_db withholds nothing else. The post script then prints each reason as a line "noise: eta_db withheld: ..." and exits 0. Where a file is missing or cannot be read, or the resolution is too coarse, it prints "Error:" and exits 1, so the whole run fails. With the record of seed 1702 in place of 1701 the noise_modulation row read "not measured" at tt and ff_hot, and injection_margin was met with 21.72 and 22.68 dB. The correlation is taken over the band because above it the circuit's internal poles near 190 kHz add about 1.6 us of delay that the ideal lacks. Over the whole record the correlation was 0.964 at tt, and over the band 0.995.
+
+The bench takes about 2 minutes a corner on one core on the schematic. ``designs/lowpass/noise_study.py --tight`` runs it with reltol and abstol ten times tighter, which takes about four times as long. The table below gives both runs at commit ef843c7 with seed 1701. The moves are within the 0.05 dB that the study allows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run at commit ef843c7
+     - tt
+     - ss_cold
+     - ff_hot
+   * - run time, one corner on one core
+     - not recorded
+     - 113 s
+     - not recorded
+   * - run time, three corners on three cores
+     - 119 s
+     - 119 s
+     - 119 s
+   * - move of eta_db with tolerances ten times tighter
+     - +0.009 dB
+     - not recorded
+     - +0.005 dB
+   * - move of the no-signal band power with tolerances ten times tighter
+     - +0.013 dB
+     - not recorded
+     - +0.008 dB
+
+The sizing runs the same .noise analyses on its own deck. ``tests/test_lowpass_benches.py`` runs the bench's .noise analyses at every corner and holds injection_margin_db within 0.1 dB of the sizing's figure, and the two agree within 0.005 dB (21.72, 20.59 and 22.68 dB at tt, ss_cold and ff_hot).
 
 Seed study
 ~~~~~~~~~~
