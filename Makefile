@@ -14,7 +14,7 @@ ifeq ($(strip $(HOME)),)
 export HOME := $(CURDIR)/build/home
 endif
 
-.PHONY: all env layouts netlists sizing gmid noise-seeds check-layout signoff test pending clean
+.PHONY: all env layouts netlists sizing parasitics rule6 rule6-crossings room gmid noise-seeds check-layout signoff test pending crossings clean
 
 all: layouts netlists signoff
 
@@ -40,9 +40,37 @@ netlists: env
 sizing: env
 	$(PYTHON) designs/lowpass/sizing.py
 
+# Layout capacitance of the follower loops, extracted with Magic
+parasitics: env
+	$(PYTHON) designs/lowpass/parasitics.py
+
+# Kick deck of the sizing with twice the layout capacitance, at the sizing's set or at every
+# crossing, and the room at s, e and x3, all on the committed sizes and outside CI
+rule6: env
+	$(PYTHON) designs/lowpass/sizing.py --kicks set
+
+rule6-crossings: env
+	$(PYTHON) designs/lowpass/sizing.py --kicks crossings
+
+room: env
+	$(PYTHON) designs/lowpass/sizing.py --room
+
 # Noise bench with each study seed at every corner, outside CI
 noise-seeds: netlists
 	$(PYTHON) designs/lowpass/noise_study.py
+
+# One bench of the lowpass at the crossings of its operating range, outside CI
+BENCH ?= kick
+JOBS ?= $(shell nproc)
+CROSSINGS := designs/lowpass/crossings.toml
+
+# Print where the values went even when a row misses, then exit with the status of signoff sim
+crossings: netlists
+	@corners=$$($(PYTHON) -c 'from bowlog import spice; print(",".join(c.name for c in spice.corners("$(CROSSINGS)")))') || exit 1; \
+	echo "== signoff sim $(CROSSINGS) $(BENCH) at $$corners"; \
+	status=0; signoff sim $(CROSSINGS) $(BENCH) --schematic -j $(JOBS) --corner "$$corners" --out build/crossings/$(BENCH) || status=$$?; \
+	echo "== values in build/crossings/$(BENCH)/spec/values.csv, table in build/crossings/$(BENCH)/spec/table.md"; \
+	exit $$status
 
 # gm/ID tables, committed beside bowlog/gmid.py
 gmid: env

@@ -2,6 +2,7 @@
 
 import csv
 import math
+import re
 import shutil
 import subprocess
 import sys
@@ -237,3 +238,58 @@ def test_small_cs_fails_the_s_rows(tmp_path):
         if name.startswith("kick_s_"):
             print(f"{name} at tt with CS of 5 um: {figures.get(name)} against at most {limit}", flush=True)
             assert figures.get(name, 0.0) > limit, f"{name} passes with CS of 5 um"
+
+
+# The sizing's own kick deck with the layout's capacitance, against the kick bench
+
+KICK_AGREEMENT = 0.05
+
+
+def test_sizing_kick_deck_matches_the_bench_with_the_same_capacitors(tmp_path):
+    sys.path.insert(0, str(ROOT / "designs" / "lowpass"))
+    import parasitics
+    import sizing
+    import topology
+    from bowlog import spice
+
+    for tool in ("xschem", "signoff", "ngspice"):
+        assert shutil.which(tool), f"{tool} is not on PATH"
+    sizes = topology.load()
+    capacitances = parasitics.capacitances(parasitics.load(), sizes)
+    lines = sizing.parasitic_lines(capacitances, ground_free=sizing.KICK_GROUND_FREE)
+    assert lines, "the table gives no capacitance to add"
+
+    # Add the same capacitor lines to the block of a copy's netlist, and run the kick bench there
+    copy = tmp_path / "project"
+    shutil.copytree(ROOT, copy, symlinks=True, ignore=shutil.ignore_patterns(".git", ".venv", "build"))
+    for command in ([sys.executable, "designs/lowpass/schematic.py"],
+                    [sys.executable, "-m", "bowlog.netlist", "--out", "build"]):
+        result = subprocess.run(command, cwd=copy, capture_output=True, text=True, timeout=600)
+        assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
+    path = copy / "build" / "netlist" / "lowpass.spice"
+    text = path.read_text()
+    block = re.search(r"^\.subckt lowpass\b.*?^\.ends", text, re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    assert block, "the netlist has no .subckt lowpass"
+    ends = block.end() - len(".ends")
+    path.write_text(text[:ends] + "\n".join(lines) + "\n" + text[ends:])
+    print(f"added {len(lines)} capacitors to the block of {path}", flush=True)
+
+    def bench():
+        result = subprocess.run(["signoff", "sim", "signoff/lowpass.toml", "kick", "--schematic", "--corner", "tt",
+                                 "--out", "build/kick"], cwd=copy, capture_output=True, text=True, timeout=1200)
+        table = copy / "build" / "kick" / "spec" / "values.csv"
+        assert table.is_file(), "signoff sim wrote no values:\n" + result.stdout[-2000:] + result.stderr[-2000:]
+        with table.open() as handle:
+            return {row["row"]: float(row["value"]) for row in csv.DictReader(handle) if row["where"] == "tt"}
+
+    # Run the sizing's deck beside it
+    from concurrent.futures import ThreadPoolExecutor
+    with ThreadPoolExecutor(2) as pool:
+        benched = pool.submit(bench)
+        sized = pool.submit(sizing.kick_run, sizes, spice.corner("tt"), capacitances, tmp_path / "sizing")
+        benched, sized = benched.result(), sized.result()
+    for name in ("kick_s_trough", "kick_d3_running"):
+        print(f"{name} at tt with the layout's capacitance: {sized[name]:.5f} from the sizing's deck, "
+              f"{benched.get(name)} from the kick bench", flush=True)
+        assert benched.get(name) is not None, f"the kick bench gave no {name}"
+        assert abs(sized[name] - benched[name]) <= KICK_AGREEMENT * benched[name], name

@@ -896,21 +896,43 @@ def test_trough_point_refuses_nan_or_short_waveforms():
 
 # I_B and I_R at tt
 
-def test_follower_currents_just_past_both_limits():
-    sizing.check_follower_currents({"I_B": 30e-9, "I_R": 10e-9})
-    with pytest.raises(BuildError, match=r"30\.01 nA at I_B, over 30 nA"):
-        sizing.check_follower_currents({"I_B": 30.01e-9, "I_R": 11.4e-9})
+def test_follower_currents_just_past_the_limit():
+    sizing.check_follower_currents({"I_B": 45e-9, "I_R": 10e-9})
     with pytest.raises(BuildError, match=r"9\.99 nA at I_R, under 10 nA"):
         sizing.check_follower_currents({"I_B": 28.6e-9, "I_R": 9.99e-9})
-    print("10 and 30 nA pass, 9.99 and 30.01 nA refused", flush=True)
+    print("10 nA passes and 9.99 nA is refused, with no upper bound on I_B", flush=True)
 
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_follower_currents_name_the_worst_in_either_order(order):
-    currents = dict(list({"I_B": 45e-9, "I_R": 35e-9}.items())[::order])
+    currents = dict(list({"I_B": 8e-9, "I_R": 9e-9}.items())[::order])
     with pytest.raises(BuildError, match="at I_B") as refusal:
         sizing.check_follower_currents(currents)
     print(f"currents in order {order}: {refusal.value}", flush=True)
+
+
+# Supply budget, which bounds I_B
+
+def test_supply_just_past_limit():
+    sizing.check_supply({"ff_hot": 160e-9, "tt": 126.3e-9})
+    with pytest.raises(BuildError, match=r"160\.01 nA at ff_hot, over 160 nA"):
+        sizing.check_supply({"ff_hot": 160.01e-9, "tt": 126.3e-9})
+    print("160 nA passes and 160.01 nA is refused", flush=True)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_supply_names_the_highest_in_either_order(order):
+    supplies = dict(list({"ff_hot": 171e-9, "ff_hot_low": 165e-9}.items())[::order])
+    with pytest.raises(BuildError, match="171 nA at ff_hot,") as refusal:
+        sizing.check_supply(supplies)
+    print(f"supplies in order {order}: {refusal.value}", flush=True)
+
+
+def test_supply_missing_or_nan_fails():
+    for supplies in ({}, {"ff_hot": NAN}, {"ff_hot": None}):
+        with pytest.raises(BuildError):
+            sizing.check_supply(supplies)
+    print("empty, NaN and missing supplies refused", flush=True)
 
 
 def test_follower_currents_missing_or_nan_fail():
@@ -1588,3 +1610,103 @@ def test_committed_sizes_are_the_sizings(tmp_path):
     print(f"[figures]: {len(figures)} figures", flush=True)
     sizing.compare_figures(figures, sizing.read_figures(topology.SIZES.read_text()),
                            lambda line: print(line, flush=True))
+
+
+# Rule 6, the kick figures with the layout's capacitance
+
+def test_kicks_just_past_limit():
+    sizing.check_kicks({"tt": {"kick_s_trough": 0.0877, "kick_d3_running": 0.05}})
+    with pytest.raises(BuildError, match=r"0\.0878 at kick_s_trough at tt, over 0\.0877"):
+        sizing.check_kicks({"tt": {"kick_s_trough": 0.0878, "kick_d3_running": 0.05}})
+    print("0.0877 passes and 0.0878 is refused", flush=True)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_kicks_name_the_worst_in_either_order(order):
+    figures = dict(list({"ss_cold": {"kick_d3_running": 0.11}, "ff_hot": {"kick_s_running": 0.13}}.items())[::order])
+    with pytest.raises(BuildError, match="0.13 at kick_s_running at ff_hot") as refusal:
+        sizing.check_kicks(figures)
+    print(f"kicks in order {order}: {refusal.value}", flush=True)
+
+
+@pytest.mark.parametrize("figures", [{}, {"tt": {"kick_s_trough": NAN}}, {"tt": {"kick_s_trough": None}}])
+def test_kicks_missing_or_nan_fail(figures):
+    with pytest.raises(BuildError) as refusal:
+        sizing.check_kicks(figures)
+    print(f"kicks {figures}: {refusal.value}", flush=True)
+
+
+def test_parasitic_lines_double_and_leave_the_ground_of_d3_and_d6():
+    capacitances = {("s", "VSS"): 13.3e-15, ("d3", "VSS"): 9.5e-15, ("d6", "s"): 1.15e-15}
+    kick = sizing.parasitic_lines(capacitances, ground_free=sizing.KICK_GROUND_FREE)
+    other = sizing.parasitic_lines(capacitances)
+    print(f"kick runs: {kick}; other runs: {other}", flush=True)
+    assert sorted(line.split()[1:] for line in kick) == [["d6", "s", "2.3e-15"], ["s", "VSS", "2.66e-14"]]
+    assert sorted(line.split()[1:] for line in other) == [["d3", "VSS", "1.9e-14"], ["d6", "s", "2.3e-15"],
+                                                         ["s", "VSS", "2.66e-14"]]
+    for bad in (NAN, -1e-15, None):
+        with pytest.raises(BuildError):
+            sizing.parasitic_lines({("s", "VSS"): bad})
+
+
+def test_sizing_set_takes_the_three_crossings():
+    from bowlog import spice
+    found = sizing.sizing_set(spice.corners(), spice.corners(sizing.CROSSINGS))
+    print(f"sizing set: {[corner.name for corner in found]}", flush=True)
+    assert [corner.name for corner in found[:3]] == ["tt", "ss_cold", "ff_hot"]
+    assert [(corner.process, corner.temp, corner.vdd, corner.cap) for corner in found[3:]] == \
+        list(sizing.SET_CROSSINGS)
+
+
+def test_sizing_set_refuses_a_missing_or_doubled_crossing():
+    from bowlog import spice
+    crossings = spice.corners(sizing.CROSSINGS)
+    missing = [corner for corner in crossings if corner.process != "fs"]
+    with pytest.raises(BuildError, match="0 crossings are fs"):
+        sizing.sizing_set(spice.corners(), missing)
+    doubled = crossings + [corner for corner in crossings if corner.process == "ss" and corner.temp == 85
+                           and corner.cap == "low"]
+    with pytest.raises(BuildError, match="2 crossings are ss, 85 C"):
+        sizing.sizing_set(spice.corners(), doubled)
+    print("a missing and a doubled crossing are refused", flush=True)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_kick_in_either_order(order):
+    figures = dict(list({"kick_s_trough": 0.09, "kick_s_running": 0.08}.items())[::order])
+    assert sizing.worst_kick(figures) == 0.09
+    for bad in ({}, {"kick_s_trough": NAN}, {"kick_s_trough": None}):
+        with pytest.raises(BuildError):
+            sizing.worst_kick(bad)
+
+
+def test_room_search_finds_the_crossing_of_a_straight_line():
+    # 0.05 with nothing added and 0.001 more a femtofarad reaches 0.0877 at 37.7 fF
+    calls = []
+
+    def worst_at(capacitance):
+        calls.append(capacitance)
+        return 0.05 + capacitance * 1e12
+
+    found, runs = sizing.room_search(worst_at)
+    print(f"room {found * 1e15:.2f} fF after {runs} runs at {[round(c * 1e15, 2) for c in calls]} fF", flush=True)
+    assert found == pytest.approx(37.7e-15, rel=1e-6, abs=0) and runs == 3
+
+
+def test_room_search_of_a_design_that_misses_with_nothing_added():
+    assert sizing.room_search(lambda capacitance: 0.0878 + capacitance) == (0.0, 1)
+
+
+def test_room_search_refuses_a_flat_or_slow_search():
+    with pytest.raises(BuildError, match="does not move"):
+        sizing.room_search(lambda capacitance: 0.05)
+    # Alternate the figure by 0.01 about a straight line, as a noisy run would
+    calls = []
+
+    def noisy(capacitance):
+        calls.append(capacitance)
+        return 0.05 + capacitance * 1e12 + 0.01 * (-1) ** len(calls)
+
+    with pytest.raises(BuildError, match="within 5 runs"):
+        sizing.room_search(noisy)
+    print("a flat figure and a search that does not settle in five runs are refused", flush=True)

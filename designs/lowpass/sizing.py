@@ -17,7 +17,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from bowlog import gmid, spice  # noqa: E402
 from bowlog.errors import BuildError  # noqa: E402
+import parasitics  # noqa: E402
 import running  # noqa: E402
+import schematic  # noqa: E402
 from noise import AMPLITUDE as NOISE_AMPLITUDE, BANDS, STEP as NOISE_STEP  # noqa: E402
 import topology  # noqa: E402
 
@@ -42,7 +44,8 @@ PHASE_LEAST = 60.0
 PHASE_AIM = {"e": 75.0, "s": 67.0}
 MARGIN_LEAST = 20.5
 GAIN_ERROR_MOST = 0.2
-FOLLOWER_CURRENT = (10e-9, 30e-9)
+FOLLOWER_LEAST = 10e-9
+SUPPLY_MOST = 160e-9
 SIGMA_MOST = 0.95
 BIAS_AREA_LEAST = 128.0
 FC_TARGET = 10.0e3
@@ -241,11 +244,17 @@ def smallest_side(margins_at, loop, name):
 
 
 def check_follower_currents(currents):
-    """currents: {label: A} of I_B and I_R at tt; each must lie within FOLLOWER_CURRENT."""
-    least, most = FOLLOWER_CURRENT
+    """currents: {label: A} of I_B and I_R at tt; each must reach FOLLOWER_LEAST. The supply
+    budget bounds them from above (check_supply)."""
     nanoamps = scaled(currents, lambda value: value * 1e9)
-    check_least("the follower current", nanoamps, least * 1e9, " nA")
-    check_most("the follower current", nanoamps, most * 1e9, " nA")
+    check_least("the follower current", nanoamps, FOLLOWER_LEAST * 1e9, " nA")
+
+
+def check_supply(supplies):
+    """supplies: {corner: A} of the block's supply current at the quiescent input; none may pass
+    SUPPLY_MOST."""
+    nanoamps = scaled(supplies, lambda value: abs(value) * 1e9)
+    check_most("the supply current", nanoamps, SUPPLY_MOST * 1e9, " nA")
 
 
 def check_bias_areas(areas):
@@ -1042,6 +1051,126 @@ echo written = 1
     return point
 
 
+# Kick runs of rule 6
+
+# Scale of the expected capacitance in the kick runs and in the other small-signal runs. Capacitance
+# to ground at d3 and d6 lowers the kick figures, so the kick runs leave it out there.
+LAYOUT_SCALE = 2.0
+KICK_GROUND_FREE = ("d3", "d6")
+KICK_MOST = 0.0877
+KICK_NAMES = tuple(f"kick_{node}_{name}" for node in ("d3", "s") for name, *_ in schematic.KICKS)
+
+
+def parasitic_lines(capacitances, scale=LAYOUT_SCALE, ground_free=()):
+    """Capacitor lines inside the block for {(net, net): F}, VSS standing for ground.
+
+    Each capacitance is multiplied by scale, and a net of ground_free gets none to VSS.
+    """
+    lines = []
+    for index, ((first, second), value) in enumerate(sorted(capacitances.items())):
+        if not (is_finite(value) and value >= 0):
+            raise BuildError(f"the expected capacitance from {first} to {second} is {value!r}")
+        if second == "VSS" and first in ground_free:
+            continue
+        if value * scale > 0:
+            lines.append(f"Clayout_{index} {first} {second} {value * scale:.6g}")
+    return lines
+
+
+def kick_deck(sizes, corner, extra):
+    """The kick bench's three copies and control lines on the sizing's own netlist, with extra
+    element lines inside the block."""
+    copies = ""
+    for copy in ("r", "d", "s"):
+        copies += (f"BBIAS{copy} VDD IBIAS_{copy} I=10n*(temper+273.15)/300.15\n"
+                   f"BINPUT{copy} VDD IIN_{copy} I=10n*(temper+273.15)/300.15*(level+m*sin(2*pi*1e3*time))\n"
+                   f"X{copy} VDD 0 IBIAS_{copy} IIN_{copy} OUT_{copy} VC_{copy} lowpass\n"
+                   f"VOUT{copy} OUT_{copy} NEXT_{copy} 0\n"
+                   f"XLOAD{copy} NEXT_{copy} VDD 0 lowpass_load\n")
+    kicks = (f"IKD 0 xd.d3 {schematic.kick_pulse(schematic.KICK_D3, '{kick}', '{kick_period}')}\n"
+             f"IKS 0 xs.s {schematic.kick_pulse(schematic.KICK_S, '{kick}', '{kick_period}')}\n"
+             "EVCD VC_d 0 VC_r 0 1\nEVCS VC_s 0 VC_r 0 1\n")
+    return ("* lowpass sizing kick run\n" + spice.header(corner)
+            + topology.subcircuit(sizes, extra=extra) + load_subcircuit(sizes)
+            + "VSUPPLY VDD 0 {vdd}\n" + copies
+            + ".param level=1 m=0 kick=50u kick_period=1\n" + schematic.OPTIONS + "\n" + kicks
+            + schematic.kick_control() + ".end\n")
+
+
+def kick_run(sizes, corner, capacitances, work=WORK, tag="kick"):
+    """The six kick figures of one corner with the expected capacitance added as rule 6 asks."""
+    extra = parasitic_lines(capacitances, ground_free=KICK_GROUND_FREE)
+    values = run(kick_deck(sizes, corner, extra), f"{tag}_{corner.name}", work)
+    return {name: values.get(name) for name in KICK_NAMES}
+
+
+def check_kicks(figures):
+    """figures: {corner: {kick figure: second over first lobe}}; none may pass KICK_MOST."""
+    check_most("the kick figure with the layout's capacitance",
+               {f"{name} at {corner}": value for corner, named in figures.items()
+                for name, value in named.items()}, KICK_MOST)
+
+
+# Crossings of the operating range that the sizing holds beside the locked corners, as process,
+# temperature, supply and MiM corner
+CROSSINGS = Path(__file__).resolve().parent / "crossings.toml"
+SET_CROSSINGS = (("ss", -40.0, 1.14, "low"), ("ss", 85.0, 1.14, "low"), ("fs", -40.0, 1.14, "typical"))
+
+
+def sizing_set(locked, crossings):
+    """The locked corners and the crossings of SET_CROSSINGS, each found once among crossings."""
+    found = list(locked)
+    for process, temperature, supply, mim in SET_CROSSINGS:
+        matches = [corner for corner in crossings
+                   if (corner.process, corner.temp, corner.vdd, corner.cap) == (process, temperature, supply, mim)]
+        if len(matches) != 1:
+            raise BuildError(f"{len(matches)} crossings are {process}, {temperature:g} C, {supply:g} V, "
+                             f"MiM {mim}, where the sizing's set needs one")
+        found.append(matches[0])
+    return found
+
+
+def worst_kick(figures):
+    """Greatest of {kick figure: value}; a missing or NaN figure refuses."""
+    if not figures:
+        raise BuildError("no kick figure to judge")
+    for name, value in figures.items():
+        if not is_finite(value):
+            raise BuildError(f"the kick figure {name} is {shown(value, '')}")
+    return max(figures.values())
+
+
+# Added capacitance to ground of the room search, in F, and the runs it may take
+ROOM_START = 20e-15
+ROOM_RUNS = 5
+ROOM_TOLERANCE = 0.002
+
+
+def room_search(worst_at, start=ROOM_START, runs=ROOM_RUNS):
+    """Added capacitance at which worst_at(capacitance), the worst kick figure, reaches KICK_MOST.
+
+    The search takes secant steps from 0 and start, and returns (capacitance, runs) once a figure
+    lies within ROOM_TOLERANCE of KICK_MOST. It returns (0, 1) where the figure passes KICK_MOST
+    with no capacitance added, and refuses where runs end first.
+    """
+    points = [(0.0, worst_at(0.0))]
+    if points[0][1] > KICK_MOST:
+        return 0.0, 1
+    points.append((start, worst_at(start)))
+    while abs(points[-1][1] - KICK_MOST) > ROOM_TOLERANCE:
+        if len(points) >= runs:
+            raise BuildError(f"the room search did not reach {KICK_MOST:g} within {runs} runs "
+                             f"(last {points[-1][1]:.4g} at {points[-1][0] * 1e15:.1f} fF)")
+        (low, low_value), (high, high_value) = points[-2], points[-1]
+        if high_value == low_value:
+            raise BuildError(f"the kick figure does not move between {low * 1e15:.1f} and "
+                             f"{high * 1e15:.1f} fF, so the room cannot be found")
+        step = low + (KICK_MOST - low_value) * (high - low) / (high_value - low_value)
+        step = min(max(step, 0.0), 4 * max(high, start))
+        points.append((step, worst_at(step)))
+    return points[-1][0], len(points)
+
+
 def charging_states(drive, charging):
     """Input and I2 (both over I0) where I2 is least and where it is most, from one waveform each."""
     waves = [numpy.asarray(wave, dtype=float) for wave in (drive, charging)]
@@ -1111,12 +1240,79 @@ def table(title, header, rows):
         print("  ".join(str(item).ljust(width) for item, width in zip(row, widths)), flush=True)
 
 
+def kick_table(sizes, corners, capacitances, work=WORK):
+    """Run the kick deck with the layout's capacitance at each corner, print the figures and
+    return them."""
+    results = dict(zip([corner.name for corner in corners],
+                       parallel(lambda corner: kick_run(sizes, corner, capacitances, work), corners)))
+    table(f"Kick figures with {LAYOUT_SCALE:g} times the expected capacitance, d3 and d6 to ground left "
+          f"out (second over first lobe, limit {KICK_MOST:g})",
+          ("corner", *(name[5:] for name in KICK_NAMES), "worst"),
+          [(name, *(shown(figures[key], "") if not is_finite(figures[key]) else f"{figures[key]:.4f}"
+                    for key in KICK_NAMES),
+            f"{max((value for value in figures.values() if is_finite(value)), default=math.nan):.4f}")
+           for name, figures in results.items()])
+    return results
+
+
+def rule6(corners, work=WORK):
+    """Rule 6 on the committed sizes at the given corners; 0 where every kick figure holds."""
+    sizes = topology.load()
+    results = kick_table(sizes, corners, parasitics.capacitances(parasitics.load(), sizes), work)
+    check_kicks(results)
+    print("sizing: every kick figure holds with the layout's capacitance", flush=True)
+    return 0
+
+
+# Nodes of the room table, and the kick figures that each of them bears on
+ROOM_NODES = {"s": ("kick_s_quiescent", "kick_s_trough", "kick_s_running"),
+              "e": ("kick_d3_quiescent", "kick_d3_trough", "kick_d3_running"),
+              "x3": ("kick_d3_quiescent", "kick_d3_trough", "kick_d3_running")}
+
+
+def room(corners, work=WORK):
+    """Print, for each node of ROOM_NODES at each corner, the capacitance to ground that may be
+    added, with no other layout capacitance, before its worst kick figure reaches KICK_MOST."""
+    sizes = topology.load()
+    jobs = [(node, corner) for node in ROOM_NODES for corner in corners]
+
+    def search(job):
+        node, corner = job
+
+        def worst_at(capacitance):
+            tag = f"room_{node}_{capacitance * 1e15:.2f}"
+            figures = kick_run(sizes, corner, {(node, "VSS"): capacitance / LAYOUT_SCALE}, work, tag)
+            value = worst_kick({name: figures[name] for name in ROOM_NODES[node]})
+            print(f"sizing: room at {node}, {corner.name}: {capacitance * 1e15:.1f} fF gives {value:.4f}",
+                  flush=True)
+            return value
+
+        return room_search(worst_at)
+
+    found = dict(zip(jobs, parallel(search, jobs)))
+    table(f"Room: capacitance to ground added at one node at which the worst kick figure reaches "
+          f"{KICK_MOST:g} (fF; 0 where it misses with none)",
+          ("node", *(corner.name for corner in corners)),
+          [(node, *(f"{found[node, corner][0] * 1e15:.1f}" for corner in corners)) for node in ROOM_NODES])
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Size the lowpass and write sizes.toml")
     parser.add_argument("--out", default=str(topology.SIZES), help="sizes file to write")
     parser.add_argument("--tables", default=str(gmid.HERE), help="folder of the gm/ID tables")
+    parser.add_argument("--kicks", choices=("set", "crossings"),
+                        help="only run rule 6 on the committed sizes, at the sizing's set or every crossing")
+    parser.add_argument("--room", action="store_true", help="only print the room table of the committed sizes")
     args = parser.parse_args(argv)
     try:
+        locked = spice.corners()
+        if args.kicks == "crossings":
+            return rule6(spice.corners(CROSSINGS))
+        if args.kicks == "set":
+            return rule6(sizing_set(locked, spice.corners(CROSSINGS)))
+        if args.room:
+            return room(sizing_set(locked, spice.corners(CROSSINGS)))
         return size(Path(args.out), Path(args.tables))
     except BuildError as error:
         print(f"sizing: refused: {error}", file=sys.stderr)
@@ -1337,8 +1533,18 @@ def size(out, table_folder=gmid.HERE, work=WORK):
           [(name, f"{area:g}", f"{gm_id:.1f}", f"{100 * share:.2f}") for name, area, gm_id, share in rows])
     print(f"expected gain sigma: {sigma:.3f} dB")
 
+    # Print the supply current over the sizing's set
+    crossings = [corner for corner in sizing_set(corners, spice.corners(CROSSINGS)) if corner.name not in by_name]
+    supplies = {name: points[name]["idd"] for name in by_name}
+    supplies.update(zip([corner.name for corner in crossings],
+                        [point["idd"] for point in parallel(lambda corner: operating_point(sizes, corner, work),
+                                                            crossings)]))
+    table(f"Supply current at the quiescent input over the sizing's set (nA, limit {SUPPLY_MOST * 1e9:g})",
+          ("corner", "supply nA"), [(name, f"{abs(value) * 1e9:.1f}") for name, value in supplies.items()])
+
     # Refuse a sizing that breaks a rule
     check_follower_currents({"I_B": abs(points["tt"]["id_m7"]), "I_R": abs(points["tt"]["id_m8"])})
+    check_supply(supplies)
     check_trough({name: troughs[name]["e_least"] / by_name[name].thermal_voltage for name in by_name})
     check_impedance({f"{name} at {level:g} I0": result.get("zs_share")
                      for (name, level), result in impedances.items()})
@@ -1363,6 +1569,7 @@ def size(out, table_folder=gmid.HERE, work=WORK):
     predictions.update({f"gain_db_{name}": acs[name]["gain_db"] for name in by_name})
     predictions["sigma_db"] = sigma
     figures = main_figures(by_name, troughs, shortfalls, loops, noises, impedances)
+    figures.update({f"supply_na_{name}": (abs(value) * 1e9, 1) for name, value in supplies.items()})
     write_sizes(sizes, predictions, figures, out)
     print(f"\nsizing: wrote {out}")
     return 0

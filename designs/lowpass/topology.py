@@ -168,11 +168,12 @@ def instances(sizes):
     return rows
 
 
-def subcircuit(sizes, name="lowpass", breaks=()):
+def subcircuit(sizes, name="lowpass", breaks=(), extra=()):
     """SPICE subcircuit of the block, for the sizing's own runs.
 
     A name in breaks ("e" or "s") opens that follower loop at the gate of M5 or M6 with a
-    probe source and an injection source, for loop-gain runs.
+    probe source and an injection source, for loop-gain runs. extra holds more element lines
+    inside the subcircuit, such as the capacitance that the layout is expected to add.
     """
     lines = [f".subckt {name} {' '.join(PORTS)}"]
     gates = {"M5": ("e", "g5", "d3"), "M6": ("s", "g6", "d6")}
@@ -188,6 +189,7 @@ def subcircuit(sizes, name="lowpass", breaks=()):
         else:
             lines.append(f"X{label} {' '.join(nets)} {MODELS[kind]} W={width:g} L={length:g} nf=1 "
                          f"{JUNCTIONS}")
+    lines += list(extra)
     lines.append(".ends")
     return "\n".join(lines) + "\n"
 

@@ -30,6 +30,8 @@ Two commands set up and check the project:
 
 `make test` runs pytest in one worker for each core that the job may use (pytest-xdist, `TEST_WORKERS` by default is what `nproc` prints), and each worker runs its simulations in its own folder under `build/pytest`. Set `TEST_WORKERS=1` to run the tests one at a time.
 
+Some targets run outside CI, because they take many simulations. `make sizing` sizes the lowpass and writes `designs/lowpass/sizes.toml`, and `make parasitics` writes the layout capacitance that the sizing expects (`designs/lowpass/parasitics.toml`). `make rule6` runs the sizing's kick deck with that capacitance at the sizing's corners, `make rule6-crossings` does so at every crossing of the operating range, and `make room` prints the room at s, e and x3. `make crossings BENCH=kick` runs one bench of the lowpass at every crossing (`designs/lowpass/crossings.toml`).
+
 `make check-layout` builds the layouts and runs the layout check on every cell of the gallery. It prints a line for each cell and fails when any cell has lost a dummy or a guard ring.
 
 A configuration is signed off only when its own `signoff run signoff/NAME.toml` ends in the line SIGNOFF PASS. Read the verdict of each configuration where its run ends, not only the last line of `make test`.
