@@ -262,8 +262,8 @@ Step 4 answers U1 and Z2 of the earlier reviews. Two reviews of its sizing, each
    * - Y6
      - The s loop has little room for layout parasitics. In the second reviewer's runs, with 10 fF more at s on the kicked copy, kick_s_trough read 0.094 at ff_hot against 0.0877, and by interpolation the limit is crossed at about 5.5 fF. The device capacitance on s is 86 fF.
      - high
-     - None in this step. CS is bounded by rule 4 (10.5 um takes the impedance at s at 20 kHz to 1.03 of its limit at ss_cold and 0.05 I0), and I_B by its 30 nA bound (six MSB units give 34.4 nA). The kick rows are judged on the extracted netlist in the layout step, where CS and the s net must be settled against them. The reason of the kick rows in signoff/pending says so.
-     - Not built yet: the kick rows after extraction.
+     - Rule 6 took this over (P1). CS is bounded by rule 4 (10.5 um takes the impedance at s at 20 kHz to 1.03 of its limit at ss_cold and 0.05 I0). The fixed 30 nA bound of I_B is gone, and the supply budget bounds it instead (K2).
+     - ``make rule6``, which reads 0.142 at ff_hot with twice the expected capacitance, so the finding still stands. The kick rows after extraction are not built yet.
    * - Y7
      - The worst phase of the s kick lay past the nine phases swept then (0.0823 at about 0.807 ms at ff_hot in the second reviewer's 5 us sweep, near the most I2, against 0.0819 read by the bench).
      - low
@@ -367,3 +367,48 @@ Each fix below was shown by planting the review's change in a copy of the fixed 
      - medium
      - The post script refuses a resolution that leaves fewer than ten Welch bins in any band, which the lowest sub-band (200 Hz to 2 kHz) meets first, with 19 bins at 100 Hz. A test on synthetic records with a known difference from the ideal filter of each sign holds the sign of the control variate.
      - With 1 kHz bins every run is refused with "resolution: 1000.0 Hz gives too few Welch bins (2 from 200 to 2000 Hz, 5 from 2000 to 6000 Hz, at least 10 are needed in every band)", and ``tests/test_noise.py`` passes 200 Hz (ten bins) and fails 200.1 Hz. With the swapped sign ``test_eta_takes_the_difference_from_the_ideal_filter_with_its_sign`` fails for both signs, for example ``assert -1.9382002601611328 == 1.9382002601611283 ± 1.0e-06``, and four older tests of ``tests/test_noise.py`` fail with it.
+
+Room for the layout (step 6, in progress)
+-----------------------------------------
+
+The same review ran a parasitic probe and the benches at 21 crossings of the operating range, which gave P1 and P2 and changed the plan (rule 6). A reviewer then read the changed plan and raised K1 to K4. The rows below give what is built so far. The followers are not resized yet, so rule 6 is not met, and the rows say so. Unless a row names another run, a figure is from ``make rule6`` on the committed sizes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - P1
+     - With one capacitor to VSS added, kick_s_running at ff_hot reached 0.0877 at 4.2 fF at s, and kick_d3_running at about 3.4 fF at x3, while extractions of the library's own cells put about 11 fF on s to ground and 24 fF with its coupling.
+     - high
+     - Rule 6. ``make parasitics`` extracts the library's parts at the sizes of ``sizes.toml`` with Magic and writes the expected capacitance of each pair of nets into ``designs/lowpass/parasitics.toml`` (13.3 fF at s to ground and 29.0 fF with its coupling). The sizing's kick deck carries that table at twice, and ``make room`` prints the room at s, e and x3. Resizing is not done yet.
+     - Not met. ``make rule6`` reads up to 0.142 at the locked corners and 0.177 at the crossings. ``tests/test_parasitics.py`` holds the table against a fresh extraction and one plate term against the tech file's area capacitance. ``tests/test_kick.py`` holds the sizing's deck within 5 % of the kick bench with the same capacitors (they agree within 1e-6 at tt).
+   * - P2
+     - The kick rows missed at 8 of the 21 crossings, worst at ss, -40 C, 1.14 V, MiM low, while the three locked corners passed, because no locked corner pairs a cold transistor corner with a low MiM.
+     - high
+     - ``designs/lowpass/crossings.toml`` holds the 21 crossings as the corners of a configuration with the lowpass's benches and rows, and ``make crossings BENCH=...`` runs one bench at every crossing. The sizing's set holds three of them beside the locked corners.
+     - ``tests/test_crossings.py`` holds the 21 crossings and validates the configuration. Not met: ``make rule6`` misses at all six corners of the set.
+   * - K1
+     - The first choice of crossings left out ss, 85 C, 1.14 V, MiM low (0.0985 on the s rows), and no lever had been run at a crossing.
+     - medium
+     - The set holds ss, -40 C, 1.14 V, MiM low; ss, 85 C, 1.14 V, MiM low; and fs, -40 C, 1.14 V. The levers were run at the crossings with the table (user guide, room for the layout). ``make rule6-crossings`` runs the doubled kick deck at all 21.
+     - The lever trials in the user guide. ``make rule6-crossings`` was not run on the committed sizes, because the set already misses.
+   * - K2
+     - A sixth MSB unit broke the fixed 30 nA bound of I_B, which only stood for the supply budget.
+     - medium
+     - The sizing refuses a supply over 160 nA at any corner of its set, and the 30 nA bound is gone. The supply of each corner of the set is written into the figures of ``sizes.toml``.
+     - ``tests/test_sizing.py`` passes 160 nA and refuses 160.01 nA, names the highest in either order and refuses a missing or NaN supply. The committed sizes give 154.3 nA at ff_hot.
+   * - K3
+     - Capacitance at every node at once hides the harmful ones, because capacitance to ground at d3 and d6 lowers the kick figures.
+     - medium
+     - The table holds each pair of nets, and the kick runs leave out d3 and d6 to ground and add the rest at twice. Adding the same capacitors with d3 and d6 at twice to the phase-margin, pole and impedance runs comes with the resizing, and is not built yet.
+     - ``tests/test_sizing.py`` holds the capacitor lines of both kinds of run. A run with capacitance on the nets of s only read kick_s_trough 0.188 at ss, -40 C, 1.14 V, MiM low, and one with none on them 0.107.
+   * - K4
+     - The CI time left out the sizing's kick runs, about 2.2 minutes of one core a corner.
+     - medium
+     - The kick deck runs once a corner of the set, and the room table runs outside CI. The sizing's deck takes about 2.4 minutes of one core a corner (2 min 27 s at tt).
+     - CI time on two cores, in the closing note of step 6.

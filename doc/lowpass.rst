@@ -165,6 +165,129 @@ C is 16 units of 12.94 um (5.48 pF at the typical corner, +13.1 % at cap high an
 
 The static gain rises near the bottom of the signal range at ff_hot, to +1.18 dB at 0.1 I0 and +2.07 dB at 0.05 I0, over its budget of 1 dB. There the 32/1 unit needs only 54 mV of VGS at 0.6 nA. A cascoded diode whose gate is its cascode's drain shares that VGS between the two devices, so at 0.05 I0 the input diode's cascode MC1 is left under 1 mV of drain voltage, M1 sits at 1.8 U_T against 8.2 U_T at M4, and the output diode's cascode MPOC1 fares the same. Even at the quiescent input MC1 has only 26 mV (0.85 U_T) at ff_hot. No fixed or tracking cascode gate can hold such a diode, and a source follower at the gate of M1 would need, by a first estimate, about 10 nA to keep its pole above 150 kHz, more than the 5.7 nA that the supply budget leaves at ff_hot. A lower vb1 (MB1 of 0.42/4) took the static gain only to +1.93 dB and raised the predicted shortfall at ss_cold to 0.15 dB. Units with more VGS hold the budget but not rule 5 (16/2 with 4/4 cascodes: +0.98 dB and a shortfall of 0.23 dB at ss_cold, 8/4: +0.68 dB and 0.35 dB). The error stays within 0.37 dB at tt and 0.02 dB at ss_cold, and the noise bench takes eta_db on the simulated y(t), which carries it. These what-if figures come from the sizing's own functions, run on trial sizes while this sizing was chosen, and not on the committed sizes.
 
+Room for the layout (rule 6)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The layout adds capacitance at every node of the two follower loops, and the followers must still hold their kick rows with it. ``make parasitics`` (``designs/lowpass/parasitics.py``) draws the parts of the block that sit on those nodes with the library at the sizes of ``sizes.toml``, extracts each with Magic and the kit's tech, and writes the capacitance of each pair of nets, to ground (VSS) and between nets, into ``designs/lowpass/parasitics.toml`` with its basis. The parts are CE and CS as single MiM units, M1 with M4 and M2 with M3 as four 8/1 units a device in an ABBA row with dummies and a p+ ring, M5, M6, M7, MB1 and MB2, and the cascode pairs MC1 with MC4 and MC2 with MC3. Each net also gets a route allowance of met1 and met2 at minimum width from the tech file's area and fringe figures. The pfet mirrors and sources are not drawn yet, so d2, d4, d3, d6, vb1 and vb2 carry only what the nfet parts and their route allowances add.
+
+Two things are left out because the schematic already holds them. Magic's extract style for sky130A gives no diffusion capacitance, so every junction stays with the schematic's devices (ad, as, pd and ps). The coupling that Magic finds between the plates of the kit's bare MiM cell is part of the MiM model, so only what the array adds is kept. The plate terms of CE and CS are fitted as a + b side + c side^2 over unit sides of 6 to 20 um, so they follow each trial's sides.
+
+.. list-table:: Expected capacitance at the committed sizes, from ``make parasitics``
+   :header-rows: 1
+
+   * - Net
+     - to ground (fF)
+     - with its coupling to other nets (fF)
+   * - s
+     - 13.30
+     - 29.02
+   * - e
+     - 15.11
+     - 30.41
+   * - d3
+     - 9.53
+     - 12.85
+   * - d6
+     - 6.97
+     - 8.39
+   * - x1, x2
+     - 3.89
+     - 13.87
+   * - x3, x4
+     - 5.92
+     - 13.77
+   * - d2
+     - 4.49
+     - 6.61
+   * - d4
+     - 4.55
+     - 6.88
+   * - vb1, vb2
+     - 21.48
+     - 25.42
+
+vb1 and vb2 are large because the library draws the 0.42/16 diodes MB1 and MB2 with a dummy at each end, in a row about 52 um long, and runs met2 tracks along it. A compact layout of those two devices may give much less.
+
+Rule 6 runs the kick bench's three scenarios and figure on the sizing's own netlist, with every capacitance of the table added at twice its value inside the block, except d3 and d6 to ground, which lower the kick figures and are left out. The set of corners is tt, ss_cold, ff_hot and three crossings of the operating range (``designs/lowpass/crossings.toml``): ss, -40 C, 1.14 V, MiM low; ss, 85 C, 1.14 V, MiM low; and fs, -40 C, 1.14 V. ``make rule6`` runs it on the committed sizes at the set, ``make rule6-crossings`` at all 21 crossings, and ``make room`` prints, for s, e and x3 at each corner of the set, the capacitance to ground that one node may take before its worst kick figure reaches 0.0877. ``tests/test_kick.py`` runs the sizing's deck and the kick bench under ``signoff sim`` on a netlist with the same capacitors added, at tt. The two agree within 1e-6 (kick_s_trough 0.13504 and kick_d3_running 0.10993 in both).
+
+Rule 6 is not met yet. ``make rule6`` on the committed sizes gave the figures below, against at most 0.0877, so the sizing does not refuse on it yet and the followers still have to be resized.
+
+.. list-table:: Worst kick figures with twice the expected capacitance, from ``make rule6`` on the committed sizes
+   :header-rows: 1
+
+   * - Corner
+     - kick_d3_running
+     - kick_s_trough
+     - kick_s_running
+   * - tt
+     - 0.110
+     - 0.135
+     - 0.135
+   * - ss_cold
+     - 0.128
+     - 0.127
+     - 0.127
+   * - ff_hot
+     - 0.113
+     - 0.142
+     - 0.142
+   * - ss, -40 C, 1.14 V, MiM low
+     - 0.175
+     - 0.177
+     - 0.177
+   * - ss, 85 C, 1.14 V, MiM low
+     - 0.134
+     - 0.158
+     - 0.158
+   * - fs, -40 C, 1.14 V
+     - 0.160
+     - 0.157
+     - 0.156
+
+``make crossings BENCH=kick`` (and ``ac``, ``supply`` and ``thd``) runs a bench of the lowpass at each of the 21 crossings on the schematic, with no layout capacitance. On the committed sizes the gain, f3db (8.68 to 11.63 kHz), supply (95.0 to 154.3 nA) and THD (-49.3 dB or better) hold at every crossing, and the kick rows miss at the eight crossings below.
+
+.. list-table:: Kick rows over 0.0877 at the crossings on the schematic, from ``make crossings BENCH=kick``
+   :header-rows: 1
+
+   * - Crossing
+     - kick_d3_running
+     - kick_s_trough
+     - kick_s_running
+   * - ss, -40 C, 1.14 V, MiM low
+     - 0.132
+     - 0.114
+     - 0.114
+   * - ss, 85 C, 1.14 V, MiM low
+     - 0.0859
+     - 0.0984
+     - 0.0985
+   * - ff, -40 C, 1.26 V, MiM low
+     - 0.0985
+     - 0.101
+     - 0.101
+   * - ff, -40 C, 1.14 V, MiM low
+     - 0.0985
+     - 0.100
+     - 0.100
+   * - fs, -40 C, 1.14 V
+     - 0.107
+     - 0.0982
+     - 0.0982
+   * - fs, -40 C, 1.26 V
+     - 0.107
+     - 0.0983
+     - 0.0983
+   * - tt, -40 C, 1.2 V, MiM low
+     - 0.116
+     - 0.108
+     - 0.108
+   * - tt, 85 C, 1.2 V, MiM low
+     - 0.0708
+     - 0.0904
+     - 0.0910
+
+The kick deck was also run on trial sizes with the sizing's own functions, at the same corners and with the same table, and none of these trials is committed. The e loop came within its limit with the cascodes MC1 to MC4 at 4/1 in place of 8/2, CE at 14.5 um, seven MSB units (M7 at 5.95 um), CS at 12.5 um and MS1, MS2 and MSP at half their width. kick_d3_running then read 0.065, 0.061 and 0.042 at ss, -40 C; fs, -40 C; and ss, 85 C (all at 1.14 V). The s loop did not, and kick_s_trough read 0.148, 0.128 and 0.127 there. Those sizes also took the supply to 165.2 nA at ff_hot, over the 160 nA budget. The cascodes alone (4/1, every other size as committed) took kick_d3_running at ss, -40 C, 1.14 V, MiM low from 0.175 to 0.124, and left the s loop at 0.184. With capacitance on the nets of s alone kick_s_trough read 0.188 at that crossing, and with none on them 0.107, so the s rows follow the capacitance at s and its coupling, and the crossing misses by itself. The sizing's supply rule replaces the fixed 30 nA bound of I_B, and the sizing refuses a supply over 160 nA at any corner of its set (154.3 nA at ff_hot on the committed sizes).
+
 Testbenches
 -----------
 
