@@ -165,7 +165,9 @@ def test_fit_keeps_every_term_at_zero_or_above():
 
 # Netlist and tech file
 def test_netlist_reads(tmp_path):
-    substrate = parasitics.substrate_name(CASES / "part.ext")
+    # Write the two lines of Magic's .ext file that name the substrate, since no extraction output is kept
+    ext = write(tmp_path, 'tech sky130A\nsubstrate "VSUBS" 0 0 -1073741817 -1073741817 space\n', "part.ext")
+    substrate = parasitics.substrate_name(ext)
     result = parasitics.parse_netlist(CASES / "netlist.spice", "part", substrate)
     print(f"substrate {substrate}, caps {result.caps}", flush=True)
     assert substrate == "VSUBS"

@@ -22,7 +22,7 @@ ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from bowlog import magic, sky130  # noqa: E402
+from bowlog import magic, sky130, spice  # noqa: E402
 from bowlog.cells import matched_pair, row_cell  # noqa: E402
 from bowlog.errors import BuildError, ParameterError  # noqa: E402
 from bowlog.gds import write_gds  # noqa: E402
@@ -282,7 +282,7 @@ def commented_diffusion_lines(path):
 
 def junction_area_cap():
     """cjs of nfet_01v8_lvt at tt in fF/um2, the same in every bin of the kit's model."""
-    path = (Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / os.environ.get("PDK", "sky130A") / "libs.ref"
+    path = (spice.pdk_root() / os.environ.get("PDK", "sky130A") / "libs.ref"
             / "sky130_fd_pr" / "spice" / "sky130_fd_pr__nfet_01v8_lvt__tt.pm3.spice")
     if not path.is_file():
         raise BuildError(f"the nfet_01v8_lvt model is missing: {path}")
