@@ -386,7 +386,7 @@ The same review ran a parasitic probe and the benches at 21 crossings of the ope
      - With one capacitor to VSS added, kick_s_running at ff_hot reached 0.0877 at 4.2 fF at s, and kick_d3_running at about 3.4 fF at x3, while extractions of the library's own cells put about 11 fF on s to ground and 24 fF with its coupling.
      - high
      - Rule 6. ``make parasitics`` extracts the library's parts at the sizes of ``sizes.toml`` with Magic and writes the expected capacitance of each pair of nets into ``designs/lowpass/parasitics.toml`` (13.3 fF at s to ground and 29.0 fF with its coupling). The sizing's kick deck carries that table at twice, and ``make room`` prints the room at s, e and x3. Resizing is not done yet.
-     - Not met. ``make rule6`` reads up to 0.142 at the locked corners and 0.177 at the crossings. ``tests/test_parasitics.py`` holds the table against a fresh extraction and one plate term against the tech file's area capacitance. ``tests/test_kick.py`` holds the sizing's deck within 5 % of the kick bench with the same capacitors (they agree within 1e-6 at tt).
+     - Not met. ``make rule6`` reads up to 0.142 at the locked corners and 0.177 at the crossings, and ``make room`` gives 4.3 fF at s at ff_hot, 3.4 fF at x3 at ss_cold and none at three crossings of the set. ``tests/test_parasitics.py`` holds the table against a fresh extraction and one plate term against the tech file's area capacitance. ``tests/test_kick.py`` holds the sizing's deck within 5 % of the kick bench with the same capacitors (they agree within 1e-6 at tt).
    * - P2
      - The kick rows missed at 8 of the 21 crossings, worst at ss, -40 C, 1.14 V, MiM low, while the three locked corners passed, because no locked corner pairs a cold transistor corner with a low MiM.
      - high

@@ -286,7 +286,43 @@ Rule 6 is not met yet. ``make rule6`` on the committed sizes gave the figures be
      - 0.0904
      - 0.0910
 
-The kick deck was also run on trial sizes with the sizing's own functions, at the same corners and with the same table, and none of these trials is committed. The e loop came within its limit with the cascodes MC1 to MC4 at 4/1 in place of 8/2, CE at 14.5 um, seven MSB units (M7 at 5.95 um), CS at 12.5 um and MS1, MS2 and MSP at half their width. kick_d3_running then read 0.065, 0.061 and 0.042 at ss, -40 C; fs, -40 C; and ss, 85 C (all at 1.14 V). The s loop did not, and kick_s_trough read 0.148, 0.128 and 0.127 there. Those sizes also took the supply to 165.2 nA at ff_hot, over the 160 nA budget. The cascodes alone (4/1, every other size as committed) took kick_d3_running at ss, -40 C, 1.14 V, MiM low from 0.175 to 0.124, and left the s loop at 0.184. With capacitance on the nets of s alone kick_s_trough read 0.188 at that crossing, and with none on them 0.107, so the s rows follow the capacitance at s and its coupling, and the crossing misses by itself. The sizing's supply rule replaces the fixed 30 nA bound of I_B, and the sizing refuses a supply over 160 nA at any corner of its set (154.3 nA at ff_hot on the committed sizes).
+The kick deck was also run on trial sizes with the sizing's own functions, at the same corners and with the same table, and none of these trials is committed. The e loop came within its limit with the cascodes MC1 to MC4 at 4/1 in place of 8/2, CE at 14.5 um, seven MSB units (M7 at 5.95 um), CS at 12.5 um and MS1, MS2 and MSP at half their width. kick_d3_running then read 0.065, 0.061 and 0.042 at ss, -40 C; fs, -40 C; and ss, 85 C (all at 1.14 V). The s loop did not, and kick_s_trough read 0.148, 0.128 and 0.127 there. Those sizes also took the supply to 165.2 nA at ff_hot, over the 160 nA budget. The cascodes alone (4/1, every other size as committed) took kick_d3_running at ss, -40 C, 1.14 V, MiM low from 0.175 to 0.124, and left the s loop at 0.184. With capacitance on the nets of s alone kick_s_trough read 0.188 at that crossing, and with none on them 0.107, so the s rows follow the capacitance at s and its coupling, and the crossing misses by itself. With CS at 14 um and the other trial sizes above, kick_s_trough read 0.109 at ss, -40 C, 1.14 V, MiM low, and the impedance at s at 20 kHz came to 0.955 of its bound at ss_cold and 0.05 I0. Ten MSB units (M7 at 8.5 um) with CS at 12.5 um made the s rows worse (0.184). No trial has brought the s loop within its limit.
+
+``make room`` on the committed sizes gave the room below. It adds capacitance to ground at one node, with no other layout capacitance, and finds where the worst kick figure of that node's loop reaches 0.0877. The room must reach at least twice the table's capacitance to ground at every corner of the set (26.6 fF at s, 30.2 fF at e and 11.8 fF at x3).
+
+.. list-table:: Room at one node (fF), from ``make room`` on the committed sizes
+   :header-rows: 1
+
+   * - Node
+     - tt
+     - ss_cold
+     - ff_hot
+     - ss, -40 C, 1.14 V, MiM low
+     - ss, 85 C, 1.14 V, MiM low
+     - fs, -40 C, 1.14 V
+   * - s
+     - 8.0
+     - 13.2
+     - 4.3
+     - 0 (misses with none)
+     - 0 (misses with none)
+     - 0 (misses with none)
+   * - e
+     - 69.1
+     - 20.0
+     - 64.7
+     - 0 (misses with none)
+     - 3.5
+     - 0 (misses with none)
+   * - x3
+     - 10.7
+     - 3.4
+     - 10.0
+     - 0 (misses with none)
+     - 0.5
+     - 0 (misses with none)
+
+The sizing's supply rule replaces the fixed 30 nA bound of I_B, and the sizing refuses a supply over 160 nA at any corner of its set (154.3 nA at ff_hot on the committed sizes).
 
 Testbenches
 -----------
