@@ -207,33 +207,42 @@ def test_fault_patches_apply():
         assert result.returncode == 0, result.stdout + result.stderr
 
 
-def test_small_cs_fails_the_s_rows(tmp_path):
-    # Read every s row of the patched schematic at tt, where signoff's own fault entry judges one
+def netlisted_copy(tmp_path, patch=None):
+    """A copy of the project with its schematics and netlists built, after an optional patch."""
     for tool in ("patch", "xschem", "signoff"):
         assert shutil.which(tool), f"{tool} is not on PATH"
     copy = tmp_path / "project"
     shutil.copytree(ROOT, copy, symlinks=True, ignore=shutil.ignore_patterns(".git", ".venv", "build"))
     print(f"copied the project to {copy}", flush=True)
-
-    # Plant the fault and rebuild the schematics, netlists and decks
-    commands = [["patch", "-p1", "-i", str(FAULTS / "kick_cs_small.patch")],
-                [sys.executable, "designs/lowpass/schematic.py"],
-                [sys.executable, "-m", "bowlog.netlist", "--out", "build"],
-                ["signoff", "sim", "signoff/lowpass.toml", "kick", "--schematic", "--corner", "tt",
-                 "--out", "build/kick"]]
+    commands = [[sys.executable, "designs/lowpass/schematic.py"],
+                [sys.executable, "-m", "bowlog.netlist", "--out", "build"]]
+    if patch is not None:
+        commands.insert(0, ["patch", "-p1", "-i", str(patch)])
     for command in commands:
         print("running " + " ".join(Path(word).name for word in command[:2]) + " ...", flush=True)
         result = subprocess.run(command, cwd=copy, capture_output=True, text=True, timeout=1200)
-        output = result.stdout[-2000:] + result.stderr[-2000:]
-        assert result.returncode == 0 or command[0] == "signoff", output
+        assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
+    return copy
+
+
+def kick_bench_at_tt(copy):
+    """Figures of signoff sim of the kick bench at tt in a built copy."""
+    result = subprocess.run(["signoff", "sim", "signoff/lowpass.toml", "kick", "--schematic", "--corner", "tt",
+                             "--out", "build/kick"], cwd=copy, capture_output=True, text=True, timeout=1200)
+    table = copy / "build" / "kick" / "spec" / "values.csv"
+    assert table.is_file(), "signoff sim wrote no values:\n" + result.stdout[-2000:] + result.stderr[-2000:]
+    with table.open() as handle:
+        return {row["row"]: float(row["value"]) for row in csv.DictReader(handle) if row["where"] == "tt"}
+
+
+def test_small_cs_fails_the_s_rows(tmp_path):
+    # Read every s row of the patched schematic at tt, where signoff's own fault entry judges one
+    copy = netlisted_copy(tmp_path, FAULTS / "kick_cs_small.patch")
     netlist = (copy / "build" / "netlist" / "lowpass.spice").read_text()
     assert "W=5 L=5" in netlist, "the patch did not reach CS"
 
     # Read the rows' figures, each of which must be over its row's limit
-    table = copy / "build" / "kick" / "spec" / "values.csv"
-    assert table.is_file(), "signoff sim wrote no values:\n" + result.stdout[-2000:] + result.stderr[-2000:]
-    with table.open() as handle:
-        figures = {row["row"]: float(row["value"]) for row in csv.DictReader(handle) if row["where"] == "tt"}
+    figures = kick_bench_at_tt(copy)
     for name, limit in kick_limits().items():
         if name.startswith("kick_s_"):
             print(f"{name} at tt with CS of 5 um: {figures.get(name)} against at most {limit}", flush=True)
@@ -252,20 +261,14 @@ def test_sizing_kick_deck_matches_the_bench_with_the_same_capacitors(tmp_path):
     import topology
     from bowlog import spice
 
-    for tool in ("xschem", "signoff", "ngspice"):
-        assert shutil.which(tool), f"{tool} is not on PATH"
+    assert shutil.which("ngspice"), "ngspice is not on PATH"
     sizes = topology.load()
     capacitances = parasitics.capacitances(parasitics.load(), sizes)
     lines = sizing.parasitic_lines(capacitances, ground_free=sizing.KICK_GROUND_FREE)
     assert lines, "the table gives no capacitance to add"
 
     # Add the same capacitor lines to the block of a copy's netlist, and run the kick bench there
-    copy = tmp_path / "project"
-    shutil.copytree(ROOT, copy, symlinks=True, ignore=shutil.ignore_patterns(".git", ".venv", "build"))
-    for command in ([sys.executable, "designs/lowpass/schematic.py"],
-                    [sys.executable, "-m", "bowlog.netlist", "--out", "build"]):
-        result = subprocess.run(command, cwd=copy, capture_output=True, text=True, timeout=600)
-        assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
+    copy = netlisted_copy(tmp_path)
     path = copy / "build" / "netlist" / "lowpass.spice"
     text = path.read_text()
     block = re.search(r"^\.subckt lowpass\b.*?^\.ends", text, re.MULTILINE | re.DOTALL | re.IGNORECASE)
@@ -274,18 +277,10 @@ def test_sizing_kick_deck_matches_the_bench_with_the_same_capacitors(tmp_path):
     path.write_text(text[:ends] + "\n".join(lines) + "\n" + text[ends:])
     print(f"added {len(lines)} capacitors to the block of {path}", flush=True)
 
-    def bench():
-        result = subprocess.run(["signoff", "sim", "signoff/lowpass.toml", "kick", "--schematic", "--corner", "tt",
-                                 "--out", "build/kick"], cwd=copy, capture_output=True, text=True, timeout=1200)
-        table = copy / "build" / "kick" / "spec" / "values.csv"
-        assert table.is_file(), "signoff sim wrote no values:\n" + result.stdout[-2000:] + result.stderr[-2000:]
-        with table.open() as handle:
-            return {row["row"]: float(row["value"]) for row in csv.DictReader(handle) if row["where"] == "tt"}
-
     # Run the sizing's deck beside it
     from concurrent.futures import ThreadPoolExecutor
     with ThreadPoolExecutor(2) as pool:
-        benched = pool.submit(bench)
+        benched = pool.submit(kick_bench_at_tt, copy)
         sized = pool.submit(sizing.kick_run, sizes, spice.corner("tt"), capacitances, tmp_path / "sizing")
         benched, sized = benched.result(), sized.result()
     for name in ("kick_s_trough", "kick_d3_running"):
