@@ -39,6 +39,7 @@ netlists: env
 # Lowpass sizes from the gm/ID tables and schematic runs
 sizing: env
 	$(PYTHON) designs/lowpass/sizing.py
+	$(PYTHON) designs/lowpass/parasitics.py
 
 # Layout capacitance of the follower loops, extracted with Magic
 parasitics: env

@@ -239,7 +239,7 @@ def test_small_cs_fails_the_s_rows(tmp_path):
     # Read every s row of the patched schematic at tt, where signoff's own fault entry judges one
     copy = netlisted_copy(tmp_path, FAULTS / "kick_cs_small.patch")
     netlist = (copy / "build" / "netlist" / "lowpass.spice").read_text()
-    assert "W=5 L=5" in netlist, "the patch did not reach CS"
+    assert "W=6 L=6" in netlist, "the patch did not reach CS"
 
     # Read the rows' figures, each of which must be over its row's limit
     figures = kick_bench_at_tt(copy)

@@ -268,11 +268,13 @@ def test_diffusion_caps_are_refused():
 
 def test_junction_mismatch_is_refused():
     sizes = topology.load()
+    width = sizes["device"]["M7"]["w"]
     result = parasitics.Extraction("M7", {}, [("sky130_fd_pr__nfet_01v8_lvt", ["d6", "ref", "s", "VSS"],
-                                              {"ad": 4.25 * 0.29, "as": 4.25 * 0.29 * 1.01})])
-    with pytest.raises(BuildError, match="s has 1.245 um2 of diffusion in the layout but 1.232 um2"):
+                                              {"ad": width * 0.29, "as": width * 0.29 * 1.01})])
+    with pytest.raises(BuildError, match=f"s has {width * 0.29 * 1.01:.4g} um2 of diffusion in the layout "
+                                         f"but {width * 0.29:.4g} um2"):
         parasitics.check_junctions("M7", sizes, ("M7",), result)
-    result.devices[0][2]["as"] = 4.25 * 0.29 * 1.004
+    result.devices[0][2]["as"] = width * 0.29 * 1.004
     parasitics.check_junctions("M7", sizes, ("M7",), result)
     print("junction mismatch refused, rounding passed", flush=True)
 
@@ -285,20 +287,28 @@ def committed_entry(nets):
 
 def test_plate_area_term_matches_the_tech_file():
     area = tech_figure("defaultareacap", "allm3", "metal3") * 1e-3
-    entry = committed_entry(("s", "VSS"))
-    print(f"CS bottom plate {entry['square_ff_per_um2']:.5f} fF/um2, met3 area cap {area:.5f} fF/um2", flush=True)
-    assert entry["capacitor"] == "CS"
+    entry = committed_entry(("e", "VSS"))
+    print(f"CE bottom plate {entry['square_ff_per_um2']:.5f} fF/um2, met3 area cap {area:.5f} fF/um2", flush=True)
+    assert entry["capacitor"] == "CE"
     assert entry["square_ff_per_um2"] == pytest.approx(area, rel=0.03)
 
 
 def test_plate_coupling_leaves_the_model_its_own():
-    # The model's own plate capacitance at 9.5 um is about 187 fF, and Magic's figure inside the
-    # device about 8.6 fF. What is left must be the wiring's share only.
-    entry = committed_entry(("d6", "s"))
-    value = parasitics.capacitances(parasitics.load(), topology.load())[("d6", "s")] * 1e15
-    print(f"d6-s {value:.2f} fF at the committed sizes", flush=True)
+    # The model's own plate capacitance at 12.5 um is about 330 fF, and Magic's figure inside the
+    # device about 15 fF. What is left must be the wiring's share only.
+    entry = committed_entry(("d3", "e"))
+    value = parasitics.capacitances(parasitics.load(), topology.load())[("d3", "e")] * 1e15
+    print(f"d3-e {value:.2f} fF at the committed sizes", flush=True)
     assert 0.5 < value < 3.0
-    assert entry["capacitor"] == "CS"
+    assert entry["capacitor"] == "CE"
+
+
+def test_grounded_plate_leaves_s():
+    # CS's bottom plate sits on VSS, so its plates add to d6 only and nothing of CS reaches s
+    table = parasitics.load()
+    following = {tuple(entry["nets"]) for entry in table["pair"] if entry.get("capacitor") == "CS"}
+    print(f"pairs that follow CS: {sorted(following)}", flush=True)
+    assert following == {("d6", "VSS")}
 
 
 def test_route_allowance_matches_a_hand_calculation():

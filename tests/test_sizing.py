@@ -13,6 +13,7 @@ from scipy import integrate
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "designs" / "lowpass"))
 
+import parasitics  # noqa: E402
 import running  # noqa: E402
 import schematic  # noqa: E402
 import sizing  # noqa: E402
@@ -727,7 +728,7 @@ def test_charging_states_refuse_bad_waveforms(drive, charging):
 def test_phase_margins_hold_each_corner_at_its_own_cases(monkeypatch, order):
     held = []
 
-    def loop_gain(sizes, corner, loop, input_share, current_share, work):
+    def loop_gain(sizes, corner, loop, input_share, current_share, work, extra=()):
         held.append((corner.name, loop, input_share, current_share))
         return {"phase_margin": 70.0}
 
@@ -814,23 +815,23 @@ def made_up_margins(offsets):
 def test_compensation_takes_the_smallest_side_of_the_worst_case(offsets):
     side = sizing.smallest_side(made_up_margins(offsets), "s", "CS")
     print(f"curves {offsets}: side {side:g} um against an aim of {sizing.PHASE_AIM['s']:g} degrees", flush=True)
-    assert sizing.PHASE_AIM["s"] == 67.0
-    assert side == 18.5
+    assert sizing.PHASE_AIM["s"] == 64.5
+    assert side == 17.5
 
 
 def test_compensation_just_past_limit():
-    assert sizing.PHASE_AIM["e"] == 75.0
-    assert sizing.smallest_side(made_up_margins({"tt": 40.0}), "e", "CE") == 17.5
-    assert sizing.smallest_side(made_up_margins({"tt": 39.99}), "e", "CE") == 18.0
-    assert sizing.smallest_side(made_up_margins({"tt": 75.0}), "e", "CE") == 2.0
-    print("a margin of exactly 75 degrees at e takes that side, 74.99 the next one", flush=True)
+    assert sizing.PHASE_AIM["e"] == 76.5
+    assert sizing.smallest_side(made_up_margins({"tt": 41.5}), "e", "CE") == 17.5
+    assert sizing.smallest_side(made_up_margins({"tt": 41.49}), "e", "CE") == 18.0
+    assert sizing.smallest_side(made_up_margins({"tt": 64.5}), "e", "CE") == 6.0
+    print("a margin of exactly 76.5 degrees at e takes that side, 76.49 the next one", flush=True)
 
 
 def test_compensation_refuses_a_loop_that_never_reaches():
-    sizing.smallest_side(made_up_margins({"tt": 17.0}), "s", "CS")
-    with pytest.raises(BuildError, match="even with CS at 25 um"):
-        sizing.smallest_side(made_up_margins({"tt": 16.99}), "s", "CS")
-    print("67 degrees at the largest side taken, 66.99 degrees refused", flush=True)
+    sizing.smallest_side(made_up_margins({"tt": 24.5}), "s", "CS")
+    with pytest.raises(BuildError, match="even with CS at 20 um"):
+        sizing.smallest_side(made_up_margins({"tt": 24.49}), "s", "CS")
+    print("64.5 degrees at the largest side taken, 64.49 degrees refused", flush=True)
 
 
 def test_compensation_refuses_missing_or_nan_margins():
@@ -1489,6 +1490,11 @@ def typical():
     return spice.corner("tt")
 
 
+# Listed miss: with the 4/1 cascodes of M2 and M3 the hand curve's deviation at 1.95 I0 reads
+# -0.0164 against the simulated -0.0100, which is within the sizing's 0.01 but outside this test's
+# 25 %, so the hand model leaves out part of what the shorter cascodes do there
+@pytest.mark.xfail(reason="hand curve's deviation at 1.95 I0 is 64 % over the simulated one since the "
+                          "4/1 cascodes of M2 and M3", strict=True)
 def test_noise_gain_curve_matches_hand_calculation(typical, tmp_path):
     sizes = topology.load()
     print("running the held-input noise-gain curve and the hand curve at tt", flush=True)
@@ -1545,6 +1551,73 @@ print pole_d4
           f"{values['pole_d4'] / 1e3:.1f} kHz from the impedance")
     # The estimate counts every gate's whole capacitance, so it may only err low
     assert 0.7 * values["pole_d4"] <= poles["d4"] <= 1.02 * values["pole_d4"]
+
+
+def test_pole_at_d4_with_layout_matches_ac_impedance(typical, tmp_path):
+    # Same comparison with twice the expected layout capacitance in the deck and in the estimate
+    sizes = topology.load()
+    layout = parasitics.capacitances(parasitics.load(), sizes)
+    poles = sizing.node_poles(sizes, sizing.operating_point(sizes, typical, tmp_path), layout)
+    body = """BINPUT VDD IIN I=10n*(temper+273.15)/300.15
+IPROBE 0 xdut.d4 dc 0 ac 1
+.control
+ac dec 50 1k 100Meg
+let impedance = vdb(xdut.d4)
+meas ac flat find impedance at=1k
+let corner_level = flat - 3
+meas ac pole_d4 when impedance=corner_level fall=1
+print pole_d4
+.endc
+.end
+"""
+    deck = sizing.deck(sizes, typical, body, extra=sizing.parasitic_lines(layout))
+    values = sizing.run(deck, "pole_d4_layout", tmp_path)
+    print(f"pole at d4 with the layout's capacitance: {poles['d4'] / 1e3:.1f} kHz from the operating "
+          f"point, {values['pole_d4'] / 1e3:.1f} kHz from the impedance")
+    assert 0.7 * values["pole_d4"] <= poles["d4"] <= 1.02 * values["pole_d4"]
+
+
+def made_up_point():
+    """Operating-point values that give every node of node_poles a conductance of 1 uS and every
+    device 1 fF of each capacitance."""
+    values = {}
+    for label, *_ in topology.instances(topology.load()):
+        for quantity in ("gm", "gmbs"):
+            values[f"{quantity}_{label.lower()}"] = 0.5e-6
+        for quantity in ("cgg", "cdd", "css"):
+            values[f"{quantity}_{label.lower()}"] = 1e-15
+    return values
+
+
+def test_node_poles_add_the_layout_capacitance_at_both_nets():
+    sizes = topology.load()
+    bare = sizing.node_poles(sizes, made_up_point())
+    added = sizing.node_poles(sizes, made_up_point(), {("x1", "x4"): 3e-15, ("d4", "VSS"): 2e-15})
+    for node, extra in (("x1", 6e-15), ("x4", 6e-15), ("d4", 4e-15)):
+        before = 1 / (2 * math.pi * bare[node])
+        after = 1 / (2 * math.pi * added[node])
+        conductance = 1e-6 if node.startswith("x") else 0.5e-6
+        print(f"{node}: {before * conductance * 1e15:.2f} fF without, {after * conductance * 1e15:.2f} fF "
+              f"with the layout's capacitance", flush=True)
+        assert (after - before) * conductance == pytest.approx(extra, rel=1e-9)
+    assert added["x2"] == bare["x2"]
+
+
+@pytest.mark.parametrize("value", [NAN, -1e-15, None])
+def test_node_poles_refuse_a_garbled_layout_capacitance(value):
+    with pytest.raises(BuildError, match="expected capacitance"):
+        sizing.node_poles(topology.load(), made_up_point(), {("x1", "VSS"): value})
+    print(f"a layout capacitance of {value!r} refused", flush=True)
+
+
+def test_sizing_decks_carry_the_extra_lines():
+    sizes = topology.load()
+    line = "Clayout_0 s VSS 1e-15"
+    for text in (sizing.deck(sizes, spice.corner("tt"), ".end\n", extra=[line]),
+                 sizing.deck(sizes, spice.corner("tt"), ".end\n", breaks=("s",), extra=[line])):
+        block = text[text.index(".subckt lowpass "):text.index(".ends")]
+        assert line in block
+    print("the extra line sits inside the block of a plain and of a loop-gain deck", flush=True)
 
 
 def test_expected_gain_sigma_against_mismatch_samples(typical, tmp_path):

@@ -33,6 +33,7 @@ import topology  # noqa: E402
 TABLE = Path(__file__).resolve().parent / "parasitics.toml"
 WORK = ROOT / "build" / "parasitics"
 GROUND = "VSS"
+BOTTOM_ON_GROUND = "plate_vss"
 
 LOOP_NETS = ("s", "e", "d3", "d6", "x1", "x2", "x3", "x4", "d2", "d4", "vb1", "vb2")
 CAPACITOR_NAMES = ("CE", "CS")
@@ -57,7 +58,7 @@ JUNCTION_TOLERANCE = 0.005
 # Route allowance of each follower-loop net: met2 and met1 length in um, and why
 ROUTE_WIDTH = {"met1": sky130.METAL_RULES["met1"][0], "met2": sky130.METAL_RULES["met2"][0]}
 ROUTES = {
-    "s": (30.0, 10.0, "compact floorplan route from the M1/M4 sources to CS, M6, M7 and MB1"),
+    "s": (30.0, 10.0, "compact floorplan route from the M1/M4 sources to M6, M7 and MB1"),
     "e": (30.0, 10.0, "compact floorplan route from the M2/M3 sources to CE, M5 and MB2"),
     "d3": (30.0, 10.0, "runs beside e from CE's top plate to M5's gate, MC3 and MPC0 in the pfet rows"),
     "d6": (30.0, 10.0, "runs beside s from CS's top plate to M6's gate, M7 and MSB in the pfet rows"),
@@ -490,12 +491,28 @@ def check_junctions(part, sizes, devices, result):
 
 # MiM fits
 def mim_cells(tech, name, side, folder):
-    """The one-unit array of a capacitor at a side, and its top and bottom nets."""
+    """The one-unit array of a capacitor at a side, and its top and bottom nets as drawn.
+
+    A bottom plate on VSS is drawn under the name of BOTTOM_ON_GROUND, because Magic keeps the
+    substrate a node of its own, and the caller folds it into VSS.
+    """
     _, top, bottom = {row[0]: row for row in topology.CAPACITORS}[name]
+    drawn = BOTTOM_ON_GROUND if bottom == GROUND else bottom
     label = f"{name}_w{side:.2f}".replace(".", "p")
-    array = mim_array(tech, label, unit=side, rows=1, columns=1, nets=(top, bottom),
+    array = mim_array(tech, label, unit=side, rows=1, columns=1, nets=(top, drawn),
                       device_folder=folder)
-    return array, (top, bottom)
+    return array, (top, drawn)
+
+
+def fold_ground(caps, name):
+    """caps with the net name folded into VSS, and the capacitance between the two dropped."""
+    folded = {}
+    for (first, second), value in caps.items():
+        first, second = (GROUND if net == name else net for net in (first, second))
+        if first != second:
+            key = order(first, second)
+            folded[key] = folded.get(key, 0.0) + value
+    return folded
 
 
 def bare_device(tech, side, folder, work):
@@ -535,6 +552,8 @@ def mim_terms(tech, work, folder):
             cell, (top, bottom) = mim_cells(tech, name, side, folder)
             result = extract_cell(cell, work, (top, bottom, GROUND), 1)
             caps = dict(result.caps)
+            if bottom == BOTTOM_ON_GROUND:
+                caps, bottom = fold_ground(caps, bottom), GROUND
 
             # Take off the bare device's own plate coupling, which the model already holds
             # because it was fitted to the device as drawn
@@ -639,10 +658,11 @@ def build_table(sizes, work):
             add(key, name, value, note=note)
 
     # Fit the capacitor plates
+    plates = {name: order(top, bottom) for name, top, bottom in topology.CAPACITORS}
     for capacitor, pairs in mim_terms(tech, work, folder).items():
         for key, (a, b, c) in pairs.items():
             own = " less the bare kit device's own plate coupling, which the MiM model holds" \
-                if GROUND not in key else ""
+                if key == plates[capacitor] else ""
             add(key, f"{capacitor} plates", a, capacitor, b, c,
                 f" fitted at {FIT_SIDES[0]:g} to {FIT_SIDES[-1]:g} um ({a:.3f} + {b:.4f} side + "
                 f"{c:.5f} side^2 fF){own}")
@@ -660,6 +680,8 @@ def build_table(sizes, work):
         f"{a}-{b}" for a, b in sorted(left_out, key=pair_key)), flush=True)
     findings.append("The MiM plate pairs exclude what Magic gives between the plates of the kit's bare "
                     "device cell at the same side, because the device's model holds it.")
+    findings.append("CB2 is not drawn, so the fringe of its top plate on vb2 is left out beside its own "
+                    "capacitance to VSS.")
     return entries, findings
 
 

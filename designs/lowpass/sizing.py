@@ -36,12 +36,14 @@ IMPEDANCE_SHARE = 0.02
 POLE_LEAST = 150e3
 PHASE_LEAST = 60.0
 
-# Tian's margin that the compensation search aims at in each loop. The followers are not
-# two-pole loops, so their kick rows need more than 60 degrees: CE of 12 um (74 degrees) rang
-# 0.098 of the first lobe and 12.5 um (77 degrees) 0.078, against 0.0877. At s, CS of 9 um
-# (65 degrees) rang 0.099 and 9.5 um (67.5 degrees) 0.082, while 10.5 um took the impedance at s
-# past rule 4 at ss_cold.
-PHASE_AIM = {"e": 75.0, "s": 67.0}
+# Tian's margin that the compensation search aims at in each loop, with the layout's capacitance
+# added. The followers are not two-pole loops, so their kick rows need more than 60 degrees. In
+# trials at the sizing's set, CE of 10 um (75.2 degrees at ss_cold) rang 0.092 of the first lobe
+# at ss, -40 C, 1.14 V, MiM low and 10.5 um (77.7 degrees) 0.073, against 0.0877, while 11 um
+# took the e loop's crossover at ss_cold under 150 kHz. CS from d6 to VSS of 11.5 um (64.2 degrees
+# at ff_hot) rang 0.075 at ss, 85 C, 1.14 V, MiM low and 12 um (65.1 degrees) 0.059, while 12.5 um
+# took the impedance at s past rule 4 at ss_cold.
+PHASE_AIM = {"e": 76.5, "s": 64.5}
 MARGIN_LEAST = 20.5
 GAIN_ERROR_MOST = 0.2
 FOLLOWER_LEAST = 10e-9
@@ -54,7 +56,8 @@ FC_TOLERANCE = 0.1e3
 # Fixed geometries (W, L in um) and counts of each size group
 GROUPS = {
     "loop": (32.0, 1.0),
-    "loop_cascode": (8.0, 2.0),
+    "s_loop_cascode": (8.0, 2.0),
+    "e_loop_cascode": (4.0, 1.0),
     "loop_cascode_diode": (0.42, 16.0),
     "follower_e": (0.42, 8.0),
     "follower_s": (2.0, 2.0),
@@ -66,11 +69,12 @@ GROUPS = {
     "bias_p": (6.4, 20.0),
     "bias_p_cascode": (8.0, 8.0),
     "source_p": (2.0, 16.0),
+    "cascode_diode_source": (1.0, 16.0),
     "bias_n_cascode_diode": (0.42, 20.0),
-    "source_n": (4.0, 16.0),
+    "source_n": (2.0, 16.0),
     "bias_p_cascode_diode": (0.42, 20.0),
 }
-COUNTS = {"MSB": 5, "MSR": 3}
+COUNTS = {"MSB": 6, "MSR": 3}
 
 # V(s) that M7 over M8 aims at, before body effect raises it
 SOURCE_TARGET = 4.8
@@ -78,12 +82,17 @@ SOURCE_TARGET = 4.8
 # Integrating capacitor: units in the array and the first guess of their side
 CAPACITOR_UNITS = 16
 CAPACITOR_SIDE = 12.5
+
+# Unit side of CB2 on vb2, about 0.52 pF, which puts vb2's own pole near 40 kHz at tt
+BYPASS_SIDE = 16.0
 COMPENSATION_GRID = 0.5
-COMPENSATION_RANGE = (2.0, 25.0)
+
+# Search CE and CS only over the sides where the expected plate capacitance is fitted
+COMPENSATION_RANGE = (parasitics.FIT_SIDES[0], parasitics.FIT_SIDES[-1])
 FIT_ATTEMPTS = 6
 
 # First guess of the next section's currents (nA at 27 C), and the passes allowed to settle them
-LOAD_GUESS = {"IB": 28.6, "IR": 17.1, "IB1": 5.7}
+LOAD_GUESS = {"IB": 34.4, "IR": 17.1, "IB1": 4.2}
 LOAD_PASSES = 3
 
 
@@ -425,7 +434,7 @@ def build_sizes(capacitor_side, compensation_side, follower_side, load=LOAD_GUES
         sizes["device"][name] = {"type": topology.KINDS[kind], "w": width, "l": length,
                                  "count": COUNTS.get(name, 1)}
     for name, side, count in (("C", capacitor_side, CAPACITOR_UNITS), ("CE", compensation_side, 1),
-                              ("CS", follower_side, 1)):
+                              ("CS", follower_side, 1), ("CB2", BYPASS_SIDE, 1)):
         sizes["capacitor"][name] = {"type": "cap_mim_m3_1", "w": side, "l": side, "count": count}
     check_loop_units(sizes)
     check_bias_areas({name: sizes["device"][name]["w"] * sizes["device"][name]["l"]
@@ -628,17 +637,18 @@ def load_subcircuit(sizes):
                        ("M6", "s d6 VSS VSS"), ("M7", "d6 ref s VSS"), ("M8", "ref ref VSS VSS")):
         rows.append(f"X{name} {nets} {topology.MODELS['nfet']} W={device[name]['w']:g} "
                     f"L={device[name]['l']:g} nf=1 {topology.JUNCTIONS}")
+    _, top, bottom = {row[0]: row for row in topology.CAPACITORS}["CS"]
     side = sizes["capacitor"]["CS"]["w"]
-    rows.append(f"XCS d6 s {topology.MODELS['mim']} W={side:g} L={side:g} MF=1")
+    rows.append(f"XCS {top} {bottom} {topology.MODELS['mim']} W={side:g} L={side:g} MF=1")
     for name, node, _ in topology.LOAD_SOURCES:
         rows.append(f"B{name} VDD {node} I={sizes['load'][name]:g}n*(temper+273.15)/300.15")
     rows.append(".ends")
     return "\n".join(rows) + "\n"
 
 
-def deck(sizes, corner, body, breaks=(), mismatch=False, seed=1):
+def deck(sizes, corner, body, breaks=(), mismatch=False, seed=1, extra=()):
     return ("* lowpass sizing run\n" + spice.header(corner, mismatch, seed)
-            + topology.subcircuit(sizes, breaks=breaks) + load_subcircuit(sizes) + f"""
+            + topology.subcircuit(sizes, breaks=breaks, extra=extra) + load_subcircuit(sizes) + f"""
 VSUPPLY VDD 0 {{vdd}}
 VBLOCK VDD VDDBLOCK 0
 XDUT VDDBLOCK 0 IBIAS IIN OUT VC lowpass
@@ -695,8 +705,12 @@ print idd iout
     return run(deck(sizes, corner, body), f"op_{corner.name}", work)
 
 
-def node_poles(sizes, values):
-    """Pole of each low-impedance node from its conductance and the device capacitances on it."""
+def node_poles(sizes, values, capacitances=None):
+    """Pole of each low-impedance node from its conductance and the device capacitances on it.
+
+    capacitances ({(net, net): F}) adds the layout's capacitance at LAYOUT_SCALE, each pair counted
+    in full at both of its nets.
+    """
     conductance = {"IIN": ("gm", "M1"), "d2": ("gm", "MP1"), "d4": ("gm", "MPO1"),
                    "x1": ("gms", "MC1"), "x2": ("gms", "MC2"), "x3": ("gms", "MC3"),
                    "x4": ("gms", "MC4"), "y1": ("gms", "MPC1"), "y2": ("gms", "MPC2"),
@@ -717,6 +731,11 @@ def node_poles(sizes, values):
                 capacitance += values[f"cdd_{name}"]
             if source == node:
                 capacitance += values[f"css_{name}"]
+        for pair, value in (capacitances or {}).items():
+            if node in pair:
+                if not (is_finite(value) and value >= 0):
+                    raise BuildError(f"the expected capacitance from {pair[0]} to {pair[1]} is {value!r}")
+                capacitance += LAYOUT_SCALE * value
         poles[node] = g / (2 * math.pi * capacitance)
     return poles
 
@@ -729,7 +748,8 @@ def inversion_coefficient(gm_id, slope, thermal):
 
 # Small-signal runs
 
-def ac_run(sizes, corner, input_share=1.0, work=WORK):
+def ac_run(sizes, corner, input_share=1.0, work=WORK, extra=()):
+    """Gain, f3db and the impedance at s at a held input; extra holds element lines inside the block."""
     limit = impedance_limit(corner.thermal_voltage, I0 * ptat(corner))
     body = f"""BINPUT VDD IIN I={input_share:g}*10n*(temper+273.15)/300.15
 IAC 0 IIN dc 0 ac 1
@@ -755,7 +775,8 @@ print zs_1k zs_20k zs_share
 .endc
 .end
 """
-    return run(deck(sizes, corner, body), f"ac_{corner.name}_{input_share:g}", work)
+    tag = f"ac_{corner.name}_{input_share:g}" + ("_layout" if extra else "")
+    return run(deck(sizes, corner, body, extra=extra), tag, work)
 
 
 def tian_control(probe, injector, outer, inner, sweep="dec 40 100 100Meg"):
@@ -877,15 +898,16 @@ def held_sources(input_share, current_share):
             f"BSHIFT VC 0 I={current_share - 1:g}*10n*(temper+273.15)/300.15\n")
 
 
-def loop_gain(sizes, corner, loop, input_share=1.0, current_share=1.0, work=WORK):
-    """Phase margin of one follower loop, at a held input and I2 (both over I0)."""
+def loop_gain(sizes, corner, loop, input_share=1.0, current_share=1.0, work=WORK, extra=()):
+    """Phase margin of one follower loop, at a held input and I2 (both over I0), with extra element
+    lines inside the block."""
     inner, outer = {"e": ("g5", "d3"), "s": ("g6", "d6")}[loop]
     body = held_sources(input_share, current_share) + f""".control
 {tian_control(f"v.xdut.vbreak_{loop}", f"i.xdut.ibreak_{loop}", f"xdut.{outer}", f"xdut.{inner}")}.endc
 .end
 """
     tag = f"loop_{loop}_{corner.name}_{input_share:g}_{current_share:g}"
-    return run(deck(sizes, corner, body, breaks=(loop,)), tag, work)
+    return run(deck(sizes, corner, body, breaks=(loop,), extra=extra), tag, work)
 
 
 # Held inputs of the impedance rule, and the ends of the step bench's input
@@ -961,10 +983,10 @@ def check_charging_cover(held, measured):
                          f"outside the held {least:g} to {most:g} I0")
 
 
-def phase_margins(sizes, corners, loop, cases_at, work=WORK):
+def phase_margins(sizes, corners, loop, cases_at, work=WORK, extra=()):
     """cases_at: {corner name: loop_cases(...)}; the phase margin of every held case of the loop."""
     cases = [(corner, share, current) for corner in corners for share, current in cases_at[corner.name][loop]]
-    results = parallel(lambda case: loop_gain(sizes, case[0], loop, case[1], case[2], work), cases)
+    results = parallel(lambda case: loop_gain(sizes, case[0], loop, case[1], case[2], work, extra), cases)
     return {(corner.name, share, current): result for (corner, share, current), result
             in zip(cases, results)}
 
@@ -1373,12 +1395,16 @@ def size(out, table_folder=gmid.HERE, work=WORK):
             f"{point['most'][0]:.3f}", "{:g} to {:g}".format(*held_range(cases_at[name]["e"])))
            for name, point in guessed.items()])
 
-    # Size the compensation of both followers
-    print("\nsizing: search the compensation of the e and s followers", flush=True)
+    # Size the compensation of both followers with the layout's capacitance, whose plate terms
+    # follow each trial side
+    print(f"\nsizing: search the compensation of the e and s followers with {LAYOUT_SCALE:g} times the "
+          f"expected layout capacitance", flush=True)
+    expected = parasitics.load()
     for loop, name in (("e", "CE"), ("s", "CS")):
         def margins_at(side):
             trial = with_capacitor(sizes, name, side)
-            results = phase_margins(trial, corners, loop, cases_at, work)
+            extra = parasitic_lines(parasitics.capacitances(expected, trial))
+            results = phase_margins(trial, corners, loop, cases_at, work, extra)
             return {key: result.get("phase_margin") for key, result in results.items()}
 
         side = smallest_side(margins_at, loop, name)
@@ -1393,13 +1419,15 @@ def size(out, table_folder=gmid.HERE, work=WORK):
           [(corner, f"{value * 1e3:.2f}", f"{value * CAPACITOR_UNITS:.3f}",
             f"{100 * (value / unit['typical'] - 1):+.1f} %") for corner, value in unit.items()])
 
-    # Run every corner
+    # Run every corner, with the layout's capacitance in the impedance, pole and loop-gain runs
     print("\nsizing: run the operating point, ac, loop gain, trough and noise at every corner", flush=True)
+    layout = parasitics.capacitances(expected, sizes)
+    extra = parasitic_lines(layout)
     points = dict(zip(by_name, parallel(lambda corner: operating_point(sizes, corner, work), corners)))
     acs = dict(zip(by_name, parallel(lambda corner: ac_run(sizes, corner, work=work), corners)))
     levels = [(corner, level) for corner in corners for level in INPUT_LEVELS]
     impedances = dict(zip([(corner.name, level) for corner, level in levels],
-                          parallel(lambda item: ac_run(sizes, item[0], item[1], work), levels)))
+                          parallel(lambda item: ac_run(sizes, item[0], item[1], work, extra), levels)))
     statics = dict(zip(by_name, parallel(lambda corner: static_gain(sizes, corner, modulation, work),
                                          corners)))
     troughs = dict(zip(by_name, parallel(lambda corner: trough_run(sizes, corner, modulation, work),
@@ -1408,7 +1436,7 @@ def size(out, table_folder=gmid.HERE, work=WORK):
     noises = dict(zip(by_name, parallel(lambda corner: noise_run(sizes, corner, work), corners)))
     curves = dict(zip(by_name, parallel(lambda corner: noise_gain_run(sizes, corner, work), corners)))
     by_hand = hand_curve(sizes, typical, CURVE_LEVELS, work)
-    loops = {loop: phase_margins(sizes, corners, loop, cases_at, work) for loop in ("e", "s")}
+    loops = {loop: phase_margins(sizes, corners, loop, cases_at, work, extra) for loop in ("e", "s")}
 
     # Print the quiescent point and the trough
     rows = []
@@ -1502,8 +1530,9 @@ def size(out, table_folder=gmid.HERE, work=WORK):
           ("corner", "m |H|", "ideal", "predicted", "shortfall"), rows)
 
     # Print the poles
-    poles = {name: node_poles(sizes, points[name]) for name in by_name}
-    table("Internal poles at the quiescent point (kHz)", ("node", *by_name),
+    poles = {name: node_poles(sizes, points[name], layout) for name in by_name}
+    table(f"Internal poles at the quiescent point with {LAYOUT_SCALE:g} times the expected layout "
+          f"capacitance (kHz)", ("node", *by_name),
           [(node, *(f"{poles[name][node] / 1e3:.0f}" for name in by_name)) for node in poles["tt"]])
 
     # Print the phase margins
@@ -1542,6 +1571,9 @@ def size(out, table_folder=gmid.HERE, work=WORK):
     table(f"Supply current at the quiescent input over the sizing's set (nA, limit {SUPPLY_MOST * 1e9:g})",
           ("corner", "supply nA"), [(name, f"{abs(value) * 1e9:.1f}") for name, value in supplies.items()])
 
+    # Run the kick deck over the sizing's set with the layout's capacitance (rule 6)
+    kicks = kick_table(sizes, [*corners, *crossings], layout, work)
+
     # Refuse a sizing that breaks a rule
     check_follower_currents({"I_B": abs(points["tt"]["id_m7"]), "I_R": abs(points["tt"]["id_m8"])})
     check_supply(supplies)
@@ -1563,6 +1595,7 @@ def size(out, table_folder=gmid.HERE, work=WORK):
     check_charging_cover({name: held_range(cases["e"]) for name, cases in cases_at.items()}, troughs)
     check_shortfalls(shortfalls)
     check_hand_curve({level: row[1] for level, row in curves["tt"].items()}, by_hand)
+    check_kicks(kicks)
 
     # Write the sizes and the main figures
     predictions = {f"f3db_khz_{name}": acs[name]["f3db_khz"] for name in by_name}
@@ -1570,6 +1603,7 @@ def size(out, table_folder=gmid.HERE, work=WORK):
     predictions["sigma_db"] = sigma
     figures = main_figures(by_name, troughs, shortfalls, loops, noises, impedances)
     figures.update({f"supply_na_{name}": (abs(value) * 1e9, 1) for name, value in supplies.items()})
+    figures.update({f"kick_worst_{name}": (worst_kick(values), 3) for name, values in kicks.items()})
     write_sizes(sizes, predictions, figures, out)
     print(f"\nsizing: wrote {out}")
     return 0

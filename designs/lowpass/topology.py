@@ -17,13 +17,13 @@ KINDS = {"nfet": "nfet_01v8_lvt", "pfet": "pfet_01v8_lvt", "mim": "cap_mim_m3_1"
 TRANSISTORS = (
     # translinear loop and its cascodes
     ("M1", "nfet", "x1", "IIN", "s", "VSS", "loop"),
-    ("MC1", "nfet", "IIN", "vb1", "x1", "VSS", "loop_cascode"),
+    ("MC1", "nfet", "IIN", "vb1", "x1", "VSS", "s_loop_cascode"),
     ("M2", "nfet", "x2", "IIN", "e", "VSS", "loop"),
-    ("MC2", "nfet", "d2", "vb2", "x2", "VSS", "loop_cascode"),
+    ("MC2", "nfet", "d2", "vb2", "x2", "VSS", "e_loop_cascode"),
     ("M3", "nfet", "x3", "VC", "e", "VSS", "loop"),
-    ("MC3", "nfet", "d3", "vb2", "x3", "VSS", "loop_cascode"),
+    ("MC3", "nfet", "d3", "vb2", "x3", "VSS", "e_loop_cascode"),
     ("M4", "nfet", "x4", "VC", "s", "VSS", "loop"),
-    ("MC4", "nfet", "d4", "vb1", "x4", "VSS", "loop_cascode"),
+    ("MC4", "nfet", "d4", "vb1", "x4", "VSS", "s_loop_cascode"),
     ("MB1", "nfet", "vb1", "vb1", "s", "VSS", "loop_cascode_diode"),
     ("MB2", "nfet", "vb2", "vb2", "e", "VSS", "loop_cascode_diode"),
     # followers at e and s
@@ -54,19 +54,22 @@ TRANSISTORS = (
     # follower, cascode and diode currents
     ("MSB", "pfet", "d6", "pb", "VDD", "VDD", "source_p"),
     ("MSR", "pfet", "ref", "pb", "VDD", "VDD", "source_p"),
-    ("MS1", "pfet", "vb1", "pb", "VDD", "VDD", "source_p"),
-    ("MS2", "pfet", "vb2", "pb", "VDD", "VDD", "source_p"),
+    ("MS1", "pfet", "vb1", "pb", "VDD", "VDD", "cascode_diode_source"),
+    ("MS2", "pfet", "vb2", "pb", "VDD", "VDD", "cascode_diode_source"),
     ("MSN", "pfet", "vbn", "vbp", "VDD", "VDD", "bias_p_cascode_diode"),
     ("MBN", "nfet", "vbn", "vbn", "VSS", "VSS", "bias_n_cascode_diode"),
     ("MSP", "nfet", "vbp", "IBIAS", "VSS", "VSS", "source_n"),
     ("MBP", "pfet", "vbp", "vbp", "VDD", "VDD", "bias_p_cascode_diode"),
 )
 
-# MiM capacitors: name, top plate, bottom plate (the followers' capacitors are Miller capacitors)
+# MiM capacitors: name, top plate, bottom plate. CE is a Miller capacitor across M5, while CS
+# loads d6 to VSS, so that capacitance at s costs the s loop margin only in its ratio to CS. CB2
+# holds the gates of MC2 and MC3, which sit inside the e loop, at the loop's crossover.
 CAPACITORS = (
     ("C", "VC", "VSS"),
     ("CE", "d3", "e"),
-    ("CS", "d6", "s"),
+    ("CS", "d6", "VSS"),
+    ("CB2", "vb2", "VSS"),
 )
 
 # Junction areas as the PDK's xschem symbols write them for nf = 1, so that sizing runs and
