@@ -232,7 +232,7 @@ Step 4 answers U1 and Z2 of the earlier reviews. Two reviews of its sizing, each
    * - Z2
      - At m = 0.98 I2 runs wider than the 0.66 to 1.34 I0 that the sizing held, and the e loop's margin extrapolated to 57 to 59 degrees.
      - high
-     - One modulation index, m = 0.98, shared by the trough rule, the loop cases, the kick bench and the thd bench's second run. CE and CS are sized at that m, aiming at 75 and 67 degrees (Y6 and the sizing's own comment give the kick figures behind the aims).
+     - One modulation index, m = 0.98, shared by the trough rule, the loop cases, the kick bench and the thd bench's second run. CE and CS are sized at that m, aiming at 75 and 67 degrees at step 4 and, since step 6 changed both followers, at 76.5 and 64.5 degrees with the layout's capacitance (the sizing's own comment gives the kick figures behind the aims).
      - The worst held case gives the e loop 77.4 degrees (ss_cold, I2 of 0.5 I0) and the s loop 67.5 degrees (ff_hot, 0.05 I0). Every kick row is met on the schematic (worst kick_d3_running 0.078 at ss_cold, kick_s_running 0.082 and kick_s_trough 0.081 at ff_hot). The faults kick_ce_small (CE 11 um, 68.0 degrees) and kick_cs_small (CS 5 um, 43.3 degrees) fail kick_d3_running and kick_s_trough. ``tests/test_lowpass_benches.py`` checks that the kick and thd benches follow the shared m.
    * - Y1
      - The running kick at the least u/y (0.730 ms) was not the worst phase of the e follower. At ss_cold a sweep in the first reviewer's runs read 0.065 at 0.69 ms against 0.047 at 0.730 ms.
@@ -262,8 +262,8 @@ Step 4 answers U1 and Z2 of the earlier reviews. Two reviews of its sizing, each
    * - Y6
      - The s loop has little room for layout parasitics. In the second reviewer's runs, with 10 fF more at s on the kicked copy, kick_s_trough read 0.094 at ff_hot against 0.0877, and by interpolation the limit is crossed at about 5.5 fF. The device capacitance on s is 86 fF.
      - high
-     - Rule 6 took this over (P1). CS is bounded by rule 4 (10.5 um takes the impedance at s at 20 kHz to 1.03 of its limit at ss_cold and 0.05 I0). The fixed 30 nA bound of I_B is gone, and the supply budget bounds it instead (K2).
-     - ``make rule6``, which reads 0.142 at ff_hot with twice the expected capacitance, so the finding still stands. The kick rows after extraction are not built yet.
+     - Rule 6 took this over (P1). CS now loads d6 to VSS, so capacitance at s costs margin only in its ratio to CS, and rule 4 still bounds CS from above. The fixed 30 nA bound of I_B is gone, and the supply budget bounds it instead (K2).
+     - The sizing's kick table at commit 7686f10 reads 0.0465 at ff_hot (kick_s_running) with twice the expected capacitance, and ``make room`` gives 93.8 fF at s there against the 19.3 fF of twice the table (user guide). The kick rows after extraction are not built yet.
    * - Y7
      - The worst phase of the s kick lay past the nine phases swept then (0.0823 at about 0.807 ms at ff_hot in the second reviewer's 5 us sweep, near the most I2, against 0.0819 read by the bench).
      - low
@@ -368,10 +368,10 @@ Each fix below was shown by planting the review's change in a copy of the fixed 
      - The post script refuses a resolution that leaves fewer than ten Welch bins in any band, which the lowest sub-band (200 Hz to 2 kHz) meets first, with 19 bins at 100 Hz. A test on synthetic records with a known difference from the ideal filter of each sign holds the sign of the control variate.
      - With 1 kHz bins every run is refused with "resolution: 1000.0 Hz gives too few Welch bins (2 from 200 to 2000 Hz, 5 from 2000 to 6000 Hz, at least 10 are needed in every band)", and ``tests/test_noise.py`` passes 200 Hz (ten bins) and fails 200.1 Hz. With the swapped sign ``test_eta_takes_the_difference_from_the_ideal_filter_with_its_sign`` fails for both signs, for example ``assert -1.9382002601611328 == 1.9382002601611283 ± 1.0e-06``, and four older tests of ``tests/test_noise.py`` fail with it.
 
-Room for the layout (step 6, in progress)
------------------------------------------
+Room for the layout (step 6)
+----------------------------
 
-The same review ran a parasitic probe and the benches at 21 crossings of the operating range, which gave P1 and P2 and changed the plan (rule 6). A reviewer then read the changed plan and raised K1 to K4. The rows below give what is built so far. The followers are not resized yet, so rule 6 is not met, and the rows say so. Unless a row names another run, a figure is from ``make rule6`` on the committed sizes.
+The same review ran a parasitic probe and the benches at 21 crossings of the operating range, which gave P1 and P2 and changed the plan (rule 6). A reviewer then read the changed plan and raised K1 to K4. The resizing needed a change of the circuit (CS from d6 to VSS, CB2 on vb2, 4/1 cascodes on M2 and M3 and new bias currents), which one more reviewer, with only the requirements and the changed plan, worked through on its own rebuild at the worst corners with the expected layout capacitance. It raised L1 and found no fault in the followers' margins and crossovers, in vb2's pole, in the step and start-up from 0 V, in the supply at eight crossings or in the headroom of the loop devices. Unless a row names another run, a figure is from ``make sizing`` at commit 7686f10.
 
 .. list-table::
    :header-rows: 1
@@ -385,30 +385,36 @@ The same review ran a parasitic probe and the benches at 21 crossings of the ope
    * - P1
      - With one capacitor to VSS added, kick_s_running at ff_hot reached 0.0877 at 4.2 fF at s, and kick_d3_running at about 3.4 fF at x3, while extractions of the library's own cells put about 11 fF on s to ground and 24 fF with its coupling.
      - high
-     - Rule 6. ``make parasitics`` extracts the library's parts at the sizes of ``sizes.toml`` with Magic and writes the expected capacitance of each pair of nets into ``designs/lowpass/parasitics.toml`` (13.3 fF at s to ground and 29.0 fF with its coupling). The sizing's kick deck carries that table at twice, and ``make room`` prints the room at s, e and x3. Resizing is not done yet.
-     - Not met. ``make rule6`` reads up to 0.142 at the locked corners and 0.177 at the crossings, and ``make room`` gives 4.3 fF at s at ff_hot, 3.4 fF at x3 at ss_cold and none at three crossings of the set. ``tests/test_parasitics.py`` holds the table against a fresh extraction and one plate term against the tech file's area capacitance. ``tests/test_kick.py`` holds the sizing's deck within 5 % of the kick bench with the same capacitors (they agree within 1e-6 at tt).
+     - Rule 6. ``make parasitics`` extracts the library's parts at the sizes of ``sizes.toml`` with Magic and writes the expected capacitance of each pair of nets into ``designs/lowpass/parasitics.toml``. The sizing's kick deck carries that table at twice and refuses a sizing over 0.0877. CS moved from across M6 to d6 to VSS, CB2 holds vb2, MC2 and MC3 are 4/1, and a sixth MSB unit lowers the impedance at s (user guide, room for the layout).
+     - The sizing's kick table reads 0.0722 at worst over its set (ss, -40 C, 1.14 V, MiM low), from 0.177 on the sizes of step 5. ``make room`` at commit 7686f10 (user guide) gives the room at s, e and x3. ``tests/test_parasitics.py`` holds the table against a fresh extraction and one plate term against the tech file's area capacitance, and ``tests/test_kick.py`` holds the sizing's deck within 5 % of the kick bench with the same capacitors.
    * - P2
      - The kick rows missed at 8 of the 21 crossings, worst at ss, -40 C, 1.14 V, MiM low, while the three locked corners passed, because no locked corner pairs a cold transistor corner with a low MiM.
      - high
      - ``designs/lowpass/crossings.toml`` holds the 21 crossings as the corners of a configuration with the lowpass's benches and rows, and ``make crossings BENCH=...`` runs one bench at every crossing. The sizing's set holds three of them beside the locked corners.
-     - ``tests/test_crossings.py`` holds the 21 crossings and validates the configuration. Not met: ``make rule6`` misses at all six corners of the set.
+     - ``tests/test_crossings.py`` holds the 21 crossings and validates the configuration. ``make crossings BENCH=kick`` at commit 7686f10 (user guide) on the schematic.
    * - K1
      - The first choice of crossings left out ss, 85 C, 1.14 V, MiM low (0.0985 on the s rows), and no lever had been run at a crossing.
      - medium
-     - The set holds ss, -40 C, 1.14 V, MiM low; ss, 85 C, 1.14 V, MiM low; and fs, -40 C, 1.14 V. The levers were run at the crossings with the table (user guide, room for the layout). ``make rule6-crossings`` runs the doubled kick deck at all 21.
-     - The lever trials in the user guide. ``make rule6-crossings`` was not run on the committed sizes, because the set already misses.
+     - The set holds ss, -40 C, 1.14 V, MiM low; ss, 85 C, 1.14 V, MiM low; and fs, -40 C, 1.14 V, and the levers were judged at those crossings with the table. ``make rule6-crossings`` runs the doubled kick deck at all 21, and a crossing that misses there joins the set.
+     - ``make rule6-crossings`` at commit 7686f10 read 0.0722 at worst, at a corner of the set, so no crossing joins it.
    * - K2
      - A sixth MSB unit broke the fixed 30 nA bound of I_B, which only stood for the supply budget.
      - medium
      - The sizing refuses a supply over 160 nA at any corner of its set, and the 30 nA bound is gone. The supply of each corner of the set is written into the figures of ``sizes.toml``.
-     - ``tests/test_sizing.py`` passes 160 nA and refuses 160.01 nA, names the highest in either order and refuses a missing or NaN supply. The committed sizes give 154.3 nA at ff_hot.
+     - ``tests/test_sizing.py`` passes 160 nA and refuses 160.01 nA, names the highest in either order and refuses a missing or NaN supply. The sizes of commit 7686f10 give 157.5 nA at ff_hot with six MSB units.
    * - K3
      - Capacitance at every node at once hides the harmful ones, because capacitance to ground at d3 and d6 lowers the kick figures.
      - medium
-     - The table holds each pair of nets, and the kick runs leave out d3 and d6 to ground and add the rest at twice. Adding the same capacitors with d3 and d6 at twice to the phase-margin, pole and impedance runs comes with the resizing, and is not built yet.
-     - ``tests/test_sizing.py`` holds the capacitor lines of both kinds of run. A run with capacitance on the nets of s only read kick_s_trough 0.188 at ss, -40 C, 1.14 V, MiM low, and one with none on them 0.107.
+     - The table holds each pair of nets, and the kick runs leave out d3 and d6 to ground and add the rest at twice. The compensation search, loop-gain, pole and impedance runs add the same capacitors with d3 and d6 at twice, and the plate terms follow each trial's CE and CS.
+     - ``tests/test_sizing.py`` holds the capacitor lines of both kinds of run, the pole estimate with the layout's capacitance against an ac run of the same deck at d4, and the extra lines inside the block of a plain and a loop-gain deck. The impedance at s with the capacitors reads 0.974 of its bound at ss_cold and 0.05 I0.
    * - K4
      - The CI time left out the sizing's kick runs, about 2.2 minutes of one core a corner.
      - medium
-     - The kick deck runs once a corner of the set, and the room table runs outside CI. The sizing's deck takes about 2.4 minutes of one core a corner (2 min 27 s at tt).
-     - CI time on two cores, in the closing note of step 6.
+     - The kick deck runs once a corner of the set, and the room table runs outside CI.
+     - ``make sizing`` took 6 min 22 s on four cores at commit 7686f10, over the 5 minutes on three cores that step 6 set. CI time on two cores is in the closing note of step 6.
+   * - L1
+     - The impedance at s at 20 kHz reads 1.004 of its bound at sf, -40 C, 1.14 V, MiM high with the input held at 0.05 I0 and the capacitors at twice (reviewer's rebuild, which reads 0.960 at ss_cold against the sizing's 0.974). The sizing holds rule 4 only at the three locked corners, and that corner is not among the 21 crossings, which pair sf and fs with a typical MiM.
+     - medium
+     - Not fixed in step 6. The reviewer's fix, CS of 11.5 um (0.941 there), gives 64.2 degrees at ff_hot against the s loop's aim of 64.5 and left 0.075 at ss, 85 C, 1.14 V, MiM low in a trial, so it needs a lower aim and costs room at s. It is listed in ``signoff/pending`` under study:crossings.
+     - None yet. The impedance at s is not run at any crossing.
+

@@ -8,11 +8,11 @@ Circuit
 
 The translinear loop is closed in the alternating form. M1 and M4 share the source node s, and M2 and M3 share the source node e, so the body effect of the common substrate cancels in I1 I3 = I2 I4. All four are one unit device (W 32 um, L 1 um) and N = K = 1. The follower at e (M5, Miller-compensated by CE across it) holds I3 at I0, and the mirror MP1 and MP2 copies I2 into the capacitor node vc, where MNI draws I. The output mirror MPO1 and MPO2 copies y, the current of M4, to OUT.
 
-Node s is held about 5.5 U_T above VSS by a flipped-voltage follower. M7 senses s and carries I_B, M6 sinks u + y + I_B, and the reference diode M8 carries I_R. V(s) = U_T ln((W7/L7) I_R / ((W8/L8) I_B)), which is PTAT like the bias. CS, a Miller capacitor from d6 to s across M6, compensates this loop. With s lifted, V(e) stays above 1.5 U_T at the trough of the noise signal (output 0.025 I0) at every corner.
+Node s is held about 5.8 U_T above VSS by a flipped-voltage follower. M7 senses s and carries I_B, M6 sinks u + y + I_B, and the reference diode M8 carries I_R. V(s) = U_T ln((W7/L7) I_R / ((W8/L8) I_B)), which is PTAT like the bias. CS, from d6 to VSS, compensates this loop at its high-impedance node. Every other device on s (M1, M4, M7 and MB1) is joined there by its source, so the second pole of the loop sits at s with a conductance of roughly the sum of their currents over U_T, and the layout's capacitance at s costs margin only in its ratio to CS. With s lifted, V(e) stays above 1.5 U_T at the trough of the noise signal (output 0.025 I0) at every corner.
 
-Every matched pair has its drains held equal by cascodes, because drain-induced barrier lowering of nfet_01v8_lvt in weak inversion moves the current by 0.75 to 1.2 dB for each 0.5 V of drain voltage at lengths from 4 to 16 um. The cascodes of M1 to M4 are 8/2, and those of M1 and M4 take their gate from vb1, a low-density diode MB1 on s, and those of M2 and M3 from vb2, a diode MB2 on e. The pfet mirrors and the bias mirrors use cascode gates vbp and vbn from low-density diodes at the rails. Each bottom device then sits about 4 U_T from its source, except in the input diode at ff_hot, where the cascode MC1 runs out of drain voltage (see Sizing). The cascodes of MP1, MP2, MPO1 and MPO2 are wide and short (16/2), so that a large input step can draw I2 of many times I0 through them without collapsing d2.
+Every matched pair has its drains held equal by cascodes, because drain-induced barrier lowering of nfet_01v8_lvt in weak inversion moves the current by 0.75 to 1.2 dB for each 0.5 V of drain voltage at lengths from 4 to 16 um. The cascodes MC1 and MC4 of M1 and M4 are 8/2 and take their gate from vb1, a low-density diode MB1 on s. The cascodes MC2 and MC3 of M2 and M3 are 4/1 and take their gate from vb2, a diode MB2 on e. MC3 sits inside the e loop, so its smaller area keeps the pole at x3 high, and CB2 (a 16 um MiM unit, about 0.52 pF) holds vb2 to VSS at the loop's crossover. MB2 still sets vb2 at DC and at the signal frequencies, where vb2's own pole (about 34 kHz at tt) lets it follow e. The pfet mirrors and the bias mirrors use cascode gates vbp and vbn from low-density diodes at the rails. Each bottom device then sits about 4 U_T from its source, except in the input diode at ff_hot, where the cascode MC1 runs out of drain voltage (see Sizing). The cascodes of MP1, MP2, MPO1 and MPO2 are wide and short (16/2), so that a large input step can draw I2 of many times I0 through them without collapsing d2.
 
-The bias takes IBIAS into a cascoded diode MB0. MNI copies it as I, and MB01 turns it into the pfet gate line pb, from which MP0 gives I0 and the 2/16 units MSB (five), MSR (three), MS1 and MS2 give I_B, I_R and the diode currents of MB1 and MB2. MSP takes the current of the vbp diode from IBIAS, and MSN copies that current into the vbn diode, so that the bias has no zero-current state.
+The bias takes IBIAS into a cascoded diode MB0. MNI copies it as I, and MB01 turns it into the pfet gate line pb, from which MP0 gives I0, the 2/16 units MSB (six) and MSR (three) give I_B and I_R, and the 1/16 units MS1 and MS2 give the diode currents of MB1 and MB2. MSP (2/16) takes the current of the vbp diode from IBIAS, and MSN copies that current into the vbn diode, so that the bias has no zero-current state.
 
 The file ``designs/lowpass/topology.py`` lists every device with its nets and size group, and ``designs/lowpass/sizes.toml`` holds every size. The schematic, its symbol and the testbenches in ``designs/lowpass/xschem`` are written from these two files by ``designs/lowpass/schematic.py``, so a change of ``sizes.toml`` reaches the schematic at the next ``make netlists``. Commit the regenerated files with the sizes, because a test and CI fail where a committed schematic differs from what the generator writes.
 
@@ -47,13 +47,13 @@ Ports
 Sizing
 ------
 
-``make sizing`` runs ``designs/lowpass/sizing.py``. It prints gm/ID, the slope factor and the inversion coefficient of every size group from the gm/ID tables, searches the smallest compensation units that give the e follower 75 degrees and the s follower 67 degrees of phase margin in every held case, fits the unit side of C so that f3db is 10.0 kHz within 0.1 kHz at tt, and then runs every corner. It writes ``sizes.toml`` only where every rule below holds, and otherwise stops with the rule, the corner and the held case that broke it.
+``make sizing`` runs ``designs/lowpass/sizing.py``. It prints gm/ID, the slope factor and the inversion coefficient of every size group from the gm/ID tables, searches the smallest compensation units that give the e follower 76.5 degrees and the s follower 64.5 degrees of phase margin in every held case with twice the layout's expected capacitance added (see Room for the layout), fits the unit side of C so that f3db is 10.0 kHz within 0.1 kHz at tt, and then runs every corner. It writes ``sizes.toml`` only where every rule below holds, and otherwise stops with the rule, the corner and the held case that broke it.
 
 The running signal of the benches and of the sizing's rules has one modulation index, m = 0.98, at 1 kHz (``designs/lowpass/running.py``). The output falls to 1 - m\|H\| = 0.025 I0. The sizing measures the least and the most I2 of that signal, and the input there, on its own transient at every corner, after a first fit of C and with the first guesses of the compensation. The e loop is held at both ends of I2, rounded outward to 0.05 I0, at the quiescent input and at the input that the signal has there, and the sizing refuses a final sizing whose ends fall outside. Both loops are held at inputs of 1 - m, 0.05, 1, 1.95 and 1 + m times I0.
 
-The compensation aims above the 60 degrees that the rule asks for, because these followers ring more than a two-pole loop of the same margin. On the kick bench a CE of 12 um (74 degrees) left a second lobe of 0.098 of the first, and a CS of 9 um (65 degrees) 0.099, against 0.0877. At s the aim cannot go much higher, because a CS of 10.5 um took the impedance at s past its bound at ss_cold.
+The compensation aims above the 60 degrees that the rule asks for, because these followers ring more than a two-pole loop of the same margin, and the kick check of rule 6 judges the result. In trials with the layout's capacitance at twice, a CE of 10 um (75.2 degrees at ss_cold) left a second lobe of 0.092 of the first at ss, -40 C, 1.14 V, MiM low, against 0.0877, and a CE of 11 um took the e loop's crossover at ss_cold under 150 kHz. A CS of 11.5 um (64.2 degrees at ff_hot) left 0.075 at ss, 85 C, 1.14 V, MiM low, and 12.5 um took the impedance at s past its bound at ss_cold.
 
-The benches load OUT with the input of a next section, whose I_B, I_R and cascode diode current come from that section's own sources. The sizing therefore measures the block's own currents of M7, M8 and MB1 at tt, runs again with a load of those currents until two passes agree, and writes them into the ``[load]`` section of ``sizes.toml`` (28.64, 17.09 and 5.667 nA at 27 C). The sizing's own runs and the schematic of the load read them from there.
+The benches load OUT with the input of a next section, whose I_B, I_R and cascode diode current come from that section's own sources. The sizing therefore measures the block's own currents of M7, M8 and MB1 at tt, runs again with a load of those currents until two passes agree, and writes them into the ``[load]`` section of ``sizes.toml`` (36.18, 17.99 and 3.807 nA at 27 C). The sizing's own runs and the schematic of the load read them from there.
 
 .. list-table::
    :header-rows: 1
@@ -72,13 +72,19 @@ The benches load OUT with the input of a next section, whose I_B, I_R and cascod
      - gm/ID of M4 over that of M2 at the operating point, each divided by 1 + gds over gm + gmbs of its cascode
    * - impedance at s at 20 kHz
      - under 2 % of U_T/I0, at inputs held at 0.05, 1 and 1.95 I0
-     - .ac with a current into s
+     - .ac with a current into s, with twice the layout's expected capacitance inside the block
    * - internal poles (in, d2, d4, cascode nodes)
      - 150 kHz or more
-     - conductance and device capacitances at the operating point
+     - conductance and device capacitances at the operating point, with twice the layout's expected capacitance at each node
    * - follower loops
      - 60 degrees or more in every held case, and a crossover of 150 kHz or more at the quiescent input
-     - Tian's method at the held cases above, with I2 held by a current drawn from or into VC
+     - Tian's method at the held cases above, with I2 held by a current drawn from or into VC, and twice the layout's expected capacitance inside the block
+   * - kick figures (rule 6)
+     - 0.0877 or less at every corner of the sizing's set
+     - the kick bench's deck on the sizing's netlist, with twice the layout's expected capacitance (d3 and d6 to ground left out)
+   * - supply current
+     - under 160 nA at every corner of the sizing's set
+     - operating point
    * - ends of I2 in the running signal
      - within the held ends at every corner
      - settled transient, current of M2
@@ -92,7 +98,7 @@ The benches load OUT with the input of a next section, whose I_B, I_R and cascod
      - 0.95 dB or less
      - Pelgrom slopes of the PDK and gm/ID of each device at tt
    * - I_B and I_R
-     - 10 to 30 nA at tt
+     - 10 nA or more at tt
      - operating point
    * - loop devices
      - one unit geometry, one unit each
@@ -103,9 +109,9 @@ The benches load OUT with the input of a next section, whose I_B, I_R and cascod
 
 The static gain from 0.05 to 1.95 I0 has a budget of 1 dB, which the sizing prints as unmet instead of refusing (see below).
 
-No sizing function takes a default m. The transient runs return the m that they ran, and every table of a run with a signal prints it in its heading. The sizing also writes its main figures at every corner into the ``[figures]`` section of ``sizes.toml``: the trough V(e) in U_T, the least and most I2 with the input there, the predicted shortfall, the worst phase margin of each loop, the injection margin over the band and the worst impedance share at s. They are rounded to fixed decimals, so a rerun writes the same bytes. ``tests/test_sizing.py`` runs the whole sizing and holds each figure of the committed file within one unit of its last digit, so a change that moves a figure but no size still fails. ``tests/test_lowpass_benches.py`` holds the noise bench's injection margin within 0.1 dB of the figure there at every corner.
+No sizing function takes a default m. The transient runs return the m that they ran, and every table of a run with a signal prints it in its heading. The sizing also writes its main figures at every corner into the ``[figures]`` section of ``sizes.toml``: the trough V(e) in U_T, the least and most I2 with the input there, the predicted shortfall, the worst phase margin of each loop, the injection margin over the band, the worst impedance share at s, and at each corner of its set the supply current and the worst kick figure of rule 6. They are rounded to fixed decimals, so a rerun writes the same bytes. ``tests/test_sizing.py`` runs the whole sizing and holds each figure of the committed file within one unit of its last digit, so a change that moves a figure but no size still fails. ``tests/test_lowpass_benches.py`` holds the noise bench's injection margin within 0.1 dB of the figure there at every corner.
 
-``make sizing`` at commit c6d6c8c gave the figures below.
+``make sizing`` at commit 7686f10 gave the figures below. The phase margins, crossovers, poles and impedances carry twice the layout's expected capacitance.
 
 .. list-table::
    :header-rows: 1
@@ -115,55 +121,59 @@ No sizing function takes a default m. The transient runs return the m that they 
      - ss_cold
      - ff_hot
    * - V(s), quiescent
-     - 149.4 mV (5.77 U_T)
-     - 125.8 mV (6.26 U_T)
-     - 169.7 mV (5.50 U_T)
+     - 151.2 mV (5.85 U_T)
+     - 127.6 mV (6.35 U_T)
+     - 172.1 mV (5.58 U_T)
    * - lowest V(e) of m = 0.98, and V(d3) there
-     - 1.97 U_T, 0.507 V
-     - 2.30 U_T, 0.563 V
-     - 1.94 U_T, 0.454 V
+     - 2.01 U_T, 0.501 V
+     - 2.34 U_T, 0.558 V
+     - 1.99 U_T, 0.448 V
    * - ends of I2 of m = 0.98, and the held ends
-     - 0.604 to 1.675 I0, 0.6 to 1.7 I0
-     - 0.507 to 1.857 I0, 0.5 to 1.9 I0
-     - 0.667 to 1.495 I0, 0.65 to 1.5 I0
+     - 0.614 to 1.649 I0, 0.6 to 1.7 I0
+     - 0.520 to 1.810 I0, 0.5 to 1.85 I0
+     - 0.677 to 1.471 I0, 0.65 to 1.5 I0
    * - noise gain over y/I0 at 0.05 and 1.95 I0
-     - 1.025, 0.986
-     - 1.034, 0.982
-     - 0.963, 0.991
+     - 1.033, 0.990
+     - 1.046, 0.989
+     - 0.964, 0.995
    * - predicted noise ratio, and the ideal
-     - 1.607 dB, 1.689 dB
-     - 1.581 dB, 1.685 dB
-     - 1.638 dB, 1.693 dB
+     - 1.603 dB, 1.689 dB
+     - 1.563 dB, 1.685 dB
+     - 1.649 dB, 1.693 dB
    * - lowest internal pole
-     - 191 kHz (d2)
-     - 214 kHz (d2)
-     - 175 kHz (d2)
+     - 172 kHz (d4)
+     - 190 kHz (d4)
+     - 160 kHz (d2, d4)
    * - e loop, worst phase margin and crossover at the quiescent input
-     - 80.5 degrees, 214 kHz
-     - 77.4 degrees, 178 kHz
-     - 81.4 degrees, 241 kHz
+     - 81.3 degrees, 184 kHz
+     - 78.2 degrees, 155 kHz
+     - 79.6 degrees, 205 kHz
    * - s loop, worst phase margin and crossover at the quiescent input
-     - 68.2 degrees, 1017 kHz
-     - 68.7 degrees, 817 kHz
-     - 67.5 degrees, 1175 kHz
+     - 64.9 degrees, 435 kHz
+     - 66.1 degrees, 338 kHz
+     - 64.9 degrees, 545 kHz
    * - impedance at s at 20 kHz over its limit, worst held input
-     - 0.68
-     - 0.88
-     - 0.64
+     - 0.71
+     - 0.97
+     - 0.60
    * - injection margin over the band, and from 6 to 20 kHz
-     - 21.72 dB, 20.67 dB
-     - 20.59 dB, 19.26 dB
-     - 22.68 dB, 21.87 dB
+     - 21.91 dB, 20.86 dB
+     - 20.82 dB, 19.49 dB
+     - 22.80 dB, 21.99 dB
    * - static gain at 0.05 and 0.1 I0
-     - +0.37 dB, +0.20 dB
-     - +0.02 dB, +0.01 dB
-     - +2.07 dB, +1.18 dB
+     - +0.34 dB, +0.19 dB
+     - +0.01 dB, +0.01 dB
+     - +2.05 dB, +1.17 dB
+   * - DC gain, and supply current
+     - +0.092 dB, 126.2 nA
+     - -0.026 dB, 94.5 nA
+     - +0.161 dB, 157.5 nA
 
-The loop unit is 32/1 and its cascodes are 8/2, because the noise gain must follow the output (rule 5). The gain from a current into VC to the output current is (y/I0) kappa(y)/kappa(I2), with kappa = gm n U_T/I, and each bottom device's gds over its cascode's gm + gmbs lowers it further. Both fall with current, so the noise gain sags at the peak of the output, where the noise power is weighted by y^2. With 8/4 units and 4/4 cascodes the sizing predicted 0.26, 0.35 and 0.22 dB under the ideal at m = 0.98, and with 32/1 units and 4/4 cascodes 0.13, 0.15 and 0.12 dB. At tt the curve was also worked by hand from the operating point (gm/ID of M4 over that of M2, each divided by 1 + gds over gm + gmbs of its cascode), which predicts 0.085 dB against the sizing's 0.082 dB. The two curves differ by -0.0077 at 0.05 I0 and by less than 0.0035 at every other held input, and the sizing refuses a difference over 0.01. kappa(y)/kappa(I0) from the gm/ID table alone gives 0.065 dB, because the table is drawn at another width, drain voltage and source voltage and leaves out the cascodes.
+The loop unit is 32/1 and the cascodes of M1 and M4 are 8/2, because the noise gain must follow the output (rule 5). With 4/1 cascodes on M1 and M4 as well, the predicted shortfall at ss_cold rose to 0.182 dB, over its 0.15 dB bound, in a trial of the sizing's own functions. The gain from a current into VC to the output current is (y/I0) kappa(y)/kappa(I2), with kappa = gm n U_T/I, and each bottom device's gds over its cascode's gm + gmbs lowers it further. Both fall with current, so the noise gain sags at the peak of the output, where the noise power is weighted by y^2. With 8/4 units and 4/4 cascodes the sizing predicted 0.26, 0.35 and 0.22 dB under the ideal at m = 0.98, and with 32/1 units and 4/4 cascodes 0.13, 0.15 and 0.12 dB. At tt the curve was also worked by hand from the operating point (gm/ID of M4 over that of M2, each divided by 1 + gds over gm + gmbs of its cascode), which predicts 0.085 dB against the sizing's 0.082 dB. The two curves differ by -0.0077 at 0.05 I0 and by less than 0.0035 at every other held input, and the sizing refuses a difference over 0.01. kappa(y)/kappa(I0) from the gm/ID table alone gives 0.065 dB, because the table is drawn at another width, drain voltage and source voltage and leaves out the cascodes.
 
-C is 16 units of 12.94 um (5.48 pF at the typical corner, +13.1 % at cap high and -12.3 % at cap low from the PDK's values). CE is one unit of 12.5 um and CS one of 9.5 um. The expected gain sigma is 0.79 dB, of which the pfet mirrors of 24 um2 take the largest part. ``tests/test_sizing.py`` holds it within 0.5 to 1.5 times the sigma of 40 mismatch samples of the sizing's own ac run.
+C is 16 units of 12.72 um (5.30 pF at the typical corner, +13.2 % at cap high and -12.3 % at cap low from the PDK's values). CE is one unit of 10.5 um, CS one of 12 um and CB2 one of 16 um. The expected gain sigma is 0.79 dB, of which the pfet mirrors of 24 um2 take the largest part. ``tests/test_sizing.py`` holds it within 0.5 to 1.5 times the sigma of 40 mismatch samples of the sizing's own ac run.
 
-The static gain rises near the bottom of the signal range at ff_hot, to +1.18 dB at 0.1 I0 and +2.07 dB at 0.05 I0, over its budget of 1 dB. There the 32/1 unit needs only 54 mV of VGS at 0.6 nA. A cascoded diode whose gate is its cascode's drain shares that VGS between the two devices, so at 0.05 I0 the input diode's cascode MC1 is left under 1 mV of drain voltage, M1 sits at 1.8 U_T against 8.2 U_T at M4, and the output diode's cascode MPOC1 fares the same. Even at the quiescent input MC1 has only 26 mV (0.85 U_T) at ff_hot. No fixed or tracking cascode gate can hold such a diode, and a source follower at the gate of M1 would need, by a first estimate, about 10 nA to keep its pole above 150 kHz, more than the 5.7 nA that the supply budget leaves at ff_hot. A lower vb1 (MB1 of 0.42/4) took the static gain only to +1.93 dB and raised the predicted shortfall at ss_cold to 0.15 dB. Units with more VGS hold the budget but not rule 5 (16/2 with 4/4 cascodes: +0.98 dB and a shortfall of 0.23 dB at ss_cold, 8/4: +0.68 dB and 0.35 dB). The error stays within 0.37 dB at tt and 0.02 dB at ss_cold, and the noise bench takes eta_db on the simulated y(t), which carries it. These what-if figures come from the sizing's own functions, run on trial sizes while this sizing was chosen, and not on the committed sizes.
+The static gain rises near the bottom of the signal range at ff_hot, to +1.17 dB at 0.1 I0 and +2.05 dB at 0.05 I0, over its budget of 1 dB. The paragraph below was worked on the sizes of step 5 (commit c6d6c8c), whose figures at ff_hot were +1.18 and +2.07 dB. There the 32/1 unit needs only 54 mV of VGS at 0.6 nA. A cascoded diode whose gate is its cascode's drain shares that VGS between the two devices, so at 0.05 I0 the input diode's cascode MC1 is left under 1 mV of drain voltage, M1 sits at 1.8 U_T against 8.2 U_T at M4, and the output diode's cascode MPOC1 fares the same. Even at the quiescent input MC1 has only 26 mV (0.85 U_T) at ff_hot. No fixed or tracking cascode gate can hold such a diode, and a source follower at the gate of M1 would need, by a first estimate, about 10 nA to keep its pole above 150 kHz, more than the 5.7 nA that the supply budget left at ff_hot then (2.5 nA now). A lower vb1 (MB1 of 0.42/4) took the static gain only to +1.93 dB and raised the predicted shortfall at ss_cold to 0.15 dB. Units with more VGS hold the budget but not rule 5 (16/2 with 4/4 cascodes: +0.98 dB and a shortfall of 0.23 dB at ss_cold, 8/4: +0.68 dB and 0.35 dB). The error stays within 0.37 dB at tt and 0.02 dB at ss_cold, and the noise bench takes eta_db on the simulated y(t), which carries it. These what-if figures come from the sizing's own functions, run on trial sizes while this sizing was chosen, and not on the committed sizes.
 
 Room for the layout (rule 6)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -172,125 +182,99 @@ The layout adds capacitance at every node of the two follower loops, and the fol
 
 Two things are left out because the schematic already holds them. Magic's extract style for sky130A gives no diffusion capacitance, so every junction stays with the schematic's devices (ad, as, pd and ps). The coupling that Magic finds between the plates of the kit's bare MiM cell is part of the MiM model, so only what the array adds is kept. The plate terms of CE and CS are fitted as a + b side + c side^2 over unit sides of 6 to 20 um, so they follow each trial's sides.
 
-.. list-table:: Expected capacitance at the committed sizes, from ``make parasitics``
+.. list-table:: Expected capacitance at the committed sizes, from ``make parasitics`` at commit 7686f10
    :header-rows: 1
 
    * - Net
      - to ground (fF)
      - with its coupling to other nets (fF)
    * - s
-     - 13.30
-     - 29.02
+     - 9.64
+     - 25.01
    * - e
-     - 15.11
-     - 30.41
+     - 14.06
+     - 29.29
    * - d3
-     - 9.53
-     - 12.85
+     - 9.17
+     - 11.58
    * - d6
-     - 6.97
-     - 8.39
-   * - x1, x2
+     - 7.83
+     - 8.89
+   * - x1
      - 3.89
      - 13.87
-   * - x3, x4
+   * - x2
+     - 3.46
+     - 13.04
+   * - x3
+     - 5.29
+     - 12.67
+   * - x4
      - 5.92
      - 13.77
    * - d2
-     - 4.49
-     - 6.61
+     - 4.34
+     - 5.63
    * - d4
      - 4.55
      - 6.88
-   * - vb1, vb2
+   * - vb1
      - 21.48
      - 25.42
+   * - vb2
+     - 20.65
+     - 23.18
 
-vb1 and vb2 are large because the library draws the 0.42/16 diodes MB1 and MB2 with a dummy at each end, in a row about 52 um long, and runs met2 tracks along it. A compact layout of those two devices may give much less.
+vb1 and vb2 are large because the library draws the 0.42/16 diodes MB1 and MB2 with a dummy at each end, in a row about 52 um long, and runs met2 tracks along it. A compact layout of those two devices may give much less. CS's bottom plate sits on VSS, so its plates add to d6 only. CB2 is not drawn, and the fringe of its top plate on vb2 is left out beside its own 0.52 pF.
 
-Rule 6 runs the kick bench's three scenarios and figure on the sizing's own netlist, with every capacitance of the table added at twice its value inside the block, except d3 and d6 to ground, which lower the kick figures and are left out. The set of corners is tt, ss_cold, ff_hot and three crossings of the operating range (``designs/lowpass/crossings.toml``): ss, -40 C, 1.14 V, MiM low; ss, 85 C, 1.14 V, MiM low; and fs, -40 C, 1.14 V. ``make rule6`` runs it on the committed sizes at the set, ``make rule6-crossings`` at all 21 crossings, and ``make room`` prints, for s, e and x3 at each corner of the set, the capacitance to ground that one node may take before its worst kick figure reaches 0.0877. ``tests/test_kick.py`` runs the sizing's deck and the kick bench under ``signoff sim`` on a netlist with the same capacitors added, at tt. The two agree within 1e-6 (kick_s_trough 0.13504 and kick_d3_running 0.10993 in both).
+Rule 6 runs the kick bench's three scenarios and figure on the sizing's own netlist, with every capacitance of the table added at twice its value inside the block, except d3 and d6 to ground, which lower the kick figures and are left out. The set of corners is tt, ss_cold, ff_hot and three crossings of the operating range (``designs/lowpass/crossings.toml``): ss, -40 C, 1.14 V, MiM low; ss, 85 C, 1.14 V, MiM low; and fs, -40 C, 1.14 V. ``make sizing`` runs the deck once at each corner of the set and refuses a sizing where any kick figure passes 0.0877. Its compensation search, loop-gain, pole and impedance runs carry the same capacitors, with d3 and d6 to ground at twice as well. ``make sizing`` then writes ``parasitics.toml`` again at the new sizes, and a second run of both gives the same two files. ``make rule6`` runs the deck on the committed sizes at the set, ``make rule6-crossings`` at all 21 crossings, and ``make room`` prints, for s, e and x3 at each corner of the set, the capacitance to ground that one node may take before its worst kick figure reaches 0.0877. ``tests/test_kick.py`` runs the sizing's deck and the kick bench under ``signoff sim`` on a netlist with the same capacitors added, at tt, and holds the two within 5 %.
 
-Rule 6 is not met yet. ``make rule6`` on the committed sizes gave the figures below, against at most 0.0877, so the sizing does not refuse on it yet and the followers still have to be resized.
-
-.. list-table:: Worst kick figures with twice the expected capacitance, from ``make rule6`` on the committed sizes
+.. list-table:: Worst kick figures with twice the expected capacitance, from ``make sizing`` at commit 7686f10
    :header-rows: 1
 
    * - Corner
      - kick_d3_running
-     - kick_s_trough
      - kick_s_running
+     - worst of the six
    * - tt
-     - 0.110
-     - 0.135
-     - 0.135
+     - 0.0272
+     - 0.0303
+     - 0.0303
    * - ss_cold
-     - 0.128
-     - 0.127
-     - 0.127
+     - 0.0347
+     - 0.0108
+     - 0.0347
    * - ff_hot
-     - 0.113
-     - 0.142
-     - 0.142
+     - 0.0273
+     - 0.0465
+     - 0.0465
    * - ss, -40 C, 1.14 V, MiM low
-     - 0.175
-     - 0.177
-     - 0.177
+     - 0.0722
+     - 0.0519
+     - 0.0722
    * - ss, 85 C, 1.14 V, MiM low
-     - 0.134
-     - 0.158
-     - 0.158
+     - 0.0440
+     - 0.0567
+     - 0.0567
    * - fs, -40 C, 1.14 V
-     - 0.160
-     - 0.157
-     - 0.156
+     - 0.0450
+     - 0.0325
+     - 0.0450
 
-``make crossings BENCH=kick`` (and ``ac``, ``supply`` and ``thd``) runs a bench of the lowpass at each of the 21 crossings on the schematic, with no layout capacitance. On the committed sizes the gain, f3db (8.68 to 11.63 kHz), supply (95.0 to 154.3 nA) and THD (-49.3 dB or better) hold at every crossing, and the kick rows miss at the eight crossings below.
+``make rule6-crossings`` at commit 7686f10 gave 0.0722 at worst over the 21 crossings, at ss, -40 C, 1.14 V, MiM low, which is a corner of the set, so no crossing joins the set. The next worst were tt, -40 C, 1.2 V, MiM low (0.0607) and tt, 85 C, 1.2 V, MiM low (0.0516).
 
-.. list-table:: Kick rows over 0.0877 at the crossings on the schematic, from ``make crossings BENCH=kick``
-   :header-rows: 1
+How the followers were given room
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-   * - Crossing
-     - kick_d3_running
-     - kick_s_trough
-     - kick_s_running
-   * - ss, -40 C, 1.14 V, MiM low
-     - 0.132
-     - 0.114
-     - 0.114
-   * - ss, 85 C, 1.14 V, MiM low
-     - 0.0859
-     - 0.0984
-     - 0.0985
-   * - ff, -40 C, 1.26 V, MiM low
-     - 0.0985
-     - 0.101
-     - 0.101
-   * - ff, -40 C, 1.14 V, MiM low
-     - 0.0985
-     - 0.100
-     - 0.100
-   * - fs, -40 C, 1.14 V
-     - 0.107
-     - 0.0982
-     - 0.0982
-   * - fs, -40 C, 1.26 V
-     - 0.107
-     - 0.0983
-     - 0.0983
-   * - tt, -40 C, 1.2 V, MiM low
-     - 0.116
-     - 0.108
-     - 0.108
-   * - tt, 85 C, 1.2 V, MiM low
-     - 0.0708
-     - 0.0904
-     - 0.0910
+The sizes of step 5 (CS of 9.5 um across M6, CE of 12.5 um, 8/2 loop cascodes, five MSB units) read up to 0.177 with twice the expected capacitance (kick_s_trough at ss, -40 C, 1.14 V, MiM low) and 0.175 (kick_d3_running there). Trials of sizes alone, run with the sizing's own functions and not committed, brought the e loop within the limit (4/1 cascodes, CE of 14.5 um) but not the s loop, whose best was 0.109 with CS at 14 um, where the impedance at s came to 0.955 of its bound. Three changes, reviewed before they were built (design review L1), gave the room.
 
-The kick deck was also run on trial sizes with the sizing's own functions, at the same corners and with the same table, and none of these trials is committed. The e loop came within its limit with the cascodes MC1 to MC4 at 4/1 in place of 8/2, CE at 14.5 um, seven MSB units (M7 at 5.95 um), CS at 12.5 um and MS1, MS2 and MSP at half their width. kick_d3_running then read 0.065, 0.061 and 0.042 at ss, -40 C; fs, -40 C; and ss, 85 C (all at 1.14 V). The s loop did not, and kick_s_trough read 0.148, 0.128 and 0.127 there. Those sizes also took the supply to 165.2 nA at ff_hot, over the 160 nA budget. The cascodes alone (4/1, every other size as committed) took kick_d3_running at ss, -40 C, 1.14 V, MiM low from 0.175 to 0.124, and left the s loop at 0.184. With capacitance on the nets of s alone kick_s_trough read 0.188 at that crossing, and with none on them 0.107, so the s rows follow the capacitance at s and its coupling, and the crossing misses by itself. With CS at 14 um and the other trial sizes above, kick_s_trough read 0.109 at ss, -40 C, 1.14 V, MiM low, and the impedance at s at 20 kHz came to 0.955 of its bound at ss_cold and 0.05 I0. Ten MSB units (M7 at 8.5 um) with CS at 12.5 um made the s rows worse (0.184). No trial has brought the s loop within its limit.
+* CS goes from d6 to VSS instead of across M6. The s loop then has its dominant pole at d6 and its second pole at s, where M1, M4, M7 and MB1 are joined by their sources, so the layout's capacitance at s costs margin only in its ratio to CS. At CS of 12 um the worst s figure of the set fell from 0.177 to 0.057. The impedance at s at 20 kHz is about omega C_d6 / (gm6 gm7'), so rule 4 bounds CS from above, and a sixth MSB unit (I_B of 36.2 nA at tt) lowers it at the same margin. MS1, MS2 and MSP at half width pay for that unit, and the supply at ff_hot is 157.5 nA.
+* CB2 holds vb2 to VSS. The e loop runs through MC3, whose gate vb2 follows e through MB2 without it, and that node sat inside the loop near its crossover. In a trial at CE of 12.5 um (with MC2 and MC3 at 2/0.5, M5 at 1/8 and CE's plates swapped, none of which was kept), an ideal 0.5 pF on vb2 took the worst e figure of the set from 0.095 to 0.012. The sizing now takes CE at 10.5 um, where the e figures reach 0.0722 at worst. A CE larger than 10.5 um takes the e loop's crossover at ss_cold (MiM high) under 150 kHz, because the layout's capacitance at d3 acts in parallel with CE. A 0.5 pF bypass on vb1 changed neither the s figures nor the impedance at s in a trial, because the s loop does not pass through MC1 or MC4, so vb1 has none.
+* MC2 and MC3 are 4/1 (from 8/2), which keeps the pole at x3 high. MC1 and MC4 stay 8/2, because with 4/1 there as well the predicted noise shortfall at ss_cold rose to 0.182 dB (rule 5 allows 0.15 dB).
 
-``make room`` on the committed sizes gave the room below. It adds capacitance to ground at one node, with no other layout capacitance, and finds where the worst kick figure of that node's loop reaches 0.0877. The room must reach at least twice the table's capacitance to ground at every corner of the set (26.6 fF at s, 30.2 fF at e and 11.8 fF at x3).
+The room table adds capacitance to ground at one node, with no other layout capacitance, and finds where the worst kick figure of that node's loop reaches 0.0877. The room must reach at least twice the table's capacitance to ground at every corner of the set, which is 19.3 fF at s, 28.1 fF at e and 10.6 fF at x3. The s row below is from ``make room`` at commit 7686f10, which then allowed five runs a search and stopped at s at ss_cold after five, between 80 fF (0.0271) and 185.1 fF (0.0948). The search now allows eight. The e and x3 rows are from the sizing's own room search and kick deck with eight runs a search, called on the same sizes by a script that is not committed.
 
-.. list-table:: Room at one node (fF), from ``make room`` on the committed sizes
+.. list-table:: Room at one node (fF) at commit 7686f10
    :header-rows: 1
 
    * - Node
@@ -301,28 +285,65 @@ The kick deck was also run on trial sizes with the sizing's own functions, at th
      - ss, 85 C, 1.14 V, MiM low
      - fs, -40 C, 1.14 V
    * - s
-     - 8.0
-     - 13.2
-     - 4.3
-     - 0 (misses with none)
-     - 0 (misses with none)
-     - 0 (misses with none)
+     - 124.8
+     - 80 to 185
+     - 93.8
+     - 92.9
+     - 83.1
+     - 125.1
    * - e
-     - 69.1
-     - 20.0
-     - 64.7
-     - 0 (misses with none)
-     - 3.5
-     - 0 (misses with none)
+     - 256.1
+     - 217.4
+     - 245.7
+     - 116.3
+     - 185.6
+     - 194.5
    * - x3
-     - 10.7
-     - 3.4
-     - 10.0
-     - 0 (misses with none)
-     - 0.5
-     - 0 (misses with none)
+     - 84.4
+     - 77.8
+     - 75.5
+     - 40.9
+     - 62.0
+     - 63.2
 
-The sizing's supply rule replaces the fixed 30 nA bound of I_B, and the sizing refuses a supply over 160 nA at any corner of its set (154.3 nA at ff_hot on the committed sizes).
+On the sizes of step 5 the same table had read 4.3 fF at s at ff_hot, 3.4 fF at x3 at ss_cold and none at three corners of the set.
+
+The sizing's supply rule replaces the fixed 30 nA bound of I_B, and the sizing refuses a supply over 160 nA at any corner of its set (157.5 nA at ff_hot at commit 7686f10).
+
+``make crossings BENCH=kick`` (and ``ac``, ``supply`` and ``thd``) runs a bench of the lowpass at each of the 21 crossings on the schematic, with no layout capacitance. At commit 7686f10 every row held at every crossing, as below.
+
+.. list-table:: Worst figure of each row over the 21 crossings on the schematic, from ``make crossings`` at commit 7686f10
+   :header-rows: 1
+
+   * - Row
+     - Worst over the crossings
+     - Where
+   * - kick_d3_running
+     - 0.0309
+     - ss, -40 C, 1.14 V, MiM low
+   * - kick_s_quiescent, kick_s_trough, kick_s_running
+     - 0.0143, 0.0075, 0.0136
+     - ss, 85 C, 1.14 V, MiM low
+   * - kick_d3_quiescent, kick_d3_trough
+     - 0.0008, 0.0046
+     - fs, -40 C, 1.14 V
+   * - dc_gain
+     - +0.218 dB (from -0.026 dB)
+     - fs, 85 C, 1.26 V
+   * - dc_gain_yield
+     - 1.0 of 40 samples at every crossing
+     -
+   * - f3db
+     - 8.65 to 11.63 kHz
+     - 11.63 kHz at ss, 85 C, 1.14 V, MiM low
+   * - supply_current
+     - 157.5 nA (from 93.6 nA)
+     - ff, 85 C, 1.26 V, MiM high
+   * - thd
+     - -48.9 dB (from -53.9 dB)
+     - fs, 85 C, 1.26 V
+
+The systematic gain error reaches +0.218 dB at fs, 85 C, 1.26 V, over the 0.2 dB budget that the sizing holds at the three locked corners (+0.161 dB at ff_hot), and within the specification's 2 dB. On the sizes of step 5 the same run had missed the kick rows at eight crossings (worst kick_d3_running 0.132 at ss, -40 C, 1.14 V, MiM low).
 
 Testbenches
 -----------

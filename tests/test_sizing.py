@@ -1780,6 +1780,6 @@ def test_room_search_refuses_a_flat_or_slow_search():
         calls.append(capacitance)
         return 0.05 + capacitance * 1e12 + 0.01 * (-1) ** len(calls)
 
-    with pytest.raises(BuildError, match="within 5 runs"):
+    with pytest.raises(BuildError, match="within 8 runs"):
         sizing.room_search(noisy)
-    print("a flat figure and a search that does not settle in five runs are refused", flush=True)
+    print("a flat figure and a search that does not settle in eight runs are refused", flush=True)

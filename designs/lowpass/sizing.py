@@ -83,7 +83,7 @@ SOURCE_TARGET = 4.8
 CAPACITOR_UNITS = 16
 CAPACITOR_SIDE = 12.5
 
-# Unit side of CB2 on vb2, about 0.52 pF, which puts vb2's own pole near 40 kHz at tt
+# Unit side of CB2 on vb2, about 0.52 pF, which puts vb2's own pole near 34 kHz at tt
 BYPASS_SIDE = 16.0
 COMPENSATION_GRID = 0.5
 
@@ -1164,7 +1164,7 @@ def worst_kick(figures):
 
 # Added capacitance to ground of the room search, in F, and the runs it may take
 ROOM_START = 20e-15
-ROOM_RUNS = 5
+ROOM_RUNS = 8
 ROOM_TOLERANCE = 0.002
 
 

@@ -30,7 +30,7 @@ Two commands set up and check the project:
 
 `make test` runs pytest in one worker for each core that the job may use (pytest-xdist, `TEST_WORKERS` by default is what `nproc` prints), and each worker runs its simulations in its own folder under `build/pytest`. Set `TEST_WORKERS=1` to run the tests one at a time.
 
-Some targets run outside CI, because they take many simulations. `make sizing` sizes the lowpass and writes `designs/lowpass/sizes.toml`, and `make parasitics` writes the layout capacitance that the sizing expects (`designs/lowpass/parasitics.toml`). `make rule6` runs the sizing's kick deck with that capacitance at the sizing's corners, `make rule6-crossings` does so at every crossing of the operating range, and `make room` prints the room at s, e and x3. `make crossings BENCH=kick` runs one bench of the lowpass at every crossing (`designs/lowpass/crossings.toml`).
+Some targets run outside CI, because they take many simulations. `make sizing` sizes the lowpass and writes `designs/lowpass/sizes.toml`, and then the layout capacitance that the sizing expects at those sizes (`designs/lowpass/parasitics.toml`), which `make parasitics` also writes alone. `make rule6` runs the sizing's kick deck with that capacitance at the sizing's corners, `make rule6-crossings` does so at every crossing of the operating range, and `make room` prints the room at s, e and x3. `make crossings BENCH=kick` runs one bench of the lowpass at every crossing (`designs/lowpass/crossings.toml`).
 
 `make check-layout` builds the layouts and runs the layout check on every cell of the gallery. It prints a line for each cell and fails when any cell has lost a dummy or a guard ring.
 
@@ -101,7 +101,7 @@ Regenerate the tables with `make gmid` (or `python -m bowlog.gmid --out bowlog`)
 
 ## The lowpass
 
-The block's topology is listed in `designs/lowpass/topology.py`, and every device size is in `designs/lowpass/sizes.toml`, which `make sizing` writes from `designs/lowpass/sizing.py`. The sizing prints its tables (operating point, trough of the noise signal, drains of the matched pairs, poles, loop gains of both followers, impedance at s, injection margin and noise shares, expected gain spread) and refuses a sizing that breaks one of its rules at any corner or held case. It also measures the block's own I_B, I_R and cascode diode current at tt and writes them into `sizes.toml`, so that the next-section load of every bench draws the same currents. It takes about 30 seconds on four cores. `make netlists` writes the xschem schematic, its symbol and the testbenches from these two files and netlists them, so a change of `sizes.toml` reaches the schematic and every bench. Commit the regenerated schematics with the sizes. Tests fail when the schematic netlist and `sizes.toml` disagree, when a committed schematic differs from what the generator writes, and when `sizes.toml` differs from a fresh run of the sizing. CI also fails when the build changes a committed file.
+The block's topology is listed in `designs/lowpass/topology.py`, and every device size is in `designs/lowpass/sizes.toml`, which `make sizing` writes from `designs/lowpass/sizing.py`. The sizing prints its tables (operating point, trough of the noise signal, drains of the matched pairs, poles, loop gains of both followers, impedance at s, injection margin and noise shares, expected gain spread) and refuses a sizing that breaks one of its rules at any corner or held case, the kick figures of rule 6 with twice the expected layout capacitance among them. It also measures the block's own I_B, I_R and cascode diode current at tt and writes them into `sizes.toml`, so that the next-section load of every bench draws the same currents. It took 6 min 22 s on four cores at commit 7686f10, most of it in the kick runs of rule 6. `make netlists` writes the xschem schematic, its symbol and the testbenches from these two files and netlists them, so a change of `sizes.toml` reaches the schematic and every bench. Commit the regenerated schematics with the sizes. Tests fail when the schematic netlist and `sizes.toml` disagree, when a committed schematic differs from what the generator writes, and when `sizes.toml` differs from a fresh run of the sizing. CI also fails when the build changes a committed file.
 
 The noise bench injects one record of white noise into VC and compares the output noise with and without the signal. `make netlists` writes that record, from the fixed seed in `designs/lowpass/noise.py`, to `build/benches/noise_record.sp`, and the bench's post script `designs/lowpass/noise.py post` turns the run into `eta_db`. `make noise-seeds` runs the same bench with each of the five study seeds at every corner and prints the mean and spread. It takes about six minutes on eight cores and is not part of CI. `designs/lowpass/noise_study.py --tight` runs the bench again with the solver tolerances ten times tighter, and `--amplitudes` runs ten seeds at half and twice the injected amplitude.
 
