@@ -371,7 +371,7 @@ Each fix below was shown by planting the review's change in a copy of the fixed 
 Room for the layout (step 6)
 ----------------------------
 
-The same review ran a parasitic probe and the benches at 21 crossings of the operating range, which gave P1 and P2 and changed the plan (rule 6). A reviewer then read the changed plan and raised K1 to K4. The resizing needed a change of the circuit (CS from d6 to VSS, CB2 on vb2, 4/1 cascodes on M2 and M3 and new bias currents), which one more reviewer, with only the requirements and the changed plan, worked through on its own rebuild at the worst corners with the expected layout capacitance. It raised L1 and found no fault in the followers' margins and crossovers, in vb2's pole, in the step and start-up from 0 V, in the supply at eight crossings or in the headroom of the loop devices. Unless a row names another run, a figure is from ``make sizing`` at commit 7686f10.
+The same review ran a parasitic probe and the benches at 21 crossings of the operating range, which gave P1 and P2 and changed the plan (rule 6). A reviewer then read the changed plan and raised K1 to K4. The resizing needed a change of the circuit (CS from d6 to VSS, CB2 on vb2, 4/1 cascodes on M2 and M3 and new bias currents), which one more reviewer, with only the requirements and the changed plan, worked through on its own rebuild at the worst corners with the expected layout capacitance, while the change was being built. It raised L1 and found no fault in the followers' margins and crossovers, in vb2's pole, in the step and start-up from 0 V, in the supply at eight crossings or in the headroom of the loop devices. Unless a row names another run, a figure is from ``make sizing`` at commit 7686f10.
 
 .. list-table::
    :header-rows: 1

@@ -266,7 +266,7 @@ Rule 6 runs the kick bench's three scenarios and figure on the sizing's own netl
 How the followers were given room
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The sizes of step 5 (CS of 9.5 um across M6, CE of 12.5 um, 8/2 loop cascodes, five MSB units) read up to 0.177 with twice the expected capacitance (kick_s_trough at ss, -40 C, 1.14 V, MiM low) and 0.175 (kick_d3_running there). Trials of sizes alone, run with the sizing's own functions and not committed, brought the e loop within the limit (4/1 cascodes, CE of 14.5 um) but not the s loop, whose best was 0.109 with CS at 14 um, where the impedance at s came to 0.955 of its bound. Three changes, reviewed before they were built (design review L1), gave the room.
+The sizes of step 5 (CS of 9.5 um across M6, CE of 12.5 um, 8/2 loop cascodes, five MSB units) read up to 0.177 with twice the expected capacitance (kick_s_trough at ss, -40 C, 1.14 V, MiM low) and 0.175 (kick_d3_running there). Trials of sizes alone, run with the sizing's own functions and not committed, brought the e loop within the limit (4/1 cascodes, CE of 14.5 um) but not the s loop, whose best was 0.109 with CS at 14 um, where the impedance at s came to 0.955 of its bound. Three changes gave the room. One reviewer, with only the requirements and the changed plan, worked through them on its own rebuild while they were being built here (design review L1).
 
 * CS goes from d6 to VSS instead of across M6. The s loop then has its dominant pole at d6 and its second pole at s, where M1, M4, M7 and MB1 are joined by their sources, so the layout's capacitance at s costs margin only in its ratio to CS. At CS of 12 um the worst s figure of the set fell from 0.177 to 0.057. The impedance at s at 20 kHz is about omega C_d6 / (gm6 gm7'), so rule 4 bounds CS from above, and a sixth MSB unit (I_B of 36.2 nA at tt) lowers it at the same margin. MS1, MS2 and MSP at half width pay for that unit, and the supply at ff_hot is 157.5 nA.
 * CB2 holds vb2 to VSS. The e loop runs through MC3, whose gate vb2 follows e through MB2 without it, and that node sat inside the loop near its crossover. In a trial at CE of 12.5 um (with MC2 and MC3 at 2/0.5, M5 at 1/8 and CE's plates swapped, none of which was kept), an ideal 0.5 pF on vb2 took the worst e figure of the set from 0.095 to 0.012. The sizing now takes CE at 10.5 um, where the e figures reach 0.0722 at worst. A CE larger than 10.5 um takes the e loop's crossover at ss_cold (MiM high) under 150 kHz, because the layout's capacitance at d3 acts in parallel with CE. A 0.5 pF bypass on vb1 changed neither the s figures nor the impedance at s in a trial, because the s loop does not pass through MC1 or MC4, so vb1 has none.
@@ -562,7 +562,7 @@ The mean moves by +0.005 to +0.007 dB between the two amplitudes, less than the 
 Results on the schematic
 ------------------------
 
-``signoff run signoff/lowpass.toml`` at commit ef843c7, run by ``.ci/run`` on a clean clone, ended in SIGNOFF OPEN with all 18 schematic items met and both planted kick faults caught. Every row below stays open until the extracted netlist exists. The figures at each corner are from ``signoff sim`` of the same benches, at commit c6d6c8c for the benches that step 5 left as they were and at ef843c7 for the noise bench. The worst corner of every row in the run at ef843c7 reads the same as these.
+``signoff run signoff/lowpass.toml`` at commit 7686f10, run by ``.ci/run`` on a clean clone, ended in SIGNOFF OPEN with all 18 schematic items met and both planted kick faults caught. Every row below stays open until the extracted netlist exists. The figures of the rows are from that run.
 
 .. list-table::
    :header-rows: 1
@@ -574,29 +574,70 @@ Results on the schematic
      - ff_hot
    * - dc_gain
      - -2 to 2 dB
-     - +0.047 dB
-     - -0.015 dB
-     - +0.035 dB
+     - +0.092 dB
+     - -0.026 dB
+     - +0.161 dB
    * - dc_gain_yield
      - 0.9 or more over 40 samples
-     - 1.0 (sigma 0.54 dB)
+     - 1.0 (sigma 0.53 dB)
      -
      -
    * - f3db
      - 7.5 to 12.5 kHz
      - 10.04 kHz
-     - 8.74 kHz
-     - 11.53 kHz
+     - 8.68 kHz
+     - 11.58 kHz
    * - supply_current
      - 200 nA or less
-     - 126.3 nA
-     - 95.5 nA
-     - 154.3 nA
+     - 126.2 nA
+     - 94.5 nA
+     - 157.5 nA
    * - thd
      - -34 dB or less
-     - -53.1 dB
-     - -52.6 dB
-     - -50.3 dB
+     - -53.7 dB
+     - -53.0 dB
+     - -49.3 dB
+   * - kick_d3_quiescent, kick_d3_trough, kick_d3_running
+     - 0.0877 or less
+     - 4e-4, 0.0013, 0.0037
+     - 2e-4, 0.0013, 0.0098
+     - 3e-4, 0.0010, 0.0050
+   * - kick_s_quiescent, kick_s_trough, kick_s_running
+     - 0.0877 or less
+     - 0.010, 6e-7, 1e-6
+     - 0.014, 3e-7, 3e-6
+     - 0.012, 3e-7, 0.0089
+   * - step rows (overshoot, undershoot)
+     - 0.05 or less
+     - 0, 0.0005
+     - 0, 0.0001
+     - 0, 0.0005
+   * - startup rows (1 us and 1 ms ramps)
+     - 0.01 or less
+     - 7.5e-8, 7.5e-8
+     - 2.6e-8, 2.6e-8
+     - 2.2e-7, 2.2e-7
+   * - noise_modulation (seed 1701)
+     - 1.26 to 2.26 dB
+     - 1.604 dB
+     - 1.552 dB
+     - 1.644 dB
+   * - injection_margin
+     - 20 dB or more
+     - 21.91 dB
+     - 20.82 dB
+     - 22.80 dB
+
+The rows below are bench prints of step 5 (commit c6d6c8c, and ef843c7 for the noise bench), on the sizes before the followers were resized. They were not read again from the run of step 6.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Print
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
    * - v_out (ac bench)
      - none
      - 0.405 V
@@ -607,36 +648,6 @@ Results on the schematic
      - -35.3 dB, 1.97
      - -36.6 dB, 2.30
      - -34.5 dB, 1.94
-   * - kick_d3_quiescent, kick_d3_trough, kick_d3_running
-     - 0.0877 or less
-     - 3e-5, 0.0012, 0.055
-     - 7e-5, 0.0004, 0.078
-     - 3e-5, 0.0005, 0.054
-   * - kick_s_quiescent, kick_s_trough, kick_s_running
-     - 0.0877 or less
-     - 0.023, 0.078, 0.078
-     - 0.024, 0.073, 0.073
-     - 0.027, 0.081, 0.082
-   * - step rows (overshoot, undershoot)
-     - 0.05 or less
-     - 0, 0.0005
-     - 0, 0.0001
-     - 4e-7, 0.0005
-   * - startup rows (1 us and 1 ms ramps)
-     - 0.01 or less
-     - 1.1e-7, 1.1e-7
-     - 3.8e-8, 3.8e-8
-     - 2.8e-7, 2.8e-7
-   * - noise_modulation (seed 1701)
-     - 1.26 to 2.26 dB
-     - 1.604 dB
-     - 1.574 dB
-     - 1.607 dB
-   * - injection_margin
-     - 20 dB or more
-     - 21.72 dB
-     - 20.59 dB
-     - 22.68 dB
    * - injection margin from 200 Hz to 2 kHz, 2 to 6 kHz and 6 to 20 kHz (noise bench)
      - none
      - 23.87, 23.38, 20.67 dB
@@ -658,6 +669,6 @@ Results on the schematic
      - 2.18, 0.575 V
      - 1.81, 0.465 V
 
-The thd row is judged at m = 0.5. At the running signal's m = 0.98 the bench prints -34.5 dB at ff_hot, which no row judges. The s loop's kick rows leave little room for the capacitance that the layout adds at s (about 5.5 fF takes kick_s_trough to its limit at ff_hot), so CS and the s net are settled again on the extracted netlist.
+The thd row is judged at m = 0.5. At the running signal's m = 0.98 the bench printed -34.5 dB at ff_hot in step 5, which no row judges. The kick rows now leave room for the layout's capacitance (see Room for the layout), and they are held again on the extracted netlist.
 
-The injection margin from 6 to 20 kHz is 19.26 dB at ss_cold. No row judges a sub-band, and the band figure, which the row judges, is 20.59 dB there. The area row is open, because the block has no layout yet.
+The injection margin from 6 to 20 kHz was 19.26 dB at ss_cold in step 5, and the sizing of step 6 gives 19.49 dB. No row judges a sub-band, and the band figure, which the row judges, is 20.82 dB there. The area row is open, because the block has no layout yet.

@@ -1531,10 +1531,8 @@ print injected_density
     assert abs(ratio_db) < 0.5
 
 
-def test_pole_at_d4_matches_ac_impedance(typical, tmp_path):
-    sizes = topology.load()
-    poles = sizing.node_poles(sizes, sizing.operating_point(sizes, typical, tmp_path))
-    body = """BINPUT VDD IIN I=10n*(temper+273.15)/300.15
+# Current into d4 and the frequency where its impedance falls by 3 dB
+D4_POLE_BODY = """BINPUT VDD IIN I=10n*(temper+273.15)/300.15
 IPROBE 0 xdut.d4 dc 0 ac 1
 .control
 ac dec 50 1k 100Meg
@@ -1546,7 +1544,12 @@ print pole_d4
 .endc
 .end
 """
-    values = sizing.run(sizing.deck(sizes, typical, body), "pole_d4", tmp_path)
+
+
+def test_pole_at_d4_matches_ac_impedance(typical, tmp_path):
+    sizes = topology.load()
+    poles = sizing.node_poles(sizes, sizing.operating_point(sizes, typical, tmp_path))
+    values = sizing.run(sizing.deck(sizes, typical, D4_POLE_BODY), "pole_d4", tmp_path)
     print(f"pole at d4: {poles['d4'] / 1e3:.1f} kHz from the operating point, "
           f"{values['pole_d4'] / 1e3:.1f} kHz from the impedance")
     # The estimate counts every gate's whole capacitance, so it may only err low
@@ -1558,19 +1561,7 @@ def test_pole_at_d4_with_layout_matches_ac_impedance(typical, tmp_path):
     sizes = topology.load()
     layout = parasitics.capacitances(parasitics.load(), sizes)
     poles = sizing.node_poles(sizes, sizing.operating_point(sizes, typical, tmp_path), layout)
-    body = """BINPUT VDD IIN I=10n*(temper+273.15)/300.15
-IPROBE 0 xdut.d4 dc 0 ac 1
-.control
-ac dec 50 1k 100Meg
-let impedance = vdb(xdut.d4)
-meas ac flat find impedance at=1k
-let corner_level = flat - 3
-meas ac pole_d4 when impedance=corner_level fall=1
-print pole_d4
-.endc
-.end
-"""
-    deck = sizing.deck(sizes, typical, body, extra=sizing.parasitic_lines(layout))
+    deck = sizing.deck(sizes, typical, D4_POLE_BODY, extra=sizing.parasitic_lines(layout))
     values = sizing.run(deck, "pole_d4_layout", tmp_path)
     print(f"pole at d4 with the layout's capacitance: {poles['d4'] / 1e3:.1f} kHz from the operating "
           f"point, {values['pole_d4'] / 1e3:.1f} kHz from the impedance")
