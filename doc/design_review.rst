@@ -192,7 +192,7 @@ A review of the sized schematic planted faults in a copy of the project and ran 
    * - U4
      - The kick rows read the ripple 20 to 30 us after a 1 us kick, about 20 ring time constants late. With CS at 5 um (43.7 to 46.0 degrees) every kick_s row read 1e-6 to 2.2e-6, as the committed design did, and CE at 7 um lowered kick_d3.
      - high
-     - A kick of 11 ns (40 nA into d3, 60 nA into s) goes into a copy whose VC is driven from the unkicked reference copy, so the filter's own response stays out. The figure is the peak of the second lobe of the kicked copy's difference from the reference over the peak of the first. Its limit, 0.0877, is what a two-pole loop gives at 60 degrees (0.233 at 45 degrees), so no row is looser than the 60-degree rule.
+     - A kick of 11 ns (40 nA into d3, 60 nA into s) goes into a copy whose VC is driven from the unkicked reference copy, so the filter's own response stays out. The kicked copy's difference from the reference is read at e for the kick into d3 and at s for the kick into s. The kick's own push is not counted as a lobe: the lobes are counted from the first sign change after it, and the figure is the peak of the second lobe over the peak of the first. Its limit, 0.0877, is what a two-pole loop gives at 60 degrees (0.233 at 45 degrees), so no row is looser than the 60-degree rule.
      - ``tests/test_kick.py`` holds the figure within 2 % of the hand value on two-pole loops (0.0882 against 0.0877 at 60 degrees, 0.2345 against 0.2332 at 45 degrees), fails a loop at 59 degrees and passes one at 61. At commit 6b77d41 the planted fault kick_ce_small (CE 9 um, 51.9 degrees) failed kick_d3_trough on the schematic (0.113 to 0.132), a test with CS at 5 um read 0.151 to 0.286 on every kick_s row at tt, and the committed design missed the kick rows in 12 of 18 cases (worst 0.179) with 60.5 degrees or more by Tian's method, because these loops are not two-pole loops. Step 4 sized CE and CS against the kick rows (Z2 below), and every kick row is met on the schematic.
    * - U5
      - MC3's gate on vb1 instead of vb2 raised the gain by 0.12 dB at tt and the THD at ff_hot from -53.1 to -48.3 dB, and passed every test and row. A flat IBIAS in the benches narrowed the f3db spread from 8.24 to 11.68 kHz to 9.76 to 10.52 kHz and passed too.

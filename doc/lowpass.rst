@@ -8,7 +8,7 @@ Circuit
 
 The translinear loop is closed in the alternating form. M1 and M4 share the source node s, and M2 and M3 share the source node e, so the body effect of the common substrate cancels in I1 I3 = I2 I4. All four are one unit device (W 32 um, L 1 um) and N = K = 1. The follower at e (M5, Miller-compensated by CE across it) holds I3 at I0, and the mirror MP1 and MP2 copies I2 into the capacitor node vc, where MNI draws I. The output mirror MPO1 and MPO2 copies y, the current of M4, to OUT.
 
-Node s is held about 5.8 U_T above VSS by a flipped-voltage follower. M7 senses s and carries I_B, M6 sinks u + y + I_B, and the reference diode M8 carries I_R. V(s) = U_T ln((W7/L7) I_R / ((W8/L8) I_B)), which is PTAT like the bias. CS, from d6 to VSS, compensates this loop at its high-impedance node. Every other device on s (M1, M4, M7 and MB1) is joined there by its source, so the second pole of the loop sits at s with a conductance of roughly the sum of their currents over U_T, and the layout's capacitance at s costs margin only in its ratio to CS. With s lifted, V(e) stays above 1.5 U_T at the trough of the noise signal (output 0.025 I0) at every corner.
+Node s is held about 5.8 U_T above VSS by a flipped-voltage follower. M7 senses s and carries I_B, M6 sinks u + y + I_B, and the reference diode M8 carries I_R. V(s) = U_T ln((W7/L7) I_R / ((W8/L8) I_B)), which is PTAT like the bias. CS, from d6 to VSS, compensates this loop at its high-impedance node. Every other device on s (M1, M4, M7 and MB1) is joined there by its source, so the second pole of the loop sits at s with a conductance of roughly the sum of their currents over U_T, and the layout's capacitance at s costs margin only in its ratio to CS. With s lifted, V(e) stays above 1.5 U_T at the trough of the noise signal at every corner (an ideal filter's trough is 0.025 I0, see Sizing).
 
 Every matched pair has its drains held equal by cascodes, because drain-induced barrier lowering of nfet_01v8_lvt in weak inversion moves the current by 0.75 to 1.2 dB for each 0.5 V of drain voltage at lengths from 4 to 16 um. The cascodes MC1 and MC4 of M1 and M4 are 8/2 and take their gate from vb1, a low-density diode MB1 on s. The cascodes MC2 and MC3 of M2 and M3 are 4/1 and take their gate from vb2, a diode MB2 on e. MC3 sits inside the e loop, so its smaller area keeps the pole at x3 high, and CB2 (a 16 um MiM unit, about 0.52 pF) holds vb2 to VSS at the loop's crossover. MB2 still sets vb2 at DC and at the signal frequencies, where vb2's own pole (about 34 kHz at tt) lets it follow e. The pfet mirrors and the bias mirrors use cascode gates vbp and vbn from low-density diodes at the rails. Each bottom device then sits about 4 U_T from its source, except in the input diode at ff_hot, where the cascode MC1 runs out of drain voltage (see Sizing). The cascodes of MP1, MP2, MPO1 and MPO2 are wide and short (16/2), so that a large input step can draw I2 of many times I0 through them without collapsing d2.
 
@@ -42,14 +42,16 @@ Ports
      - equal to the input current at DC, into a next section's input near 0.41 V at tt
    * - VC
      - capacitor node
-     - 0.405 V at tt, where the noise current is injected
+     - 0.405 V at tt, where the noise current is injected (see below)
+
+VC takes only a current source of negligible capacitance, such as the noise bench's injection. Capacitance connected there adds to C and lowers fc in about the same proportion. At ss_cold, where C is about 6.0 pF (cap high) and f3db reads 8.68 kHz (signoff run at commit 7686f10, see Results on the schematic), a pad's capacitance of about 1 pF takes f3db under the specification's lower limit of 7.5 kHz: 8.68 kHz times 6.0 over 7.0 pF is 7.44 kHz, worked by hand.
 
 Sizing
 ------
 
 ``make sizing`` runs ``designs/lowpass/sizing.py``. It prints gm/ID, the slope factor and the inversion coefficient of every size group from the gm/ID tables, searches the smallest compensation units that give the e follower 76.5 degrees and the s follower 64.5 degrees of phase margin in every held case with twice the layout's expected capacitance added (see Room for the layout), fits the unit side of C so that f3db is 10.0 kHz within 0.1 kHz at tt, and then runs every corner. It writes ``sizes.toml`` only where every rule below holds, and otherwise stops with the rule, the corner and the held case that broke it.
 
-The running signal of the benches and of the sizing's rules has one modulation index, m = 0.98, at 1 kHz (``designs/lowpass/running.py``). The output falls to 1 - m\|H\| = 0.025 I0. The sizing measures the least and the most I2 of that signal, and the input there, on its own transient at every corner, after a first fit of C and with the first guesses of the compensation. The e loop is held at both ends of I2, rounded outward to 0.05 I0, at the quiescent input and at the input that the signal has there, and the sizing refuses a final sizing whose ends fall outside. Both loops are held at inputs of 1 - m, 0.05, 1, 1.95 and 1 + m times I0.
+The running signal of the benches and of the sizing's rules has one modulation index, m = 0.98, at 1 kHz (``designs/lowpass/running.py``). An ideal filter's output falls to 1 - m\|H\| = 0.025 I0 at its trough. The circuit's own least output stays above that ideal, most at 85 C, where the static gain rises at low input (see the static gain below); no bench prints the least output, so no figure is given here. The sizing measures the least and the most I2 of that signal, and the input there, on its own transient at every corner, after a first fit of C and with the first guesses of the compensation. The e loop is held at both ends of I2, rounded outward to 0.05 I0, at the quiescent input and at the input that the signal has there, and the sizing refuses a final sizing whose ends fall outside. Both loops are held at inputs of 1 - m, 0.05, 1, 1.95 and 1 + m times I0.
 
 The compensation aims above the 60 degrees that the rule asks for, because these followers ring more than a two-pole loop of the same margin, and the kick check of rule 6 judges the result. In trials with the layout's capacitance at twice, a CE of 10 um (75.2 degrees at ss_cold) left a second lobe of 0.092 of the first at ss, -40 C, 1.14 V, MiM low, against 0.0877, and a CE of 11 um took the e loop's crossover at ss_cold under 150 kHz. A CS of 11.5 um (64.2 degrees at ff_hot) left 0.075 at ss, 85 C, 1.14 V, MiM low, and 12.5 um took the impedance at s past its bound at ss_cold.
 
@@ -367,7 +369,7 @@ Each testbench drives IBIAS and IIN from behavioural PTAT sources and loads OUT 
      - transient at 1 kHz, 8 ms settled, 4 periods analysed, m = 0.5 and m = 0.98
    * - kick
      - kick_d3_quiescent, kick_d3_trough, kick_d3_running, kick_s_quiescent, kick_s_trough, kick_s_running, and the push of each in mV
-     - three copies (reference, kicked at d3 by 40 nA for 11 ns, kicked at s by 60 nA for 11 ns), VC of the kicked copies driven from the reference's, 20 ns steps over 15 us from the kick, the peak of the second lobe of the difference from the reference over that of the first
+     - three copies (reference, kicked at d3 by 40 nA for 11 ns, kicked at s by 60 nA for 11 ns), VC of the kicked copies driven from the reference's, 20 ns steps over 15 us from the kick, the difference from the reference read at e for the kick into d3 and at s for the kick into s, lobes counted from the first sign change after the kick's own push, which is not a lobe, and the peak of the second lobe over that of the first
    * - step
      - step_overshoot, step_undershoot, d2_min, e_min
      - transient with the input stepped from 0.05 to 1.95 I0 and back, overshoot and undershoot of the output over the step

@@ -30,7 +30,7 @@ def check_signal(modulation, frequency, corner_frequency):
 
 
 def trough(modulation, frequency=FREQUENCY, corner_frequency=10e3):
-    """Least output over its quiescent value, 1 - m |H|, in the steady state."""
+    """Least output of the ideal lowpass over its quiescent value, 1 - m |H|, in the steady state."""
     check_signal(modulation, frequency, corner_frequency)
     return 1 - modulation * magnitude(frequency, corner_frequency)
 
