@@ -44,7 +44,7 @@ Ports
      - capacitor node
      - 0.405 V at tt, where the noise current is injected (see below)
 
-VC takes only a current source of negligible capacitance, such as the noise bench's injection. Capacitance connected there adds to C and lowers fc in about the same proportion. At ss_cold, where C is about 6.0 pF (cap high) and f3db reads 8.68 kHz (signoff run at commit 7686f10, see Results on the schematic), a pad's capacitance of about 1 pF takes f3db under the specification's lower limit of 7.5 kHz: 8.68 kHz times 6.0 over 7.0 pF is 7.44 kHz, worked by hand.
+In use, VC takes only a current source of negligible capacitance, such as the noise bench's injection. The kick bench drives the VC of its kicked copies from the reference copy's only to keep the filter's own response out of the kick (see Testbenches). Capacitance connected there adds to C and lowers fc in about the same proportion. At ss_cold, where C is about 6.0 pF (cap high) and f3db reads 8.68 kHz (signoff run at commit 7686f10, see Results on the schematic), a pad's capacitance of about 1 pF takes f3db under the specification's lower limit of 7.5 kHz: 8.68 kHz times 6.0 over 7.0 pF is 7.44 kHz, worked by hand.
 
 Sizing
 ------
